@@ -1,5 +1,14 @@
 # coewake build
 
+# kit and tools, named before anything runs, since xschem fails silently without them
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds sky130A, for example export PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),)
+$(error $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc is missing; PDK_ROOT must hold the sky130A kit)
+endif
+$(foreach tool,xschem magic ngspice iverilog signoff,$(if $(shell command -v $(tool)),,$(error $(tool) is not on the PATH)))
+
 CELLS := det_pair ota fbnet slicer reference
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -9,7 +18,7 @@ NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
 .PHONY: all schematics netlists
 
-all: netlists frames rtl
+all: netlists layout extract frames rtl
 
 schematics: $(SCHEMATICS)
 
@@ -24,8 +33,39 @@ build/netlist/%.spice: schematic/%.sch
 
 netlists: $(NETLISTS)
 
+# drawn core: det_pair and ota from one Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/det_pair.gds build/layout/ota.gds
+.PHONY: layout
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
+
+# drawn core extracted with merged devices, the netlist that the benches simulate
+EXTRACTED := build/merged/det_pair.spice build/merged/ota.spice
+.PHONY: extract
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: layout/extract.tcl scripts/merged_netlist.py $(LAYOUTS) build/netlist/det_pair.spice build/netlist/ota.spice
+	@mkdir -p build/merged/magic
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/merged/magic/magic.log 2>&1 || (tail -20 build/merged/magic/magic.log; exit 1)
+	for cell in det_pair ota; do $(PYTHON) scripts/merged_netlist.py $$cell build/merged/magic/$$cell.spice build/netlist/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+# pictures of the drawn schematics and of the core for the design notes
+PYTHON_EXE ?= $(PYTHON)
+.PHONY: schematic-png layout-png
+schematic-png:
+	@mkdir -p $(HOME)/.xschem
+	for cell in det_pair ota; do $(PYTHON) scripts/schematic_png.py schematic/$$cell.sch doc/$${cell}_schematic.png $(XSCHEMRC) || exit 1; done
+
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)
+
 # frames and the node address for the whole-channel benches
-FRAMES := wake near
+FRAMES := wake near back_to_back
 .PHONY: frames
 frames: $(foreach frame,$(FRAMES),build/frames/$(frame).inc) build/frames/node_address.inc
 
@@ -52,11 +92,11 @@ gmid:
 wake: all
 	signoff sim signoff/coewake.toml wake --corner tt
 
-# tests: measurement scripts, then the whole sign-off
+# tests: measurement scripts, then the whole sign-off of the drawn core and of the channel
 .PHONY: test
 test: all
 	$(PYTHON) -m pytest -q tests/scripts
-	signoff run -v signoff/coewake.toml
+	status=0; for config in signoff/core.toml signoff/coewake.toml; do signoff run -v $$config || status=1; done; exit $$status
 
 # carrier time steps: the wake step at about 25 points a cycle against about 40, at tt
 .PHONY: ppc-check
@@ -67,3 +107,10 @@ ppc-check: all
 	sed -i 's/^\.option trtol=0\.3$$/.option trtol=0.1/' build/ppc/fine/run.sp
 	cd build/ppc/fine && ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) scripts/ppc_check.py build/ppc/coarse/spec/wake/tt/run.log build/ppc/fine/run.log
+
+# sweeps that close the corners, outside CI; each records its figures in doc/sweeps/
+SWEEP_JOBS ?= 2
+SWEEP_NETLIST ?= extracted
+.PHONY: input-range phases back-to-back margins crossings
+input-range phases back-to-back margins crossings: all
+	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)

@@ -4,10 +4,10 @@
 .include build/frames/near.inc
 
 * The frame starts once the correlator has armed at every corner (ready, 96
-* clocks of hold-off, 64 zero samples). With the chain delay of 246 ns at tt
-* the first threshold crossing falls at 60.260 us, 9 ns after a slicer edge,
-* which is the worst phase.
-.param ten=1u tframe=60.014u amp_gate=60m cdec=1n
+* clocks of hold-off, 64 zero samples). With the chain delay of 295 ns at tt
+* (drawn core extracted) the first threshold crossing falls at 60.259 us, 9 ns
+* after a slicer edge, which is the worst phase.
+.param ten=1u tframe=59.964u amp_gate=60m cdec=1n
 .param cal_start=22u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0
 .include benches/include/channel.inc
@@ -18,7 +18,7 @@ xenv env 0 frame_near tframe={tframe}
 
 .control
 set num_threads=1
-let tframe = 60.014u
+let tframe = 59.964u
 save flag rf vgate vdd peak xdut.outp xdut.outn
 tran 50n 82u 0 50n
 let half = 0.5 * vecmax(v(vdd))

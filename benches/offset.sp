@@ -1,38 +1,75 @@
 * offset: chain offset at the detector output, one mismatch sample a run
-.include benches/include/correlator.inc
-.include spice/coewake.spice
+.include spice/core.spice
 
-* The main gate's DC is ramped through rf, 16 mV in 12 us after the bias has
-* settled, which is 0.33 mV a slicer clock. Cdec is the smallest of its range,
-* 100 pF, so that vgate has settled to well under 0.1 mV by the ramp.
-.param ten=1u tframe=200u amp_gate=0 cdec=100p
-.param cal_start=200u cal_stop=201u
-.param ramp_start=18u ramp_stop=30u ramp_span=16m
-.include benches/include/channel.inc
-venv env 0 dc 0
+* Supply, enable and the 4 MHz clock
+* en is high from the start and the run begins at the operating point, with a
+* nodeset on the reference's running core, because the amplifier's bias mirrors
+* take about 14 us to charge their gates after en rises.
+vdd vdd 0 {vdd}
+ven en_src 0 dc {vdd}
+ren en_src en 1k
+vclk clk_src 0 dc 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
+rclk clk_src clk 1k
+
+* L-match without a carrier
+* vramp in series with the shunt inductor moves the main gate's DC against
+* vgate, 16 mV from 2 us to 10 us, 0.5 mV a slicer clock. Cdec is the smallest
+* that the ports allow. Whatever vgate drifts moves det and ref alike and
+* cancels in the figure.
+rsrc src 0 50
+cs src rf 0.8p
+lp rf lp_cold 100n
+rlp lp_cold lp_ramp 12.6
+vramp lp_ramp vgate dc 0 pwl(0 0 2u 0 10u 16m)
+cpad rf 0 0.6p
+cdec vgate 0 100p
+
+* the channel without its correlator
+xcore vdd 0 rf vgate det ref inp inn outp outn vcm ibias_det ibias_ota core
+xfb det ref inp inn outp outn 0 fbnet
+xslicer vdd 0 clk en outn outp q slicer
+xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference
+.nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
+
+* q through 10 ns, since the clock edge couples sub-nanosecond spikes into q
+* that the correlator never samples
+gqf 0 qf q 0 1m
+rqf qf 0 1k
+cqf qf 0 10p
 
 * designed threshold, nUT ln(7/6), from the nominal detector pair at tt
 bdesign designed 0 v = 6.87e-3 + 17.84e-6 * (temper - 27)
 
 .control
 set num_threads=1
-save xdut.det xdut.q vdd designed vgate
-tran 50n 30u 0 50n
+save det ref qf vdd designed vgate outp outn vcm
+tran 50n 10u 0 50n
 let half = 0.5 * vecmax(v(vdd))
-meas tran q_before max v(xdut.q) from=16u to=18u
+let diff = v(det) - v(ref)
+
+* settled before the ramp: outputs at vcm, slicer low
+let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran cm_before avg cm_error from=1u to=2u
+if abs(cm_before) > 0.05
+  echo "error: the amplifier has not settled before the ramp"
+  quit 1
+end
+meas tran q_before max v(qf) from=1u to=2u
 if q_before > half
   echo "error: the slicer reads a carrier before the ramp, offset beyond the ramp"
   quit 1
 end
-meas tran det_start avg v(xdut.det) from=17u to=18u
-meas tran t_trip when v(xdut.q)=$&half rise=1 from=18u
+meas tran diff_start avg diff from=1.5u to=2u
+meas tran t_trip when v(qf)=$&half rise=1 from=2u
+
+* det - ref half a clock before the deciding edge
 let t_edge = floor(t_trip / 250n) * 250n
 let t_mid = t_edge - 125n
-meas tran det_trip find v(xdut.det) at=$&t_mid
-let threshold_mv = (det_trip - det_start) * 1000
+meas tran diff_trip find diff at=$&t_mid
+let threshold_mv = (diff_trip - diff_start) * 1000
 let offset_mv = threshold_mv - v(designed)[0] * 1000
 echo "threshold_mv = $&threshold_mv"
-meas tran vgate_start avg v(vgate) from=17u to=18u
+meas tran vgate_start avg v(vgate) from=1.5u to=2u
 meas tran vgate_trip find v(vgate) at=$&t_mid
 let vgate_drift_mv = (vgate_trip - vgate_start) * 1000
 echo "vgate_drift_mv = $&vgate_drift_mv"

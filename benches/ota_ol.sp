@@ -26,6 +26,9 @@ vdd_ota vdd vdd_dut dc 0
 xdut vdd_dut 0 inp inn outp outn vcm ibias ota
 
 * slicer with its clock held low
+* The core configuration lists only the drawn cells, so the deck brings the
+* slicer's netlist, and the channel configuration drops this copy.
+.include build/netlist/slicer.spice
 ven en_src 0 dc {vdd}
 ren en_src en 1k
 rclk clk 0 1k

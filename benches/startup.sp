@@ -49,11 +49,22 @@ tran 10n 60u 0 20n
 * settled: core current within 5% of the running state, to the end of the run
 let err_a = abs(@m.xa.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6/$i_run - 1)
 let err_b = abs(@m.xb.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6/$i_run - 1)
+
+* A measure that finds nothing keeps the -1 set before it, and the figures
+* that rest on it are then not printed.
+let t_a = -1
+let t_b = -1
 meas tran t_a when err_a=0.05 fall=last
 meas tran t_b when err_b=0.05 fall=last
 meas tran t_en when v(en_b)=0.8 rise=1
-let late_a = vecmax(err_a*(time gt t_a + 10n))
-let late_b = vecmax(err_b*(time gt t_b + 10n))
+let late_a = 1
+let late_b = 1
+if t_a > 0
+  let late_a = vecmax(err_a*(time gt t_a + 10n))
+end
+if t_b > 0
+  let late_b = vecmax(err_b*(time gt t_b + 10n))
+end
 if late_a lt 0.05
   let t_ramp_us = t_a*1e6
   print t_ramp_us
@@ -77,6 +88,7 @@ print startup_share_pct
 * vgate within 10 mV of its final value, Cdec 1 nF, from en and from the start of the ramp
 meas tran vg_end find v(vgb) at=59u
 let vg_err = abs(v(vgb) - vg_end)
+let t_vg = -1
 meas tran t_vg when vg_err=0.01 fall=last
 if t_vg gt t_en
   let t_vgate_us = (t_vg - t_en)*1e6
@@ -84,10 +96,14 @@ if t_vg gt t_en
 end
 meas tran vga_end find v(vga) at=59u
 let vga_err = abs(v(vga) - vga_end)
+let t_vga = -1
 meas tran t_vga when vga_err=0.01 fall=last
-let t_vgate_ramp_us = t_vga*1e6
-print t_vgate_ramp_us
+if t_vga > 0
+  let t_vgate_ramp_us = t_vga*1e6
+  print t_vgate_ramp_us
+end
 
+let t_rdy = -1
 meas tran t_rdy when v(rdyb)=0.8 rise=1 from=10u
 if t_rdy gt t_en
   let ready_us = (t_rdy - t_en)*1e6
@@ -96,12 +112,15 @@ end
 
 * en tied high through the ramp: ready must wait for the settled core, which
 * holds the correlator in reset however its flip-flops powered up
+let t_rdya = -1
 meas tran t_rdya when v(rdya)=0.8 rise=1
-let ready_ramp_us = t_rdya*1e6
-print ready_ramp_us
-if late_a lt 0.05
-  let ready_margin_us = ready_ramp_us - t_ramp_us
-  print ready_margin_us
+if t_rdya > 0
+  let ready_ramp_us = t_rdya*1e6
+  print ready_ramp_us
+  if late_a lt 0.05
+    let ready_margin_us = ready_ramp_us - t_ramp_us
+    print ready_margin_us
+  end
 end
 
 * everything off while en is low

@@ -4,10 +4,10 @@
 .include build/frames/wake.inc
 
 * The frame starts once the correlator has armed at every corner (ready, 96
-* clocks of hold-off, 64 zero samples). With the chain delay of 246 ns at tt
-* the first threshold crossing falls at 60.260 us, 9 ns after a slicer edge,
-* which is the worst phase.
-.param ten=1u tframe=60.014u amp_gate=60m cdec=1n
+* clocks of hold-off, 64 zero samples). With the chain delay of 295 ns at tt
+* (drawn core extracted) the first threshold crossing falls at 60.259 us, 9 ns
+* after a slicer edge, which is the worst phase.
+.param ten=1u tframe=59.964u amp_gate=60m cdec=1n
 .param cal_start=22u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0
 .include benches/include/channel.inc
@@ -18,8 +18,8 @@ xenv env 0 frame_wake tframe={tframe}
 
 .control
 set num_threads=1
-let tframe = 60.014u
-save flag rf vgate vdd peak xdut.outp xdut.outn
+let tframe = 59.964u
+save flag rf vgate vdd peak xdut.outp xdut.outn xdut.q
 tran 50n 81.5u 0 50n
 let half = 0.5 * vecmax(v(vdd))
 
@@ -49,5 +49,36 @@ echo "chain_delay_ns = $&chain_delay_ns"
 echo "points_per_cycle = $&points_per_cycle"
 echo "flag_delay_us = $&flag_delay_us"
 rusage time
+
+* samples of the lone bits of 0xB4 as the correlator reads them
+* q only changes just after a rising clock edge, so the linearized points
+* 150 ns after each edge hold what the falling edge registers. Sample 0 is the
+* first 1 of the frame, and bit k spans samples 8k to 8k + 7.
+meas tran t_q1 when v(xdut.q)=$&half rise=1 from=60u
+let first = floor((floor(t_q1 / 250n) * 250n + 150n) / 50n + 0.5)
+set first = "$&first"
+set half = "$&half"
+linearize xdut.q
+let qlin = v(xdut.q)
+let first = $first
+let lone0_bit2 = 0
+let lone0_bit5 = 0
+let lone1_bit6 = 0
+let n = 0
+while n < 8
+  if qlin[first + (16 + n) * 5] < $half
+    let lone0_bit2 = lone0_bit2 + 1
+  end
+  if qlin[first + (40 + n) * 5] < $half
+    let lone0_bit5 = lone0_bit5 + 1
+  end
+  if qlin[first + (48 + n) * 5] > $half
+    let lone1_bit6 = lone1_bit6 + 1
+  end
+  let n = n + 1
+end
+echo "lone0_bit2 = $&lone0_bit2"
+echo "lone0_bit5 = $&lone0_bit5"
+echo "lone1_bit6 = $&lone1_bit6"
 .endc
 .end

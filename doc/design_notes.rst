@@ -1,7 +1,7 @@
 coewake design notes
 ####################
 
-These notes explain how the first cut of coewake is built and sized, and record the figures that the sign-off does not hold as rows. Every figure names the run that gave it. All of them come from the schematic netlists (xschem, with junction areas and estimated wire loads), since no block is drawn yet.
+These notes explain how coewake is built, sized and drawn, and record the figures that the sign-off does not hold as rows. Every figure names the run that gave it and says whether it comes from the schematic netlists or from the extracted layout. The detector pair and the OTA are drawn (the core), and every bench of the sign-off simulates them extracted, with capacitance only. fbnet, the slicer and the reference are simulated from their schematics, with junction areas and estimated wire loads. Figures from before the core was drawn are marked as schematic.
 
 Channel
 =======
@@ -23,9 +23,9 @@ The carrier reaches the main detector's gate ``rf`` through the off-core L-match
 Detector pair
 =============
 
-Each detector is nfet_01v8 with its body tied to its source in an isolated p-well, biased at 5 uA by a sink mirrored from ``ibias``. The main detector is six units of W 7 / L 1.25 um and the replica seven, so the width ratio is 7:6 at equal currents, and ``ref`` sits nUT ln(7/6) above the main detector's idle level. Both carry a 5 pF MIM hold capacitor, which gives a time constant near 44 ns with the follower's gm. The sinks are repeated W 4 / L 8 units at 1 uA each, in strong inversion, so their mismatch adds little.
+Each detector is nfet_01v8 with its body tied to its source in an isolated p-well, biased at 5 uA by a sink mirrored from ``ibias``. The main detector is six units of W 7 / L 1.25 um and the replica seven, so the width ratio is 7:6 at equal currents, and ``ref`` sits nUT ln(7/6) above the main detector's idle level. Both carry a 5 pF MIM hold capacitor, which gives a time constant near 44 ns with the follower's gm. Each hold capacitor is four 25 um units, because the kit's MIM generator draws at most 30 um a side and clamps a larger value with only a message. The sinks are repeated W 4 / L 8 units at 1 uA each, in strong inversion, so their mismatch adds little.
 
-The slope factor of these devices at 5 uA is near 1.7, higher than the textbook weak-inversion value, because the detectors sit in moderate inversion. The gate-to-body capacitance also couples some of the carrier into the source once the body is tied to it, which is why the hold capacitor is large. The replica ratio was chosen from a transient of det_pair alone with an ideal ``vgate`` and 60 mV peak at the gate (the threshold rises with temperature, the step falls).
+The slope factor of these devices at 5 uA is near 1.7, higher than the textbook weak-inversion value, because the detectors sit in moderate inversion. The gate-to-body capacitance also couples some of the carrier into the source once the body is tied to it, which is why the hold capacitor is large. The replica ratio was chosen from a transient of det_pair alone with an ideal ``vgate`` and 60 mV peak at the gate (the threshold rises with temperature, the step falls). The table below is from that first schematic run. The ``det_margin`` bench now repeats it on the drawn pair (``make margins`` prints every corner).
 
 .. list-table:: Detector threshold and step, det_pair alone, 60 mV peak (mV)
    :header-rows: 1
@@ -58,7 +58,7 @@ Both margins must be at least four offset sigmas. With the measured chain sigma 
 Amplifier
 =========
 
-The amplifier is a fully differential folded-cascode OTA (``schematic/ota.py``) closed by a
+The amplifier is a fully differential folded-cascode OTA (``schematic/ota.sch``) closed by a
 resistive feedback network (``schematic/fbnet.py``) to a gain of 31.5, just under 30 dB. It takes
 the detector outputs ``det`` and ``ref`` near 0.3 V and drives the slicer inputs around ``vcm``,
 about 0.8 V. With no carrier, ``ref`` sits 5.5 to 7.5 mV above ``det`` in the ``amp_loop``
@@ -636,10 +636,93 @@ start of the ramp.
      - 0.00003
      - 0.037
 
-The reference settles just after the supply ramp ends. To check that the rows fail when the core
-never starts, MST's gate was tied to ``vss`` in a copy of the tree. At all three corners the
-settling measures then found nothing, no ``t_ramp_us`` or ``t_enable_us`` was printed, and
-signoff reported both rows as not measured.
+The reference settles just after the supply ramp ends. Two planted faults on the reference, each a patch in ``tests/faults`` that the sign-off applies to a copy, show that the start-up rows catch a broken start-up branch (runs of the patched copies at tt, ss_cold and ff_hot, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it does
+     - Result
+   * - ``startup_never_on``
+     - MST's drain on ``n1`` in place of ``p1``, so it never kicks the core
+     - the core never settles, no ``t_ramp_us`` is printed, and ``startup_ramp`` fails at every corner
+   * - ``startup_held_on``
+     - MSD's drain on ``su`` in place of ``cur``, so nothing pulls ``cur`` low once the core runs
+     - MST stays on and ``startup_share_pct`` reads 376%, 435% and 400%, so ``startup_branch_off`` fails
+
+A first choice for the never-on fault, the pull-up switch MSU1 driven by ``en`` in place of ``enb``, did not stop the core: it started from leakage alone and settled 3.2 us after the ramp at tt. The bench marks every settling and crossing measure that may find nothing, and then leaves out the figures that rest on it, so a dead reference fails its rows with no figure rather than voiding the run.
+
+Drawn core
+==========
+
+The detector pair and the OTA are the core, the part whose matching sets the offset. Their schematics are drawn by hand in xschem, and their layouts come from one Magic script, ``layout/core.tcl``, which places the kit's device generators and joins them with straight metal (``make layout`` writes ``build/layout/det_pair.gds`` and ``build/layout/ota.gds``). ``signoff/core.toml`` checks both layouts (DRC in the kit's KLayout deck and in Magic, LVS with netgen, capacitance extraction) and holds one row on each block alone. ``signoff/coewake.toml`` gives both cells their layout and their extracted netlist, so every bench of the channel simulates them extracted. The netlist is Magic's extraction with parallel devices merged (``make extract``, ``layout/extract.tcl``), because Magic otherwise writes every finger as a device of its own, which doubled the CPU time of every run. Each merged device carries ``mult`` beside ``m``, since the kit divides a device's mismatch by the square root of ``mult``, so a merged group keeps the mismatch of its separate units. signoff checks the netlist against the schematic and against its own extraction's capacitance.
+
+Schematics
+----------
+
+``schematic/det_pair.sch`` and ``schematic/ota.sch`` read as the circuit: supplies at top and bottom, signal from left to right, the two halves mirrored, and the reason for each size beside its device. Repeated units are one symbol with a vector name (``Mtail[13:0]``), which xschem netlists as separate instances, so each unit keeps its own mismatch draw. They carry no wire-load capacitors, since the extraction brings real ones. The OTA's sheet has the core and the CMFB on top and the bias generator below, joined by the bias labels.
+
+Both were checked against the netlists that the old device tables gave (wire loads removed, hold capacitors in units) with ``netgen -batch lvs`` and the kit's setup file. Both match uniquely: det_pair with 32 devices (7 after parallel merging) and 7 nets, the OTA with 80 devices (31 after merging) and 21 nets after merging. A line-by-line comparison of the two netlists, with instance names set aside, found every card equal, junction areas included.
+
+.. image:: det_pair_schematic.png
+   :width: 100%
+
+.. image:: ota_schematic.png
+   :width: 100%
+
+Detector pair layout
+--------------------
+
+The detector row is D R M R M R M R M R M R M R D (M main, R replica, D dummy), so both centroids fall on the middle unit. Each unit sits in its own p-well island over the deep n-well, with the body tied to its own source, and the islands are separated by n-well strips. The deep n-well ring is tied to ``vdd`` at both ends, and the dummies are tied to their island, which goes to ``vss``. The sinks form one row about the bias diode, with the ``det`` units at slots -5, -3, 1, 3, 4 and the ``ref`` units at -4, -2, -1, 2, 5, so both centroids fall on the diode (five of each cannot simply alternate). The eight hold-capacitor units form a 2 x 4 array (det ref ref det over ref det det ref), with the bottom plates as one metal-3 sheet on ``vss``.
+
+An island's p-well opening must sit exactly 0.13 um outside its tap ring. When a GDS is read back, p-well grows 0.13 um from the taps, and any gap left to the n-well joins every island into one node, which shorts ``det`` to ``ref``. The units are generated with ``sub_surround 0.13`` for the same reason.
+
+The cell is 137.3 x 93.3 um. Extraction gives 905 fF of wiring capacitance, nearly equal on the two sides: 280 and 291 fF to ``vss``, 38 and 45 fF to ``vdd``, and 7.2 and 8.5 fF to the gate lines for ``det`` and ``ref``, with 23 fF between them. The replica gates reach the farther of the two gate lines, so their gate wires are 1.6 um longer than the main units'.
+
+OTA layout
+----------
+
+The OTA is drawn in rows, each described by a letter pattern, in two columns above the divider. The west column holds the tail family (six rows, with the tail diode and the sink bias in the middle), the loads (``XPNPNNLPPNNPX``, common-centroid about the load diode), the two sink rows (``XPNNPPNNPPNX`` and ``XPNPNSNPNPX``), and the bypass capacitors with the bias mirrors. The east column holds the PMOS cascodes, the input pair, and the NMOS cascodes with the CMFB amplifier (sense_p, ref_p, ref_n, sense_n). Every row carries its source and drain nets on metal-2 tracks over the diffusion and its gate nets on tracks above, and every track ends on a metal-3 trunk in its column's channel. The nets that both columns use cross between the two channels on metal 4 over the east column, and the ports and ``cmsense`` are labelled on the trunks.
+
+The input pair is ``|XABBA|ABBA|ABBA|ABBA|ABBAX|``: two-finger units of W 34 um, with one-finger dummies at both ends, in its own n-well tied to ``tail``, and vertical taps between the groups. With 9 + 9 sink units, exact common-centroid is impossible in one row, so the second sink row is exact and the first is off by a tenth of a slot. Every row has its own tap strip, and rows taller than 12 um a second one, which clears Magic's rule that diffusion lies within 15 um of a tap.
+
+The CMFB divider runs across the bottom: 16 strips of res_xhigh_po 340 um long, two for each 680 um unit, in ABBA order with a dummy strip at each edge tied to ``vss`` at both ends. The strips are straight and joined by metal. A first drawing used 162 strips of 34 um to fit beside the pair. The kit's model of this resistor is a subcircuit with its own nonlinear body and parasitic capacitors, so each strip cost about as much as a transistor, and an offset run took 26 CPU s against 11 CPU s now (``doc/failures.rst``).
+
+The cell is 355.3 x 111.1 um, with 4785 fF of wiring capacitance. The divider strips set the width. A single column of rows above them left a third of the cell empty, so the rows were split into the two columns, which left only a strip of about 238 x 13 um under the west column.
+
+.. image:: core_layout.png
+   :width: 100%
+
+``make layout-png`` draws the two cells side by side (KLayout with the kit's layer properties): det_pair on the left, the OTA on the right.
+
+Checks and rows
+---------------
+
+``signoff run signoff/core.toml`` (run while building, before CI) passed DRC with no violation in either deck, LVS for both cells (32 and 80 devices, 7 and 8 ports) and extraction, and met both rows at every corner.
+
+.. list-table:: ``signoff/core.toml``, extracted
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``ota_dc_gain`` (``ota_ol``)
+     - at least 50 dB
+     - 66.7
+     - 68.3
+     - 65.4
+   * - ``det_margin``, the smaller margin of det_pair alone at 60 mV
+     - at least 3.6 mV
+     - 6.86
+     - 5.72
+     - 6.17
+
+``det_margin`` feeds det_pair alone with ``vgate`` at 0.85 V through 1 kohm and 1 nF, and puts the carrier on ``rf`` through 10 ohm, riding on ``vgate``. Its time step is held at 0.1 ns (25 points a cycle). With the truncation-error control alone, a carrier that starts on a whole cycle could be stepped over unseen, and three of the first margin runs at 50 mV read a negative step.
+
+The planted fault ``pair_pattern_typo`` mistypes one group of the input pair's pattern (ABAA for ABBA), so one two-finger unit of the ``inn`` side is drawn on the ``inp`` side. LVS catches it (``XMin_p`` 748 um wide in the layout against 680 um in the schematic).
 
 Whole channel
 =============
@@ -678,7 +761,122 @@ The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero sam
 Offset
 ------
 
-The ``offset`` bench ramps the main gate's DC through ``rf`` by a source in series with the shunt inductor, 16 mV in 12 us, while no carrier is sent. The figure is V(det) at the clock edge before the slicer trips, less V(det) before the ramp, less the designed threshold (a straight line through the nominal detector thresholds of 5.73, 6.87 and 7.96 mV at -40, 27 and 85 C). The bench uses Cdec of 100 pF, the smallest allowed, so that ``vgate`` has settled to well under 0.1 mV by the ramp (its drift during the ramp is printed as ``vgate_drift_mv``). With 30 fixed-seed mismatch samples at tt (``signoff sim signoff/coewake.toml offset --corner tt``), the sigma is 0.88, 0.86 and 0.91 mV at -40, 27 and 85 C. The means of the same samples are -0.03, -0.09 and -0.01 mV, and the nominal run gives 0.03 mV at 27 C, so the systematic part is small against the sigma. The samples are seeded, so CI repeats these figures.
+The ``offset`` bench is the channel without its correlator: the core, fbnet, the slicer and the reference, with the L-match and no carrier. A source in series with the shunt inductor ramps the main gate's DC through ``rf``, 16 mV from 2 us to 10 us, which is 0.5 mV a slicer clock. The figure is (det - ref) half a clock before the edge on which the slicer trips, less (det - ref) before the ramp, less the designed threshold (a straight line through the nominal detector thresholds of 5.73, 6.87 and 7.96 mV at -40, 27 and 85 C). A drift of ``vgate`` moves both detectors alike and cancels. ``q`` is read through a 10 ns filter in the bench, because the clock edge couples spikes of under a nanosecond into ``q`` that the correlator never samples but a crossing measure would.
+
+The run starts from the operating point with ``en`` high and a nodeset on the reference's running core. Started from ``en`` low, the amplifier's outputs sit at a rail until about 10 us and its output common mode comes back to ``vcm`` only about 14 us after ``en`` rises, because its bias mirrors charge several picofarads of gate from 0.5 to 1 uA. From the operating point the ramp can start at 2 us. At tt the two starts gave the same figure within 0.3 uV at all three temperatures (nominal runs, schematic). The bench checks before the ramp that the output common mode is within 50 mV of ``vcm`` and that the slicer reads 0, and stops with an error otherwise.
+
+The ramp's step of 0.5 mV a clock adds its quantisation, about 0.14 mV rms, to every sample, which moves a 0.9 mV sigma by about 1%. It also biases the figure. With the ramp slowed to 0.125 mV a clock in a scratch copy, the nominal figure at tt is -0.31, -0.32 and -0.28 mV at -40, 27 and 85 C, against 0.16, -0.08 and 0.31 mV from the bench.
+
+.. list-table:: Old figure (V(det) alone, ramp 16 mV over 12 us from 18 us, with the correlator) against the new one, schematic netlists of the drawn cells, tt (mV)
+   :header-rows: 1
+
+   * - Run
+     - Old
+     - ``vgate`` drift in the old run
+     - New
+   * - nominal, -40 C
+     - 0.21
+     - -0.07
+     - 0.16
+   * - nominal, 27 C
+     - -0.03
+     - -0.09
+     - -0.08
+   * - nominal, 85 C
+     - 0.26
+     - -0.08
+     - 0.31
+   * - seeds 1, 2, 3 at -40 C
+     - 1.50, 1.88, 0.52
+     - -0.06, 1.54, 0.23
+     - 1.10, 0.07, 0.14
+   * - seeds 1, 2, 3 at 27 C
+     - 1.33, 0.03, -0.10
+     - -0.06, 0.01, -0.07
+     - 1.27, -0.16, -0.08
+   * - seeds 1, 2, 3 at 85 C
+     - 1.55, 0.23, 0.29
+     - -0.07, -0.06, -0.08
+     - 1.25, 0.01, 0.18
+
+Once the old figure's ``vgate`` drift is taken off, the two agree within one ramp step (0.5 mV new, 0.33 mV old) in every run. The largest single difference is the second seed at -40 C, where the old run read 1.88 mV with 1.54 mV of it drift, and the new one reads 0.07 mV. The new figure reads 0.23 mV lower on average over the nine seeded runs (at most 0.46 mV), which is within the two benches' quantisation. The runs were ``signoff sim signoff/coewake.toml offset --corner tt --samples 0`` and ``--samples 3``, at ``--at temp=-40,27,85``, of each deck.
+
+The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
+
+fbnet current
+-------------
+
+With no carrier, ``ref`` sits about 7 mV above ``det``, so the closed amplifier idles with ``outp`` about 0.2 V above ``outn``. Rf then carries about 34 nA more into ``det`` than into ``ref``, and at the detector's gm near 110 uS that moves ``det`` by about 0.3 mV. We measured it by removing Rf's DC current in a scratch copy of the nominal offset run, with a current-controlled source that draws from each detector exactly what arrives through its Rin, and a slower ramp (0.125 mV a clock) so that the quantisation stays small.
+
+.. list-table:: Nominal threshold shift from fbnet's DC current, tt, schematic (mV)
+   :header-rows: 1
+
+   * - Temperature
+     - With the current
+     - Current removed
+     - Shift
+   * - -40 C
+     - -0.31
+     - 0.07
+     - -0.38
+   * - 27 C
+     - -0.32
+     - -0.01
+     - -0.31
+   * - 85 C
+     - -0.28
+     - 0.20
+     - -0.48
+
+The current lowers the threshold by 0.31 to 0.48 mV, against the plan's budget of 0.1 mV. It would take Rf several times larger, or an idle output near zero, to bring it under that, and both change the loop. We budget it instead: the margin run takes its threshold from the whole chain's nominal offset run, so the shift is inside its figures, and the ``fbnet_current`` row of the pending list keeps the unmet budget.
+
+Input range
+-----------
+
+A strong carrier lifts ``det`` by far more than the threshold, and the chain must come back out of it within the next bit. The correlator votes on samples 3 to 5 of each bit, so with one sample kept for the slicer's phase, a lone 0 after a 1 must read at least 5 of its 8 samples at ``q``, and a lone 1 at least 6. 0xB4 has lone 0s in bits 2 and 5 and a lone 1 in bit 6, and ``wake`` prints how many samples of each read right (``lone0_bit2``, ``lone0_bit5``, ``lone1_bit6``). At 60 mV every one reads all 8 at tt, and all 7 or 8 at ss_cold over every slicer phase (``make phases``).
+
+``make input-range`` runs the matching frame at 200, 400 and 600 mV (nominal) at tt and ss_cold, on the schematic netlists (``doc/sweeps/input-range.txt``). The fixture scales the source from its 60 mV calibration, and the gate reads about 8% more than nominal at these levels.
+
+.. list-table:: Matching frame at high carrier levels (schematic)
+   :header-rows: 1
+
+   * - Level at the gate
+     - Corner
+     - Flag delay
+     - Lone 0s (bits 2 and 5)
+     - Lone 1 (bit 6)
+   * - 216 mV
+     - tt
+     - 0.363 us
+     - 5 and 5
+     - 8
+   * - 220 mV
+     - ss_cold
+     - 0.363 us
+     - 4 and 4
+     - 8
+   * - 436 mV
+     - tt
+     - no flag
+     - 3 and 3
+     - 8
+   * - 438 mV
+     - ss_cold
+     - no flag
+     - 2 and 2
+     - 8
+   * - 649 mV
+     - tt
+     - no flag
+     - 2 and 2
+     - 8
+   * - 653 mV
+     - ss_cold
+     - no flag
+     - 0 and 0
+     - 8
+
+The largest level that still wakes is about 220 mV at the gate, and at ss_cold even that leaves no sample to spare, since its lone 0s read only 4 samples and the flag rose because the vote's three samples happened to fall on them. 400 mV and 600 mV are missed at both corners. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The ``input_range`` row of the pending list keeps the case.
 
 Carrier time steps
 ------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and hand analysis of concrete cases. Each finding below changed the design or its benches, and no limit of the specification was eased. The last column names the test or run that covers the case, and says plainly where that test comes with later work.
+The plan was reviewed twice before and during the first build, and the first cut once more, by reading and hand analysis of concrete cases. Each finding below changed the design or its benches, and no limit of the specification was eased. The last column names the test or run that covers the case, and says plainly where that test comes with later work.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - The latency items added up to 1.05 us, over the 1 us allowed after the frame end, and 1.30 us with a two-flop synchroniser. The chain delay had also been counted to 50% of the step, while the slicer trips at the threshold.
      - fatal
      - ``q`` is registered on the falling clock edge with no synchroniser, and ``flag`` rises on the edge that registers sample 80. The delay is d + phi + 125 ns, 0.225 to 0.75 us, with d counted to the threshold crossing.
-     - ``wake`` and ``wake_tt`` rows, with the frame placed for the worst slicer phase at tt. The RTL testbench checks all eight sample phases. The phase sweep at ss_cold and ff_hot and the cocotb phase cases come with later work.
+     - ``wake`` and ``wake_tt`` rows, with the frame placed for the worst slicer phase at tt. The RTL testbench checks all eight sample phases, and ``make phases`` steps the frame start over a slicer period at ss_cold and ff_hot. The cocotb phase cases come with later work.
    * - R2
      - With the detector body at vss the envelope step is n times smaller than planned, and a threshold that rises with temperature sits at 69% of the step at 85 C, leaving 2.8 sigma of margin.
      - serious
      - Detector bodies are tied to their sources in isolated p-wells. The replica step is a 7:6 width ratio, chosen for near equal margins at -40 and 85 C. Each margin, min(theta, 1 - theta) times the step, must be at least four offset sigmas.
-     - ``wake``, ``idle``, ``near`` and ``wake50`` at every corner. The detector margins at three temperatures are in the design notes. The full margin run over nine corner and temperature pairs comes with later work.
+     - ``wake``, ``idle``, ``near`` and ``wake50`` at every corner. ``make margins`` prints both margins in sigma over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV (design notes).
    * - R3
      - The offset budget left out the folding sinks, the loads, the step devices and the kit's scaling of small devices. Recomputed, the chain reads 1.27 to 1.44 mV, and a 30-sample sigma then exceeds 1.5 mV in 8% to 34% of draws.
      - serious
@@ -49,7 +49,7 @@ First review
      - The start-up figure had no target, so a dead reference or a start-up branch stuck on would pass the 20 us row.
      - serious
      - Settled means within 5% of the running-state current and held to the end of the run. No crossing fails, and the start-up branch's final current is printed and must stay under 1% of the reference current.
-     - ``startup_ramp`` and ``startup_enable`` rows. The planted faults "start-up never turns on" and "start-up held on" come with later work and are listed as pending.
+     - ``startup_ramp`` and ``startup_enable`` rows, and two planted faults on the reference, ``startup_never_on`` (fails ``startup_ramp``) and ``startup_held_on`` (fails ``startup_branch_off``).
    * - R8
      - A ramp applied after the detectors leaves out the largest offset source, and a ramp across the gates reads gate-referred offset with no conversion.
      - serious
@@ -89,7 +89,7 @@ A second reading of the plan found four more cases. Each was checked by the shor
      - A matching frame that follows another frame at once is separated from it by one 2 us stop bit. With the threshold near 0.3 of the step when cold, the chain can shorten that 0 to seven samples, so the start bit is refused and the correlator may lock inside the frame.
      - serious
      - After a frame whose start and stop checks pass, the zero run is waived, and the first 1 registered after sample 77 is sample 0 of the next frame. The first frame's decision is still released on its sample 80.
-     - ``rtl_cases`` (stop bits of 6, 7 and 8 samples). A transistor bench with two frames comes with the phase sweep and is listed as pending.
+     - ``rtl_cases`` (stop bits of 6, 7 and 8 samples), and ``make back-to-back``, the whole channel on transistors with a frame for 0xB5 followed at once by one for 0xB4 at ss_cold.
    * - S3
      - With ``en`` tied high, the correlator is never reset, so flip-flops that power up at 1 can raise ``flag`` or end the hold-off before the bias has settled.
      - serious
@@ -100,3 +100,63 @@ A second reading of the plan found four more cases. Each was checked by the shor
      - serious
      - Cdec is specified from 100 pF (about 1% carrier on ``vgate`` with a 150 nH inductor) to 1 nF. The ``vgate`` driver is a PMOS stage under an error amplifier that settles 1 nF within 10 mV in 13.8 us at ss_cold.
      - ``startup`` (``t_vgate_us`` with 1 nF, held under 20 us by a goal), and ``wake``, ``wake50``, ``near`` and ``idle``, which all use 1 nF.
+
+Review after the first cut
+--------------------------
+
+The first cut, with every transistor row met on the schematic at three corners, was read as a designer would read it: its netlists, benches and waveforms, runs of cases that CI does not hold, and the revised plan. Cases marked "run" were simulated on a copy of the project, the others come from reading and hand analysis. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A matching frame at 600 mV peak at the gate is missed at tt (run). ``det`` rises by 0.55 V and falls back at its sink's I/C, and the folding sinks (9 uA) carry less than the tail (14 uA), so the fully steered pair cuts off a cascode and the outputs sit at the rails for about 1.5 us. Lone 0 bits then read 2 of their 8 samples, where the bit vote needs 5.
+     - serious
+     - Measured and recorded, with the fix deferred until the specification stands, because the direct cures cost about 24 uA (both detector sinks doubled, the folding sinks raised above the tail) and a clamp or slew boost needs its own review.
+     - ``wake`` prints the sample counts of its lone bits, and ``make input-range`` runs 200, 400 and 600 mV at tt and ss_cold (results in the design notes).
+   * - C2
+     - The offset figure, V(det) at the trip less V(det) before the ramp, includes any drift of ``vgate`` during the ramp, up to 0.28 mV at -40 C over the 30 samples.
+     - minor
+     - The figure is (det - ref) at the trip less (det - ref) before the ramp, which cancels a drift common to both detectors. The bench has no correlator and starts from the operating point, so the ramp starts at 2 us.
+     - ``offset_sigma`` row. The new figure was compared with the old one on the nominal run and three seeds at each temperature (design notes).
+   * - C3
+     - The idle outputs differ by about 0.2 V, so fbnet's 5.85 Mohm take about 34 nA more from one detector than from the other, which moves the threshold by about 0.3 mV. The notes said far less than 0.1 mV.
+     - minor
+     - Measured: removing Rf's DC current in a scratch copy moves the nominal threshold by 0.31 to 0.48 mV at tt. It is budgeted in the margin run, whose threshold comes from the whole chain, and the pending row says so.
+     - ``make margins``, and the ``fbnet_current`` pending row.
+   * - C4
+     - The leaf .sch files were grids of unconnected devices with a label on every pin, written by a script from device tables, and showed no circuit when opened.
+     - serious
+     - det_pair and ota are drawn by hand in xschem, with wires, mirrored halves, vector names for repeated units and the reason beside each size. fbnet, slicer and reference follow with later work.
+     - netgen matches each new netlist against the table's (design notes), and ``doc/det_pair_schematic.png`` and ``doc/ota_schematic.png`` show the sheets.
+   * - C5
+     - A script in CI recomputed the offset sigma that the sign-off already judges.
+     - minor
+     - The script and its test are removed. The nominal run gives the systematic part, which the design notes keep.
+     - none needed
+   * - C6
+     - The kit's MIM generator draws at most 30 um a side and clamps larger values with only a message, so a 50 um, 5 pF hold capacitor would be drawn at 1.8 pF and fail LVS.
+     - minor
+     - Each hold capacitor is four 25 um units in schematic and layout, common-centroid with the other's four.
+     - ``lvs`` of det_pair in ``signoff/core.toml``.
+   * - C7
+     - On a 1 ms supply ramp with ``en`` tied high, ``ready`` rises at a supply of 1.09 V at ff and 85 C, 0.24 ms before the core settles at 1.43 V (run). A fixed supply trip cannot serve at every corner.
+     - serious
+     - ``ready`` must wait for a condition that tracks the circuit, such as a headroom replica of the tightest stack. This comes with later work.
+     - Not covered yet. A reference-only bench with 2 us, 200 us and 1 ms ramps at every corner comes with the fix.
+   * - C8
+     - The CI budget was set from one run (1307 s, 132 CPU minutes), while the notes recorded 1632 s and 170 CPU minutes. With extraction, the model and the flow, the run would pass 30 minutes on 8 cores, and a 2-core machine would pass CI's two hours.
+     - serious
+     - The offset bench runs without the correlator from the operating point, and the input range and corner sweeps run outside CI as make targets. CI must stay under 30 minutes on 8 cores and 150 CPU minutes.
+     - ``.ci/run`` prints its wall time and the CPU time of every process it ran.
+   * - C9
+     - At 50 mV, ss, 85 C and 1.62 V the chain takes about 0.7 us to reach the threshold, and the flag came 0.86 us after the frame at the bench's phase (run). A worse phase may come close to 1 us.
+     - minor
+     - Swept over the slicer period.
+     - ``make phases`` (results in the design notes).

@@ -41,3 +41,35 @@ Offset ramp started before vgate had settled
 --------------------------------------------
 
 The ``offset`` bench first measured V(det) at 23 to 24 us with Cdec of 1 nF, and ``vgate`` still drifted by 0.34 mV during the ramp at tt (nominal run), which the figure would read as offset, since the detectors follow their gate. With Cdec of 100 pF, the smallest that the ports allow, and the ramp from 18 us, the drift fell to 0.04 mV at tt and at most 0.28 mV over 30 samples at -40 C. A ramp from 14 us was tried to save time, but ``vgate`` still crept by 4.5 mV there (``vcm`` rises slowly through its 1 pF), so the ramp stays at 18 us.
+
+Offset ramp before the amplifier had settled
+--------------------------------------------
+
+The offset bench was first moved to a ramp from 6 us, 5 us after ``en`` rises, once the figure became (det - ref) and ``vgate``'s drift no longer mattered. At tt the slicer read 1s before the ramp, and the run stopped. The amplifier's outputs sat at the upper rail until about 10 us and its output common mode came back to ``vcm`` only about 14 us after ``en`` (nominal run, schematic), because the bias mirrors' gates (several picofarads on the sink and load lines) charge from 0.5 to 1 uA. The bench now starts from the operating point with ``en`` high and a nodeset on the reference's core, so the ramp starts at 2 us, and it stops with an error if the output common mode is more than 50 mV from ``vcm`` or the slicer reads 1 before the ramp. The nominal figure agreed with the start from ``en`` low within 0.3 uV at -40, 27 and 85 C.
+
+Clock spikes on q read as a trip
+--------------------------------
+
+In the same runs ``q`` showed spikes of under a nanosecond, up to 1.4 V, on rising clock edges while the slicer decided 0 (85 C, nominal, 22.5 us). A crossing measure on ``q`` would take such a spike as the trip. The correlator samples ``q`` on the falling edge and never sees them, so the offset bench now reads ``q`` through a 10 ns filter.
+
+Divider strips that slowed every extracted run
+----------------------------------------------
+
+The first OTA layout drew each 680 um res_xhigh_po unit of the CMFB divider as 20 strips of 34 um, 162 strips in all, to fit beside the input pair. The kit's model of this resistor is a subcircuit with two head resistors, two parasitic capacitors and a voltage-dependent body, so each strip costs the simulator about as much as a transistor. The nominal offset run took 26 CPU s with the extracted OTA, 8.4 s with the strips replaced by plain resistors in a scratch copy, and 5 s on the schematic. The divider is now 16 strips of 340 um, and the same run takes 11 CPU s.
+
+That was still twice the schematic's time, because Magic writes every finger as its own device: the extracted OTA held 269 transistors where the schematic has 94 instances, many of them with several fingers. A ``wake`` run at tt took over 14 CPU minutes before it was stopped, against 7.4 on the schematic, and nine such runs would have taken CI past its CPU budget. The benches now simulate Magic's extraction with parallel devices merged (``layout/extract.tcl``, 55 devices in the OTA), which signoff checks against the schematic and against its own extraction's capacitance. Each merged device gets ``mult`` beside ``m``, because the kit scales a device's mismatch by the square root of ``mult`` and not of ``m``, so the offset samples keep the statistics of the separate units. The nominal offset run then took 4.6 CPU s and gave the same figure as the unmerged extraction within 3 uV, and ``wake`` at tt took 419 CPU s.
+
+Carrier stepped over in the detector bench
+------------------------------------------
+
+The first ``det_margin`` runs at 50 mV read a step of -2.9, -2.8 and -2.5 mV at ff -40 C, tt -40 C and ff 85 C (``make margins``, schematic), where about 13 mV was expected. The carrier starts on a whole cycle at 2 us, and with a 10 ns step limit the truncation-error control sampled the 400 MHz sine at its zero crossings and never saw it. The bench now holds the step at 0.1 ns, and tt -40 C at 50 mV then read a step of 13 mV as expected.
+
+Detector islands joined through the p-well
+------------------------------------------
+
+In the first det_pair layout, every detector unit sat in its own p-well island with a gap between the island and the surrounding n-well. When the GDS is read back, the p-well grows 0.13 um from the taps and fills such a gap, which joined every island into one node and shorted ``det`` to ``ref`` in LVS. The island's opening now sits exactly 0.13 um outside its tap ring. With the generator's default substrate surround, Magic also reported 60 "parent and child disagree" errors on the n-well when it wrote the GDS, so the units are generated with ``sub_surround 0.13``.
+
+Diffusion too far from a tap in the OTA
+---------------------------------------
+
+The first OTA rows had one tap strip each, and Magic's full rules flagged LU.3 (diffusion more than 15 um from a tap) on the input pair and the tall tail rows. Every row now has its own tap strip, rows taller than 12 um a second one above, and the input pair vertical taps between its groups.

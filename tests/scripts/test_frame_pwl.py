@@ -45,6 +45,32 @@ def test_garbled_frames_fail(text):
         frame_pwl.read_frame(text)
 
 
+def test_back_to_back_frames_in_sending_order():
+    frames = frame_pwl.read_frames(open(os.path.join(CASES, "back_to_back.txt")).read())
+    assert [address for address, _ in frames] == [0xB5, 0xB4]
+    bits = "".join(frame for _, frame in frames)
+    points = frame_pwl.envelope_points(bits)
+    # the second start bit follows the first frame's stop bit at once, 20 us in
+    rises = [t for (t, a), (_, b) in zip(points[1::2], points[2::2]) if b == 1]
+    assert rises[4] == pytest.approx(20e-6)
+    assert len(rises) == 4 + 3
+
+
+@pytest.mark.parametrize("text", [
+    "addr 0xB5\nbits 1101101010\naddr 0xB4\n",
+    "addr 0xB5\naddr 0xB4\nbits 1101101000\n",
+    "bits 1101101010\naddr 0xB5\n",
+])
+def test_garbled_frame_sequences_fail(text):
+    with pytest.raises(frame_pwl.FrameError):
+        frame_pwl.read_frames(text)
+
+
+def test_single_frame_reader_refuses_two():
+    with pytest.raises(frame_pwl.FrameError):
+        frame_pwl.read_frame(open(os.path.join(CASES, "back_to_back.txt")).read())
+
+
 def test_subcircuit_times_follow_tframe():
     text = frame_pwl.subcircuit("frame_x", "1000000000")
     assert "{tframe+0} 0 {tframe+5e-09} 1 {tframe+2e-06} 1 {tframe+2.005e-06} 0" in text

@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Runs the sweeps that close the corners outside CI, and records their figures in doc/sweeps/."""
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+CONFIG = "signoff/coewake.toml"
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# corners beyond the locked three: (process, vdd, temp, res and cap)
+CROSSINGS = {
+    "ss_cold_high": ("ss", 1.98, -40, "high"),
+    "ff_hot_low": ("ff", 1.62, 85, "low"),
+    "ss_hot_low": ("ss", 1.62, 85, "high"),
+    "ss_rc_low_cold": ("ss", 1.62, -40, "low"),
+    "ss_rc_low_hot": ("ss", 1.62, 85, "low"),
+    "ff_rc_high_cold": ("ff", 1.98, -40, "high"),
+    "ff_rc_high_hot": ("ff", 1.98, 85, "high"),
+}
+MARGIN_CORNERS = {
+    f"{process}_{name}": (process, vdd, temp, rc)
+    for process, vdd, rc in (("ss", 1.62, "high"), ("tt", 1.8, None), ("ff", 1.98, "low"))
+    for name, temp in (("m40", -40), ("p27", 27), ("p85", 85))
+}
+
+WAKE_FIGURES = ["gate_peak_mv", "step_mv", "chain_delay_ns", "flag_delay_us",
+                "lone0_bit2", "lone0_bit5", "lone1_bit6"]
+BLOCK_BENCHES = ["ota_ol", "amp_loop", "cmfb_loop", "startup", "slicer_check", "det_margin"]
+FRAME_START_US = 59.964
+SLICER_PERIOD_US = 0.25
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+class Case:
+    """One bench run: a deck, maybe with substitutions, at one corner."""
+
+    def __init__(self, label, deck, corner, substitutions=None, samples=0, figures=None):
+        self.label = label
+        self.deck = deck
+        self.corner = corner
+        self.substitutions = substitutions or {}
+        self.samples = samples
+        self.figures = figures
+
+    @property
+    def bench(self):
+        """A deck run as it is keeps its own bench; a changed copy gets the case's name."""
+        if not self.substitutions:
+            return os.path.splitext(os.path.basename(self.deck))[0]
+        return re.sub(r"[^A-Za-z0-9_]", "_", self.label)
+
+
+def substitute(text, substitutions):
+    for old, new in substitutions.items():
+        if old not in text:
+            raise SweepError(f"{old!r} is not in the deck")
+        text = text.replace(old, new)
+    return text
+
+
+def corner_block(name, process, vdd, temp, rc):
+    lines = ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+    if rc:
+        lines += [f'res = "{rc}"', f'cap = "{rc}"']
+    return "\n".join(lines) + "\n"
+
+
+def write_config(folder, cases, corners):
+    with open(os.path.join(ROOT, CONFIG)) as source:
+        text = source.read()
+    text = "# Written by scripts/sweep.py from signoff/coewake.toml\n" + text + "\n"
+    for name, values in corners.items():
+        text += "\n" + corner_block(name, *values)
+    listed = set(re.findall(r'^\[\[bench\]\]\s*\nname\s*=\s*"([^"]+)"', text, re.M))
+    for case in cases:
+        if case.bench in listed:
+            continue
+        listed.add(case.bench)
+        with open(os.path.join(ROOT, case.deck)) as source:
+            deck = substitute(source.read(), case.substitutions)
+        deck_path = os.path.join(folder, "decks", case.bench + ".sp")
+        os.makedirs(os.path.dirname(deck_path), exist_ok=True)
+        with open(deck_path, "w") as out:
+            out.write(deck)
+        text += f'\n[[bench]]\nname = "{case.bench}"\ndeck = "{os.path.relpath(deck_path, ROOT)}"\n'
+    path = os.path.join(folder, "sweep.toml")
+    with open(path, "w") as out:
+        out.write(text)
+    return path
+
+
+def read_figures(log_text):
+    """Every 'name = number' line of a run log, the last value of each name."""
+    figures = {}
+    for line in log_text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+SCHEMATIC = False
+
+
+def run_case(config, folder, case):
+    out = os.path.join(folder, "runs", re.sub(r"[^A-Za-z0-9_]", "_", case.label) + "_" + case.corner)
+    command = ["signoff", "sim", os.path.relpath(config, ROOT), case.bench, "--corner", case.corner,
+               "--samples", str(case.samples), "--out", os.path.relpath(out, ROOT)]
+    if SCHEMATIC:
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    logs = []
+    for parent, _, files in os.walk(os.path.join(out, "spec")):
+        if "run.log" in files:
+            logs.append(os.path.join(parent, "run.log"))
+    if case.samples:
+        values = []
+        for log in sorted(logs):
+            with open(log, errors="replace") as source:
+                values.append(read_figures(source.read()))
+        return {"samples": values, "verdicts": verdicts, "status": result.returncode}
+    if len(logs) != 1:
+        return {"figures": {}, "verdicts": verdicts, "status": result.returncode,
+                "error": (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no run log"]}
+    with open(logs[0], errors="replace") as source:
+        return {"figures": read_figures(source.read()), "verdicts": verdicts, "status": result.returncode}
+
+
+def run_cases(name, cases, corners, jobs):
+    folder = os.path.join(ROOT, "build", "sweeps", name)
+    config = write_config(folder, cases, corners)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {case.label + "@" + case.corner: pool.submit(run_case, config, folder, case) for case in cases}
+        return {key: future.result() for key, future in futures.items()}, config
+
+
+def source_of(config):
+    with open(config) as source:
+        text = source.read()
+    if re.search(r"^layout\s*=", text, re.M) and not SCHEMATIC:
+        return "extracted det_pair and ota, other cells schematic"
+    return "schematic netlists"
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def threshold_margins(step_mv, threshold_mv, sigma_mv):
+    """theta, the lower and upper margins in sigma, and the smaller of the two."""
+    if step_mv <= 0 or sigma_mv <= 0:
+        raise SweepError(f"step {step_mv} mV and sigma {sigma_mv} mV must be positive")
+    lower = threshold_mv / sigma_mv
+    upper = (step_mv - threshold_mv) / sigma_mv
+    return threshold_mv / step_mv, lower, upper, min(lower, upper)
+
+
+def number(value, digits=3):
+    return "none" if value is None else f"{value:.{digits}g}"
+
+
+def figure_rows(cases, results, names):
+    rows = []
+    for case in cases:
+        result = results[case.label + "@" + case.corner]
+        figures = result["figures"]
+        row = [case.label, case.corner] + [number(figures.get(name)) for name in names]
+        if "error" in result:
+            row.append("run failed: " + " ".join(result["error"]))
+        rows.append(row)
+    return rows
+
+
+# sweeps
+
+def input_range(jobs):
+    cases = [Case(f"range_{level}", "benches/wake.sp", corner, {"amp_gate=60m": f"amp_gate={level}m"})
+             for level in (200, 400, 600) for corner in ("tt", "ss_cold")]
+    results, config = run_cases("input-range", cases, {}, jobs)
+    return config, "Matching frame at 200, 400 and 600 mV peak at the gate (wake deck).", \
+        table(["case", "corner"] + WAKE_FIGURES, figure_rows(cases, results, WAKE_FIGURES))
+
+
+def phases(jobs):
+    cases = []
+    for deck, level, corner in (("benches/wake.sp", 60, "ss_cold"), ("benches/wake.sp", 60, "ff_hot"),
+                                ("benches/wake50.sp", 50, "ss_hot_low")):
+        for step in range(8):
+            start = f"{FRAME_START_US + step * SLICER_PERIOD_US / 8:.5f}u"
+            cases.append(Case(f"phase{step}_{level}mv", deck, corner,
+                              {f"tframe={FRAME_START_US}u": f"tframe={start}",
+                               f"let tframe = {FRAME_START_US}u": f"let tframe = {start}"}))
+    corners = {"ss_hot_low": CROSSINGS["ss_hot_low"]}
+    results, config = run_cases("phases", cases, corners, jobs)
+    names = ["chain_delay_ns", "flag_delay_us"]
+    return config, (f"Frame start stepped over one slicer period in eighths (31.25 ns) from {FRAME_START_US} us, "
+                    "60 mV at ss_cold and ff_hot, 50 mV at ss, 85 C, 1.62 V."), \
+        table(["case", "corner"] + names, figure_rows(cases, results, names))
+
+
+def back_to_back(jobs):
+    cases = [Case("back_to_back", "benches/back_to_back.sp", "ss_cold")]
+    results, config = run_cases("back-to-back", cases, {}, jobs)
+    names = ["flag_before_second", "flag_delay_us"]
+    return config, "Frame for 0xB5 followed at once by one for 0xB4, 60 mV (back_to_back deck).", \
+        table(["case", "corner"] + names, figure_rows(cases, results, names))
+
+
+def margins(jobs, sigma_mv):
+    cases = []
+    for corner in MARGIN_CORNERS:
+        cases.append(Case("offset_nominal", "benches/offset.sp", corner))
+        cases.append(Case("step_60mv", "benches/det_margin.sp", corner))
+        cases.append(Case("step_50mv", "benches/det_margin.sp", corner, {"amp_gate=60m": "amp_gate=50m"}))
+    results, config = run_cases("margins", cases, MARGIN_CORNERS, jobs)
+    rows = []
+    for corner in MARGIN_CORNERS:
+        chain = results["offset_nominal@" + corner]["figures"].get("threshold_mv")
+        alone = results["step_60mv@" + corner]["figures"].get("threshold_mv")
+        for level in (60, 50):
+            step = results[f"step_{level}mv@{corner}"]["figures"].get("step_mv")
+            row = [corner, level, number(step), number(alone), number(chain)]
+            if step is None or chain is None:
+                rows.append(row + ["none"] * 4)
+                continue
+            theta, lower, upper, smaller = threshold_margins(step, chain, sigma_mv)
+            rows.append(row + [f"{theta:.2f}", f"{lower:.1f}", f"{upper:.1f}", f"{smaller:.1f}"])
+    header = ["corner", "mV", "step", "threshold alone", "threshold chain", "theta", "lower sigma",
+              "upper sigma", "smaller"]
+    return config, (f"Detector step (det_margin deck) and the chain's nominal threshold (offset deck), "
+                    f"margins in units of a {sigma_mv} mV offset sigma."), table(header, rows)
+
+
+def crossings(jobs):
+    cases = [Case(bench, f"benches/{bench}.sp", corner) for corner in CROSSINGS for bench in BLOCK_BENCHES]
+    results, config = run_cases("crossings", cases, CROSSINGS, jobs)
+    rows = []
+    for case in cases:
+        result = results[case.label + "@" + case.corner]
+        verdicts = [re.sub(r" at \S+$", "", line[4:]) for line in result["verdicts"]] or \
+            ["; ".join(f"{key} {number(value)}" for key, value in result["figures"].items()
+                       if key in ("errors", "delay_ns", "margin_mv"))] or ["no figure"]
+        if "error" in result:
+            verdicts.append("run failed: " + " ".join(result["error"]))
+        for verdict in verdicts:
+            rows.append([case.bench, case.corner, verdict])
+    return config, "Each block's shortest bench once at the crossings of the specification's ranges.", \
+        table(["bench", "corner", "result"], rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings"])
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--sigma-mv", type=float, default=0.91,
+                        help="offset sigma that the margins are counted in")
+    parser.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted",
+                        help="simulate the drawn cells extracted, or every cell from its schematic")
+    args = parser.parse_args(argv)
+    global SCHEMATIC
+    SCHEMATIC = args.netlist == "schematic"
+    runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
+               "crossings": crossings}
+    if args.sweep == "margins":
+        config, title, body = margins(args.jobs, args.sigma_mv)
+    else:
+        config, title, body = runners[args.sweep](args.jobs)
+    os.makedirs(os.path.join(ROOT, "doc", "sweeps"), exist_ok=True)
+    path = os.path.join(ROOT, "doc", "sweeps", args.sweep + ".txt")
+    with open(path, "w") as out:
+        out.write(f"Written by scripts/sweep.py {args.sweep} (make {args.sweep}) from "
+                  f"signoff sim runs on the {source_of(config)}.\n{title}\n\n{body}\n")
+    print(open(path).read())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

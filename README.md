@@ -42,15 +42,27 @@ Two commands do the whole set-up. The first builds everything from source and ru
 make wake
 ```
 
-The second runs the tests: the measurement scripts' own tests, then the whole sign-off, with every bench at every corner and the correlator's RTL cases.
+The second runs the tests: the measurement scripts' own tests, then the whole sign-off of the drawn core (`signoff/core.toml`: DRC, LVS, extraction and one row on each drawn block) and of the channel (`signoff/coewake.toml`: every bench at every corner, the correlator's RTL cases and the planted faults).
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make all` and `make test`, and prints `signoff/pending` and each bench's CPU time.
+CI runs `.ci/run`, which installs what it uses, runs `make all` and `make test`, and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog (iverilog and vvp), GNU make and Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT` (sky130A). `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sweeps that close the corners run outside CI, because together they take several CPU hours. Each records its figures, failures too, in `doc/sweeps/` (`SWEEP_JOBS=N` runs N at once, and `SWEEP_NETLIST=schematic` simulates every cell from its schematic):
+
+| Target | Runs |
+|---|---|
+| `make input-range` | a matching frame at 200, 400 and 600 mV at tt and ss_cold, with the flag and the sample counts of the lone bits |
+| `make phases` | the frame start stepped over one slicer period in eight steps, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV |
+| `make back-to-back` | a frame for 0xB5 followed at once by a matching one, at ss_cold |
+| `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at the passives' corners against the transistors' |
+
+`make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`.
+
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen and KLayout, Icarus Verilog (iverilog and vvp), GNU make and Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT` (sky130A). The Makefile stops with a message when `PDK_ROOT` or one of the tools is missing. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -70,12 +82,13 @@ Cdec must lie between 100 pF and 1 nF. The lower bound keeps the carrier on `vga
 
 | Folder | Contents |
 |---|---|
-| schematic/ | leaf cells: device tables (CELL.py), the xschem schematics and symbols that generate.py writes from them |
+| schematic/ | leaf cells as xschem schematics and symbols: det_pair and ota drawn by hand, and fbnet, slicer and reference written by generate.py from their device tables (CELL.py) |
+| layout/ | core.tcl, the Magic script that draws det_pair and ota |
 | spice/ | the levels above the leaves: core.spice and coewake.spice |
 | rtl/ | the correlator in SystemVerilog |
 | benches/ | ngspice benches, one for each row, and the whole-channel fixture |
 | gmid/ | gm/ID tables and their generator (`make gmid`) |
-| scripts/ | frame and address generator, CPU report, carrier step check |
-| tests/ | script tests, the correlator's RTL testbench, and the frames and address in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review and design failures |
+| scripts/ | frame and address generator, CPU report, carrier step check, corner sweeps, schematic and layout pictures |
+| tests/ | script tests, the correlator's RTL testbench, the frames and address in tests/cases, and the planted faults' patches in tests/faults |
+| signoff/ | the sign-off configurations (coewake.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | design notes, design review, design failures, the sweeps' records (sweeps/) and the pictures |

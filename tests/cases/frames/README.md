@@ -1,11 +1,12 @@
 # Frames
 
-Each file holds one frame as it is sent on air. The `addr` line gives the address that the frame carries, and the `bits` line gives its ten bits in the order they are sent (start bit, address MSB first, stop bit). A 1 is carrier on for 2 us and a 0 is carrier off. The node address is 0xB4 unless the table says otherwise.
+Each file holds one frame, or frames sent one after the other, as they go on air. Each frame is an `addr` line, the address that the frame carries, and a `bits` line, its ten bits in the order they are sent (start bit, address MSB first, stop bit). A 1 is carrier on for 2 us and a 0 is carrier off. The node address is 0xB4 unless the table says otherwise.
 
 | File | Frame address | Used for |
 |---|---|---|
 | wake.txt | 0xB4 | matching frame, flag must rise |
 | near.txt | 0xB5 | one bit away (the last address bit), flag must stay low |
+| back_to_back.txt | 0xB5, then 0xB4 | a frame for another node followed at once by a matching frame, flag must rise after the second only |
 | midframe.txt | 0x36 | a frame already under way when the correlator arms, with the node address set to 0xB0 |
 
 The midframe case matters because the 0x36 frame, read from its fourth bit on with idle after it, looks like a complete frame for 0xB0 (`1 10110000 0`). The correlator must not read it as one when it arms during the start bit.
