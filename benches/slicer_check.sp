@@ -37,7 +37,9 @@ x9 vdd 0 k9 vdd p9 n9 q9 slicer
 .control
 set num_threads=1
 save v(k8) v(q7) v(q8) v(q9) i(vdd8)
-tran 0.5n 3.1u
+* the latch regenerates in well under a nanosecond, and steps of 0.4 ns across it flipped a
+* 1 mV decision at ff, 1.98 V and -40 C, so the step is held to 0.1 ns
+tran 0.5n 3.1u 0 0.1n
 
 * supply current of one slicer over the twelve decisions
 meas tran i8 avg i(vdd8) from=100n to=3.1u

@@ -53,7 +53,7 @@ The slope factor of these devices at 5 uA is near 1.7, higher than the textbook 
 
 At 1.62 V, -40 C and ss, with ``vgate`` at the reference's 0.839 V and 0.75 uA into ``ibias``, an operating point of det_pair alone puts ``det`` at 0.236 V. The sinks then have 0.236 V across them against a Vdsat of 0.087 V, a margin of 0.149 V, and the detectors have 1.38 V against 0.039 V.
 
-Both margins must be at least four offset sigmas. With the measured chain sigma of 0.91 mV that is 3.6 mV, so the smallest margin (5.7 mV) holds 6.3 sigma. At 50 mV the step shrinks roughly with the square of the amplitude, to about 9.9 mV at ff and 85 C, which leaves an upper margin near 1.9 mV there, so ``wake_50mv`` is at risk at ff_hot.
+Both margins must be at least four offset sigmas. With the chain's largest measured sigma of 0.96 mV (drawn core extracted) that is 3.9 mV, so the smallest margin at 60 mV (5.7 mV) holds 6.0 sigma. ``make margins`` prints every corner, with the chain's own threshold. At 50 mV the step shrinks roughly with the square of the amplitude, to about 9.9 mV at ff and 85 C, which leaves an upper margin near 1.9 mV there, so ``wake_50mv`` is at risk at ff_hot.
 
 Amplifier
 =========
@@ -339,7 +339,8 @@ Results
 come through 10 kohm at common modes of 0.7, 0.8 and 0.95 V, with a differential input of
 +1 mV or -1 mV that changes sign in a fixed pattern of twelve cycles. The bench reads ``q``
 100 ns after each rising edge and counts the wrong decisions. The delay is taken from the 0.8 V
-crossing of ``clk`` at the pin to the 0.8 V crossing of ``q``.
+crossing of ``clk`` at the pin to the 0.8 V crossing of ``q``. The time step is held to 0.1 ns,
+because the latch regenerates in well under a nanosecond (``doc/failures.rst``).
 
 .. list-table:: ``signoff sim signoff/coewake.toml slicer_check --corner CORNER`` (schematic)
    :header-rows: 1
@@ -349,16 +350,16 @@ crossing of ``clk`` at the pin to the 0.8 V crossing of ``q``.
      - clk to q (ns)
      - Wrong decisions of 36
    * - tt
-     - 0.49
+     - 0.48
      - 2.5
      - 0
    * - ss_cold
      - 0.40
-     - 3.6
+     - 4.0
      - 0
    * - ff_hot
-     - 0.72
-     - 2.0
+     - 0.69
+     - 1.9
      - 0
 
 The current is the average at 4 MHz, clock buffer included, against a budget of 3 uA. With
@@ -801,7 +802,9 @@ The ramp's step of 0.5 mV a clock adds its quantisation, about 0.14 mV rms, to e
 
 Once the old figure's ``vgate`` drift is taken off, the two agree within one ramp step (0.5 mV new, 0.33 mV old) in every run. The largest single difference is the second seed at -40 C, where the old run read 1.88 mV with 1.54 mV of it drift, and the new one reads 0.07 mV. The new figure reads 0.23 mV lower on average over the nine seeded runs (at most 0.46 mV), which is within the two benches' quantisation. The runs were ``signoff sim signoff/coewake.toml offset --corner tt --samples 0`` and ``--samples 3``, at ``--at temp=-40,27,85``, of each deck.
 
-The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
+The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. With 30 fixed-seed mismatch samples at tt (``signoff sim signoff/coewake.toml offset --corner tt``, drawn core extracted), the sigma is 0.96, 0.92 and 0.93 mV at -40, 27 and 85 C, under the specification's 1.5 mV and its 1.0 mV stretch, and the means are 0.22, 0.15 and 0.27 mV. The samples are seeded, so CI repeats these figures.
+
+The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
 
 fbnet current
 -------------

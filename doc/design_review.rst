@@ -119,7 +119,7 @@ The first cut, with every transistor row met on the schematic at three corners, 
      - A matching frame at 600 mV peak at the gate is missed at tt (run). ``det`` rises by 0.55 V and falls back at its sink's I/C, and the folding sinks (9 uA) carry less than the tail (14 uA), so the fully steered pair cuts off a cascode and the outputs sit at the rails for about 1.5 us. Lone 0 bits then read 2 of their 8 samples, where the bit vote needs 5.
      - serious
      - Measured and recorded, with the fix deferred until the specification stands, because the direct cures cost about 24 uA (both detector sinks doubled, the folding sinks raised above the tail) and a clamp or slew boost needs its own review.
-     - ``wake`` prints the sample counts of its lone bits, and ``make input-range`` runs 200, 400 and 600 mV at tt and ss_cold (results in the design notes).
+     - ``wake`` prints the sample counts of its lone bits, and ``make input-range`` runs 100, 150, 200, 400 and 600 mV at tt and ss_cold (results in the design notes).
    * - C2
      - The offset figure, V(det) at the trip less V(det) before the ramp, includes any drift of ``vgate`` during the ramp, up to 0.28 mV at -40 C over the 30 samples.
      - minor

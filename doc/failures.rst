@@ -73,3 +73,8 @@ Diffusion too far from a tap in the OTA
 ---------------------------------------
 
 The first OTA rows had one tap strip each, and Magic's full rules flagged LU.3 (diffusion more than 15 um from a tap) on the input pair and the tall tail rows. Every row now has its own tap strip, rows taller than 12 um a second one above, and the input pair vertical taps between its groups.
+
+Slicer decision flipped by long time steps
+------------------------------------------
+
+The first ``make crossings`` run with the drawn core read one wrong decision of 36 in ``slicer_check`` at ff, 1.98 V, -40 C with resistors and capacitors high: the first decision of the slicer at 0.95 V common mode, with 1 mV at its input. Around that decision the simulator took steps of about 0.4 ns across the latch's regeneration, and the order of ``sp`` and ``sn`` reversed between 100.16 and 100.61 ns. With the largest step held to 0.2, 0.1 and 0.05 ns the same case read no errors and a delay of 2.12, 2.18 and 2.19 ns (2.03 ns before). The bench now holds the step to 0.1 ns.

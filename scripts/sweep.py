@@ -73,6 +73,7 @@ def corner_block(name, process, vdd, temp, rc):
 
 
 def write_config(folder, cases, corners):
+    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, CONFIG)) as source:
         text = source.read()
     text = "# Written by scripts/sweep.py from signoff/coewake.toml\n" + text + "\n"
@@ -187,9 +188,9 @@ def figure_rows(cases, results, names):
 
 def input_range(jobs):
     cases = [Case(f"range_{level}", "benches/wake.sp", corner, {"amp_gate=60m": f"amp_gate={level}m"})
-             for level in (200, 400, 600) for corner in ("tt", "ss_cold")]
+             for level in (100, 150, 200, 400, 600) for corner in ("tt", "ss_cold")]
     results, config = run_cases("input-range", cases, {}, jobs)
-    return config, "Matching frame at 200, 400 and 600 mV peak at the gate (wake deck).", \
+    return config, "Matching frame at 100, 150, 200, 400 and 600 mV peak at the gate (wake deck).", \
         table(["case", "corner"] + WAKE_FIGURES, figure_rows(cases, results, WAKE_FIGURES))
 
 
@@ -256,16 +257,18 @@ def crossings(jobs):
             verdicts.append("run failed: " + " ".join(result["error"]))
         for verdict in verdicts:
             rows.append([case.bench, case.corner, verdict])
-    return config, "Each block's shortest bench once at the crossings of the specification's ranges.", \
-        table(["bench", "corner", "result"], rows)
+    return config, ("Each block's shortest bench once at the crossings of the specification's ranges. "
+                    "The verdict lines are signoff sim's own, which say 'on the schematic' whichever "
+                    "netlists it simulated."), table(["bench", "corner", "result"], rows)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
-    parser.add_argument("--sigma-mv", type=float, default=0.91,
-                        help="offset sigma that the margins are counted in")
+    parser.add_argument("--sigma-mv", type=float, default=0.96,
+                        help="offset sigma that the margins are counted in, by default the largest of the "
+                             "offset row's three at tt (0.96 mV at -40 C, drawn core extracted)")
     parser.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted",
                         help="simulate the drawn cells extracted, or every cell from its schematic")
     args = parser.parse_args(argv)

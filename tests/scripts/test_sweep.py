@@ -47,3 +47,14 @@ def test_corner_block_names_its_passives():
     block = sweep.corner_block("ff_rc_high_hot", "ff", 1.98, 85, "high")
     assert 'process = "ff"' in block and "temp = 85" in block and 'res = "high"' in block and 'cap = "high"' in block
     assert "res" not in sweep.corner_block("tt_p27", "tt", 1.8, 27, None)
+
+
+def test_config_of_unchanged_decks_goes_into_a_new_folder(tmp_path):
+    # a sweep of benches run as they stand writes no deck copy, so the folder must be made for the config alone
+    folder = tmp_path / "sweeps" / "crossings"
+    cases = [sweep.Case("ota_ol", "benches/ota_ol.sp", "ss_cold_high")]
+    path = sweep.write_config(str(folder), cases, {"ss_cold_high": ("ss", 1.98, -40, None)})
+    with open(path) as written:
+        text = written.read()
+    assert text.startswith("# Written by scripts/sweep.py") and 'name = "ss_cold_high"' in text
+    assert not (folder / "decks").exists()

@@ -54,7 +54,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 
 | Target | Runs |
 |---|---|
-| `make input-range` | a matching frame at 200, 400 and 600 mV at tt and ss_cold, with the flag and the sample counts of the lone bits |
+| `make input-range` | a matching frame at 100, 150, 200, 400 and 600 mV at tt and ss_cold, with the flag and the sample counts of the lone bits |
 | `make phases` | the frame start stepped over one slicer period in eight steps, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV |
 | `make back-to-back` | a frame for 0xB5 followed at once by a matching one, at ss_cold |
 | `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
