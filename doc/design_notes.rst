@@ -224,28 +224,39 @@ and ff_hot, within 3 degrees of the bench's figures.
 Results
 -------
 
-These figures come from the schematic netlists, from
-``signoff sim signoff/coewake.toml BENCH --corner CORNER`` for each bench and corner.
+These figures come from the drawn OTA and det_pair, extracted, with fbnet and the slicer from their
+schematics, by ``signoff sim signoff/coewake.toml BENCH --corner CORNER`` for each bench and corner.
 
 =========================  =====  =======  ======  =====
 Figure                     tt     ss_cold  ff_hot  Row
 =========================  =====  =======  ======  =====
 ``ota_ol.gain_db``         66.7   68.3     65.4    >= 50
-``ota_ol.idd_ua``          23.6   22.6     24.3
-``amp_loop.pm_deg``        98.6   94.8     103.1   >= 60
+``ota_ol.idd_ua``          23.5   22.5     24.2
+``amp_loop.pm_deg``        117.6  114.7    101.7   >= 60
 ``amp_loop.loop_gain_db``  25.0   26.2     24.2
 ``amp_loop.acl_db``        29.46  29.53    29.40
-``amp_loop.bw_mhz``        0.88   0.74     1.09
-``cmfb_loop.pm_deg``       108.5  101.6    106.7   >= 45
+``amp_loop.bw_mhz``        0.79   0.68     0.96
+``cmfb_loop.pm_deg``       103.4  103.9    97.4    >= 45
 =========================  =====  =======  ======  =====
 
-The amplifier's loop crosses unity near 4.5 MHz and the common-mode loop near 1.3 MHz. The
-closed-loop gain is 5.7% under the resistor ratio, mostly because of the DC loop gain of 25 dB.
+The closed-loop gain is 5.7% under the resistor ratio, mostly because of the DC loop gain of 25 dB.
 Rf's 5.7 Mohm, not the CMFB divider, is the main load that limits that loop gain. The closed-loop
-response peaks by 0.5 dB at tt and 0.7 dB at ss_cold, and a 30 mV step at the detector gate
-overshoots by 7.5% (tt) and 8.5% (ss_cold) at the output.
+response peaks by 0.46, 0.68 and 0.30 dB at tt, ss_cold and ff_hot.
 
-With 30 mismatch samples at tt (``--samples 30`` on ``ota_ol``), the input-referred offset read
+Extracted, the amplifier's loop crosses unity at 1.05, 1.95 and 0.99 MHz (tt, ss_cold, ff_hot)
+and the common-mode loop at 0.49, 0.66 and 0.42 MHz. On the schematic netlists (the same runs with
+``--schematic``) the two crossed at 4.9, 5.2 and 4.6 MHz and at 1.4, 1.5 and 1.1 MHz, with phase
+margins of 98.0, 94.4 and 102.3 degrees, and the closed-loop bandwidth was 0.89, 0.74 and 1.10 MHz.
+The outputs' wiring sets the difference: each output net carries about 140 fF in the extraction,
+25 fF of it to the other output and 19 to 27 fF each to a PMOS cascode's source, a folding
+node, the load gate line and the CMFB amplifier's tail. With
+the output nets' capacitors removed from a scratch copy of the extracted OTA, the loop crossed at
+4.0 MHz again at tt. The lower crossing adds phase margin and takes the closed-loop bandwidth down
+by 8 to 13%, which lengthens the chain's delay to the threshold (Frame timing). On the
+schematic, a 30 mV step at the detector gate overshot by 7.5% (tt) and 8.5% (ss_cold) at the
+output.
+
+On the schematic, with 30 mismatch samples at tt (``--samples 30`` on ``ota_ol``), the input-referred offset read
 from the servo has a sigma of 0.50 mV. The pair gives 0.45 mV of that, and the sinks, loads and
 CMFB sense devices give about 0.13, 0.07 and 0.07 mV. The output common mode has a sigma of
 15 mV, and the gain stays between 66.2 and 67.0 dB.
@@ -804,6 +815,8 @@ Once the old figure's ``vgate`` drift is taken off, the two agree within one ram
 
 The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. With 30 fixed-seed mismatch samples at tt (``signoff sim signoff/coewake.toml offset --corner tt``, drawn core extracted), the sigma is 0.96, 0.92 and 0.93 mV at -40, 27 and 85 C, under the specification's 1.5 mV and its 1.0 mV stretch, and the means are 0.22, 0.15 and 0.27 mV. The samples are seeded, so CI repeats these figures.
 
+The bench lets the simulator choose its step up to 50 ns, and the slicer decides at the clock edges. With the largest step held to 1 ns and to 0.1 ns in scratch copies, three seeded runs at 27 C gave the same figure within 0.1 uV (``signoff sim signoff/coewake.toml offset --corner tt --samples 3``, extracted).
+
 The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
 
 fbnet current
@@ -836,11 +849,11 @@ The current lowers the threshold by 0.31 to 0.48 mV, against the plan's budget o
 Input range
 -----------
 
-A strong carrier lifts ``det`` by far more than the threshold, and the chain must come back out of it within the next bit. The correlator votes on samples 3 to 5 of each bit, so with one sample kept for the slicer's phase, a lone 0 after a 1 must read at least 5 of its 8 samples at ``q``, and a lone 1 at least 6. 0xB4 has lone 0s in bits 2 and 5 and a lone 1 in bit 6, and ``wake`` prints how many samples of each read right (``lone0_bit2``, ``lone0_bit5``, ``lone1_bit6``). At 60 mV every one reads all 8 at tt, and all 7 or 8 at ss_cold over every slicer phase (``make phases``).
+A strong carrier lifts ``det`` by far more than the threshold, and the chain must come back out of it within the next bit. The correlator votes on samples 3 to 5 of each bit, so with one sample kept for the slicer's phase, a lone 0 after a 1 must read at least 5 of its 8 samples at ``q``, and a lone 1 at least 6. 0xB4 has lone 0s in bits 2 and 5 and a lone 1 in bit 6, and ``wake`` prints how many samples of each read right (``lone0_bit2``, ``lone0_bit5``, ``lone1_bit6``). At 60 mV every one reads all 8 at tt (``wake``), 6 to 8 at ss_cold and 7 or 8 at ff_hot over the eight slicer phases of ``make phases``.
 
-``make input-range`` runs the matching frame at 200, 400 and 600 mV (nominal) at tt and ss_cold, on the schematic netlists (``doc/sweeps/input-range.txt``). The fixture scales the source from its 60 mV calibration, and the gate reads about 8% more than nominal at these levels.
+``make input-range`` runs the matching frame at 100, 150, 200, 400 and 600 mV (nominal) at tt and ss_cold, with det_pair and the OTA extracted (``doc/sweeps/input-range.txt``). The fixture scales the source from its 60 mV calibration, and the gate reads 3 to 18% more than nominal at these levels.
 
-.. list-table:: Matching frame at high carrier levels (schematic)
+.. list-table:: Matching frame at high carrier levels (extracted, ``make input-range``)
    :header-rows: 1
 
    * - Level at the gate
@@ -848,38 +861,73 @@ A strong carrier lifts ``det`` by far more than the threshold, and the chain mus
      - Flag delay
      - Lone 0s (bits 2 and 5)
      - Lone 1 (bit 6)
-   * - 216 mV
+   * - 103 mV
      - tt
-     - 0.363 us
-     - 5 and 5
+     - 0.413 us
+     - 6 and 6
      - 8
-   * - 220 mV
+   * - 105 mV
      - ss_cold
-     - 0.363 us
+     - 0.413 us
+     - 6 and 6
+     - 8
+   * - 161 mV
+     - tt
+     - 0.413 us
+     - 6 and 6
+     - 8
+   * - 167 mV
+     - ss_cold
+     - 0.413 us
      - 4 and 4
      - 8
-   * - 436 mV
+   * - 223 mV
+     - tt
+     - 0.413 us
+     - 4 and 4
+     - 8
+   * - 231 mV
+     - ss_cold
+     - no flag
+     - 3 and 3
+     - 8
+   * - 465 mV
      - tt
      - no flag
      - 3 and 3
      - 8
-   * - 438 mV
+   * - 473 mV
      - ss_cold
      - no flag
-     - 2 and 2
+     - 0 and 0
      - 8
-   * - 649 mV
+   * - 694 mV
      - tt
      - no flag
-     - 2 and 2
+     - 1 and 1
      - 8
-   * - 653 mV
+   * - 703 mV
      - ss_cold
      - no flag
      - 0 and 0
      - 8
 
-The largest level that still wakes is about 220 mV at the gate, and at ss_cold even that leaves no sample to spare, since its lone 0s read only 4 samples and the flag rose because the vote's three samples happened to fall on them. 400 mV and 600 mV are missed at both corners. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The ``input_range`` row of the pending list keeps the case.
+With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 167 mV (ss_cold) and 223 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 231 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 223 mV and 3 at 231 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The ``input_range`` row of the pending list keeps the case.
+
+Corners
+-------
+
+Four make targets close the corners outside CI. Each runs ``signoff sim`` on a configuration of its own, with det_pair and the OTA extracted and the other cells from their schematics, and writes its figures, failures too, to ``doc/sweeps/``.
+
+``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (``doc/failures.rst``), and the slicer bench now holds its step to 0.1 ns.
+
+``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The ``wake50_margin_hot`` row of the pending list keeps the case.
+
+``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
+
+The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.413 and 0.632 us at ss_cold and between 0.444 and 0.663 us at ff_hot, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 283 to 285 ns and 294 to 301 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 597 to 602 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.726 and 0.944 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 56 ns and passes the budget of 0.75 us. It has the same cause as the small upper margin at 50 mV and 85 C, and the ``wake50_margin_hot`` row of the pending list keeps both.
+
+``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.413 us after the second ended.
 
 Carrier time steps
 ------------------
