@@ -4,8 +4,8 @@
 .include build/frames/wake.inc
 
 * The frame starts once the correlator has armed at every corner (ready, 96
-* clocks of hold-off, 64 zero samples). With the chain delay of 295 ns at tt
-* (drawn core extracted) the first threshold crossing falls at 60.259 us, 9 ns
+* clocks of hold-off, 64 zero samples). With the chain delay of 292 ns at tt
+* (drawn core extracted) the first threshold crossing falls at 60.256 us, 5 ns
 * after a slicer edge, which is the worst phase.
 .param ten=1u tframe=59.964u amp_gate=60m cdec=1n
 .param cal_start=22u cal_stop=23u

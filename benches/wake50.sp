@@ -4,9 +4,10 @@
 .include build/frames/wake.inc
 
 * The frame starts once the correlator has armed at every corner (ready, 96
-* clocks of hold-off, 64 zero samples). With the chain delay of 295 ns at tt
-* (drawn core extracted) the first threshold crossing falls at 60.259 us, 9 ns
-* after a slicer edge, which is the worst phase.
+* clocks of hold-off, 64 zero samples), at the same time as in the wake bench.
+* At 50 mV the chain takes 383 ns at tt to reach the threshold (drawn core
+* extracted), so the first crossing falls at 60.347 us, 96 ns after a slicer
+* edge; make phases steps the start over a whole slicer period.
 .param ten=1u tframe=59.964u amp_gate=50m cdec=1n
 .param cal_start=22u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0

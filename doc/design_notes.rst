@@ -711,7 +711,7 @@ The cell is 355.3 x 111.1 um, with 4785 fF of wiring capacitance. The divider st
 Checks and rows
 ---------------
 
-``signoff run signoff/core.toml`` (run while building, before CI) passed DRC with no violation in either deck, LVS for both cells (32 and 80 devices, 7 and 8 ports) and extraction, and met both rows at every corner.
+``signoff run signoff/core.toml``, in CI on a fresh clone, passed DRC with no violation in either deck, LVS for both cells (32 and 80 devices, 7 and 8 ports) and extraction, and met both rows at every corner.
 
 .. list-table:: ``signoff/core.toml``, extracted
    :header-rows: 1
@@ -741,34 +741,46 @@ Whole channel
 
 The whole-channel benches (``wake``, ``wake50``, ``near``, ``idle``, ``offset``) share the fixture ``benches/include/channel.inc``: the supply, ``en`` and the 4 MHz clock through 1 kohm with 2 ns edges, the address pins tied through 1 kohm, and the off-core L-match. The match is a 50 ohm source, a 0.8 pF series capacitor, a 100 nH shunt inductor with 12.6 ohm in series (Q of 20 at 400 MHz) returned to ``vgate``, 0.6 pF of pad and board capacitance on ``rf``, and Cdec of 1 nF, the largest that the ports allow. Every bench starts with ``en`` low and raises it at 1 us, and the correlator is the RTL through d_cosim.
 
-The carrier level is set for the gate, not the source. During the hold-off, a 1 us burst at a nominal level is measured at the gate by an ideal peak detector in the fixture, and the frame's level is scaled from it. ``wake`` at tt then reads 60.6 mV peak at the gate during the start bit, and ``wake50`` reads 50.3 mV.
+The carrier level is set for the gate, not the source. During the hold-off, a 1 us burst at a nominal level is measured at the gate by an ideal peak detector in the fixture, and the frame's level is scaled from it. ``wake`` at tt then reads 60.2 mV peak at the gate during the start bit, and ``wake50`` reads 49.9 mV (CI's run, drawn core extracted).
 
 The ``idle`` bench takes the channel's supply current from the transient with the clock running and no carrier, averaged over the last 10 us: 40.4 uA at tt, against the specification's 70 uA and the 44 uA budget, and 28.7 uA at ss_cold and 54.4 uA at ff_hot, where the beta multiplier's current has moved with temperature and the resistor corner (whole ``signoff run`` in CI).
 
 Frame timing
 ------------
 
-The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero samples). ``ready`` rises 8.8 us after ``en`` at tt and 15.5 us at ss_cold, so the benches send their frame at 60.014 us. That start puts the first threshold crossing at tt 9 ns after a slicer edge, the worst phase: the chain delay to the slicer's threshold is 246 ns at tt, so the first 1 is sampled 241 ns after the crossing, and the flag delay is 0.613 us against a budget of 0.225 to 0.75 us.
+The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero samples). ``ready`` rises 8.8 us after ``en`` at tt and 15.5 us at ss_cold (``startup``), so the benches send their frame at 59.964 us. That start puts the first threshold crossing at tt about 5 ns after a slicer edge, the worst phase: the chain's delay to the slicer's threshold is 292 ns at tt with the drawn core extracted, so the first 1 is sampled about 245 ns after the crossing, and the flag delay is 0.663 us against a budget of 0.225 to 0.75 us. The start was 60.014 us while the benches simulated the schematics, whose chain took 246 ns. At ss_cold the chain is 6 ns faster, its crossing falls just before an edge, and the flag comes a slicer period earlier. ``make phases`` steps the start over a whole period (Corners).
 
-.. list-table:: ``wake`` (schematic, ``signoff sim signoff/coewake.toml wake --corner CORNER``)
+.. list-table:: ``wake`` and ``wake50``, drawn core extracted (the whole ``signoff run`` in CI)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - chain delay to the threshold (ns)
-     - 246
-     - 238
-     - 252
+   * - chain delay to the threshold, 60 mV (ns)
+     - 292
+     - 285
+     - 295
    * - slicer-input step at 60 mV (mV)
-     - 457
-     - 533
-     - 390
-   * - flag delay (us)
-     - 0.613
-     - 0.613
-     - 0.613
+     - 452
+     - 532
+     - 389
+   * - flag delay, 60 mV (us)
+     - 0.663
+     - 0.413
+     - 0.663
+   * - lone 0s and lone 1 at 60 mV (samples of 8)
+     - 8, 8 and 8
+     - 6, 6 and 8
+     - 8, 8 and 7
+   * - chain delay to the threshold, 50 mV (ns)
+     - 383
+     - 355
+     - 425
+   * - flag delay, 50 mV (us)
+     - 0.663
+     - 0.663
+     - 0.663
 
 Offset
 ------
@@ -932,14 +944,14 @@ The flag delay moves by one step for each step of the start and jumps by a slice
 Carrier time steps
 ------------------
 
-The time step is set by the truncation-error tolerance. With ``.option trtol=0.3`` the whole-channel benches take about 27 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``. On the schematic it gave 27.4 points a cycle and a slicer-input step of 457.08 mV, against 39.9 points a cycle and 456.03 mV, an error of +0.23%, within the 1% allowed. The flag delay was 0.613 us in both runs.
+The time step is set by the truncation-error tolerance. With ``.option trtol=0.3`` the whole-channel benches take about 27 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``. With the drawn core extracted it gave 27.5 points a cycle and a slicer-input step of 452.95 mV, against 39.7 points a cycle and 452.89 mV, an error of +0.014%, within the 1% allowed, and a flag delay of 0.663 us in both runs. The finer run took 557 CPU s against 385. On the schematic netlists the same check had given 27.4 and 39.9 points a cycle and an error of +0.23%.
 
 Simulation time
 ---------------
 
-The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at the end of every deck) in the whole ``signoff run`` on 8 cores, where other runs shared the machine. CI prints the same table from its own run (``scripts/bench_cpu.py``).
+The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at the end of every deck) in CI's whole ``signoff run`` on 8 cores, on a fresh clone, with det_pair and the OTA extracted. CI prints the same sums from its own run (``scripts/bench_cpu.py``).
 
-.. list-table:: CPU time of one run (s), schematic
+.. list-table:: CPU time of one run (s), drawn core extracted
    :header-rows: 1
 
    * - Bench
@@ -947,32 +959,32 @@ The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at
      - ss_cold
      - ff_hot
    * - ``wake``
-     - 564
-     - 537
-     - 579
+     - 366
+     - 356
+     - 369
    * - ``wake50``
-     - 575
-     - 545
-     - 538
+     - 364
+     - 350
+     - 363
    * - ``near``
-     - 646
-     - 619
-     - 651
+     - 419
+     - 399
+     - 403
    * - ``idle``
-     - 143
-     - 117
-     - 176
+     - 75
+     - 69
+     - 94
    * - ``startup``
-     - 4.5
-     - 4.6
-     - 4.5
+     - 2.7
+     - 2.6
+     - 2.6
    * - ``ota_ol``, ``amp_loop``, ``cmfb_loop``
-     - under 1
-     - under 1
-     - under 1
+     - under 1.2
+     - under 1.2
+     - under 1.2
    * - ``offset`` (90 mismatch runs at tt)
-     - 50 a run, 4458 in all
+     - 4.6 a run, 411 in all
      - not run
      - not run
 
-The whole run took 1632 s of wall time for its benches, and about 170 CPU minutes. Most of it is the carrier: each whole-channel bench spends about four fifths of its time in the 21.5 us from the frame start, at about 27 points a carrier cycle.
+The whole CI run (``.ci/run``: the build, the script tests, both sign-offs) took 811 s of wall time and 69 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The earlier CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs. The offset bench now runs without the correlator and starts its ramp at 2 us, which takes a run to about 5 CPU s on either netlist (Offset).

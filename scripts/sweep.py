@@ -32,6 +32,8 @@ WAKE_FIGURES = ["gate_peak_mv", "step_mv", "chain_delay_ns", "flag_delay_us",
 BLOCK_BENCHES = ["ota_ol", "amp_loop", "cmfb_loop", "startup", "slicer_check", "det_margin"]
 FRAME_START_US = 59.964
 SLICER_PERIOD_US = 0.25
+NO_VALUE = ("'none' marks a figure that the run did not print; the wake decks print an empty flag_delay_us "
+            "when the flag never rises (no crossing of half the supply).")
 
 
 class SweepError(RuntimeError):
@@ -190,7 +192,8 @@ def input_range(jobs):
     cases = [Case(f"range_{level}", "benches/wake.sp", corner, {"amp_gate=60m": f"amp_gate={level}m"})
              for level in (100, 150, 200, 400, 600) for corner in ("tt", "ss_cold")]
     results, config = run_cases("input-range", cases, {}, jobs)
-    return config, "Matching frame at 100, 150, 200, 400 and 600 mV peak at the gate (wake deck).", \
+    return config, ("Matching frame at 100, 150, 200, 400 and 600 mV peak at the gate (wake deck). "
+                    + NO_VALUE), \
         table(["case", "corner"] + WAKE_FIGURES, figure_rows(cases, results, WAKE_FIGURES))
 
 
@@ -205,9 +208,10 @@ def phases(jobs):
                                f"let tframe = {FRAME_START_US}u": f"let tframe = {start}"}))
     corners = {"ss_hot_low": CROSSINGS["ss_hot_low"]}
     results, config = run_cases("phases", cases, corners, jobs)
-    names = ["chain_delay_ns", "flag_delay_us"]
+    names = ["chain_delay_ns", "flag_delay_us", "lone0_bit2", "lone0_bit5", "lone1_bit6"]
     return config, (f"Frame start stepped over one slicer period in eighths (31.25 ns) from {FRAME_START_US} us, "
-                    "60 mV at ss_cold and ff_hot, 50 mV at ss, 85 C, 1.62 V."), \
+                    "60 mV at ss_cold and ff_hot, 50 mV at ss, 85 C, 1.62 V. "
+                    "The wake50 deck prints no lone-bit counts. " + NO_VALUE), \
         table(["case", "corner"] + names, figure_rows(cases, results, names))
 
 

@@ -14,23 +14,26 @@ coewake is an always-on OOK wake-up receiver channel for a sub-GHz radio SoC on 
 
 ## Results
 
-All figures come from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads), since no block is drawn yet. Each was made by the whole `signoff run signoff/coewake.toml` on the committed sources (the offset row by `signoff sim signoff/coewake.toml offset --corner tt`, with the same seeds), and CI repeats them.
+The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every bench simulates them extracted: Magic's extraction with parallel devices merged, wiring capacitance included. fbnet, the slicer and the reference are simulated from their schematic netlists, with junction areas and estimated wire loads. The figures come from the whole `signoff run signoff/coewake.toml` in CI on a fresh clone (signoff's own verdict lines say "on the schematic" whichever netlist it simulated), and CI repeats them, the offset samples included, since their seeds are fixed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| OTA open-loop DC gain (`ota_ol`) | at least 50 dB | 66.7 dB | 68.3 dB | 65.4 dB | schematic |
-| Closed-loop phase margin (`amp_loop`) | at least 60 deg | 98.6 | 94.8 | 103.1 | schematic |
-| CMFB phase margin (`cmfb_loop`) | at least 45 deg | 108.5 | 101.6 | 106.7 | schematic |
-| Chain offset sigma at the detector output (`offset`, 30 samples, tt only) | at most 1.5 mV | 0.88, 0.86 and 0.91 mV at -40, 27 and 85 C | not run | not run | schematic |
-| Flag delay after a matching frame, 60 mV (`wake`, worst phase at tt) | 0 to 1 us | 0.613 us | 0.613 us | 0.613 us | schematic |
-| Flag delay, 50 mV (`wake50`, stretch) | 0 to 1 us | 0.613 us | 0.613 us | 0.613 us | schematic |
-| Highest flag level, no carrier (`idle`) | at most 0.1 of vdd | 0 | 0 | 0 | schematic |
-| Highest flag level, frame 0xB5 (`near`) | at most 0.1 of vdd | 0 | 0 | 0 | schematic |
+| OTA open-loop DC gain (`ota_ol`) | at least 50 dB | 66.7 dB | 68.3 dB | 65.4 dB | OTA extracted, slicer schematic |
+| Closed-loop phase margin (`amp_loop`) | at least 60 deg | 117.6 | 114.7 | 101.7 | core extracted, fbnet and slicer schematic |
+| CMFB phase margin (`cmfb_loop`) | at least 45 deg | 103.4 | 103.9 | 97.4 | core extracted, fbnet and slicer schematic |
+| Chain offset sigma at the detector output (`offset`, 30 samples, tt only) | at most 1.5 mV | 0.96, 0.92 and 0.93 mV at -40, 27 and 85 C | not run | not run | core extracted, fbnet, slicer and reference schematic |
+| Flag delay after a matching frame, 60 mV (`wake`, worst phase at tt) | 0 to 1 us | 0.663 us | 0.413 us | 0.663 us | core extracted, the rest schematic |
+| Flag delay, 50 mV (`wake50`, stretch) | 0 to 1 us | 0.663 us | 0.663 us | 0.663 us | core extracted, the rest schematic |
+| Highest flag level, no carrier (`idle`) | at most 0.1 of vdd | 0 | 0 | 0 | core extracted, the rest schematic |
+| Highest flag level, frame 0xB5 (`near`) | at most 0.1 of vdd | 0 | 0 | 0 | core extracted, the rest schematic |
 | Reference settled after a supply ramp (`startup`) | at most 20 us | 2.0 us | 2.2 us | 1.7 us | schematic |
 | Reference settled after `en` rises (`startup`) | at most 20 us | 0.45 us | 0.79 us | 0.35 us | schematic |
-| Supply current, clock running (`idle`) | at most 70 uA at tt | 40.4 uA | 28.7 uA | 54.4 uA | schematic |
+| Supply current, clock running (`idle`) | at most 70 uA at tt | 40.4 uA | 28.7 uA | 54.4 uA | core extracted, the rest schematic |
 | Correlator RTL cases (`rtl_cases`, project row) | no failure | 0 of 99 | | | RTL |
 | vgate settled with 1 nF after `en` (`startup`, project row) | at most 20 us | 8.4 us | 13.8 us | 6.4 us | schematic |
+| Smaller threshold margin of det_pair alone at 60 mV (`det_margin`, `signoff/core.toml`) | at least 3.6 mV | 6.86 mV | 5.72 mV | 6.17 mV | det_pair extracted |
+
+The flag delay moves with the phase of the slicer clock: over a whole slicer period it lies between 0.41 and 0.66 us at 60 mV (ss_cold and ff_hot), and between 0.73 and 0.94 us at 50 mV at ss, 85 C, 1.62 V (`make phases`).
 
 The offset row is held at tt at three temperatures, as the specification asks. CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met or not built yet, with its reason. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
 
