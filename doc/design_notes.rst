@@ -53,7 +53,7 @@ The slope factor of these devices at 5 uA is near 1.7, higher than the textbook 
 
 At 1.62 V, -40 C and ss, with ``vgate`` at the reference's 0.839 V and 0.75 uA into ``ibias``, an operating point of det_pair alone puts ``det`` at 0.236 V. The sinks then have 0.236 V across them against a Vdsat of 0.087 V, a margin of 0.149 V, and the detectors have 1.38 V against 0.039 V.
 
-Both margins must be at least four offset sigmas. With the chain's largest measured sigma of 0.96 mV (drawn core extracted) that is 3.9 mV, so the smallest margin at 60 mV (5.7 mV) holds 6.0 sigma. ``make margins`` prints every corner, with the chain's own threshold. At 50 mV the step shrinks roughly with the square of the amplitude, to about 9.9 mV at ff and 85 C, which leaves an upper margin near 1.9 mV there, so ``wake_50mv`` is at risk at ff_hot.
+Both margins must be at least four offset sigmas. With the chain's largest measured sigma of 0.96 mV (drawn core extracted) that is 3.9 mV, so the smallest margin at 60 mV (5.7 mV) holds 6.0 sigma. ``make margins`` prints every corner, with the chain's own threshold. At 50 mV the step shrinks roughly with the square of the amplitude, and ``make margins`` measured 10.0 to 10.2 mV at 85 C against a threshold of 8.2 mV, an upper margin of only 1.8 to 2.1 sigma (Corners), which the pending list keeps as ``wake50_margin_hot``.
 
 Amplifier
 =========
@@ -351,7 +351,7 @@ come through 10 kohm at common modes of 0.7, 0.8 and 0.95 V, with a differential
 +1 mV or -1 mV that changes sign in a fixed pattern of twelve cycles. The bench reads ``q``
 100 ns after each rising edge and counts the wrong decisions. The delay is taken from the 0.8 V
 crossing of ``clk`` at the pin to the 0.8 V crossing of ``q``. The time step is held to 0.1 ns,
-because the latch regenerates in well under a nanosecond (``doc/failures.rst``).
+because the latch regenerates in well under a nanosecond (Design failures, Slicer decision flipped by long time steps).
 
 .. list-table:: ``signoff sim signoff/coewake.toml slicer_check --corner CORNER`` (schematic)
    :header-rows: 1
@@ -699,7 +699,7 @@ The OTA is drawn in rows, each described by a letter pattern, in two columns abo
 
 The input pair is ``|XABBA|ABBA|ABBA|ABBA|ABBAX|``: two-finger units of W 34 um, with one-finger dummies at both ends, in its own n-well tied to ``tail``, and vertical taps between the groups. With 9 + 9 sink units, exact common-centroid is impossible in one row, so the second sink row is exact and the first is off by a tenth of a slot. Every row has its own tap strip, and rows taller than 12 um a second one, which clears Magic's rule that diffusion lies within 15 um of a tap.
 
-The CMFB divider runs across the bottom: 16 strips of res_xhigh_po 340 um long, two for each 680 um unit, in ABBA order with a dummy strip at each edge tied to ``vss`` at both ends. The strips are straight and joined by metal. A first drawing used 162 strips of 34 um to fit beside the pair. The kit's model of this resistor is a subcircuit with its own nonlinear body and parasitic capacitors, so each strip cost about as much as a transistor, and an offset run took 26 CPU s against 11 CPU s now (``doc/failures.rst``).
+The CMFB divider runs across the bottom: 16 strips of res_xhigh_po 340 um long, two for each 680 um unit, in ABBA order with a dummy strip at each edge tied to ``vss`` at both ends. The strips are straight and joined by metal. A first drawing used 162 strips of 34 um to fit beside the pair. The kit's model of this resistor is a subcircuit with its own nonlinear body and parasitic capacitors, so each strip cost about as much as a transistor, and an offset run took 26 CPU s against 11 CPU s now (Design failures, Divider strips that slowed every extracted run).
 
 The cell is 355.3 x 111.1 um, with 4785 fF of wiring capacitance. The divider strips set the width. A single column of rows above them left a third of the cell empty, so the rows were split into the two columns, which left only a strip of about 238 x 13 um under the west column.
 
@@ -931,7 +931,7 @@ Corners
 
 Four make targets close the corners outside CI. Each runs ``signoff sim`` on a configuration of its own, with det_pair and the OTA extracted and the other cells from their schematics, and writes its figures, failures too, to ``doc/sweeps/``.
 
-``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (``doc/failures.rst``), and the slicer bench now holds its step to 0.1 ns.
+``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
 ``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The ``wake50_margin_hot`` row of the pending list keeps the case.
 
@@ -987,4 +987,4 @@ The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at
      - not run
      - not run
 
-The whole CI run (``.ci/run``: the build, the script tests, both sign-offs) took 811 s of wall time and 69 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The earlier CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs. The offset bench now runs without the correlator and starts its ramp at 2 us, which takes a run to about 5 CPU s on either netlist (Offset).
+The whole CI run (``.ci/run``: the build, the script tests, both sign-offs) on a fresh clone of 0698a4b took 811 s of wall time and 69 CPU minutes, and on one of 6e2aa55, which changed only comments and documents, 843 s and 71 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The earlier CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs. The offset bench now runs without the correlator and starts its ramp at 2 us, which takes a run to about 5 CPU s on either netlist (Offset).

@@ -153,7 +153,7 @@ The first cut, with every transistor row met on the schematic at three corners, 
    * - C8
      - The CI budget was set from one run (1307 s, 132 CPU minutes), while the notes recorded 1632 s and 170 CPU minutes. With extraction, the model and the flow, the run would pass 30 minutes on 8 cores, and a 2-core machine would pass CI's two hours.
      - serious
-     - The offset bench runs without the correlator from the operating point, and the input range and corner sweeps run outside CI as make targets. CI must stay under 30 minutes on 8 cores and 150 CPU minutes. With the core drawn and simulated extracted, ``.ci/run`` on a fresh clone took 811 s and 69 CPU minutes.
+     - The offset bench runs without the correlator from the operating point, and the input range and corner sweeps run outside CI as make targets. CI must stay under 30 minutes on 8 cores and 150 CPU minutes. With the core drawn and simulated extracted, ``.ci/run`` on fresh clones took 811 s and 69 CPU minutes (0698a4b) and 843 s and 71 CPU minutes (6e2aa55).
      - ``.ci/run`` prints its wall time and the CPU time of every process it ran.
    * - C9
      - At 50 mV, ss, 85 C and 1.62 V the chain takes about 0.7 us to reach the threshold, and the flag came 0.86 us after the frame at the bench's phase (run). A worse phase may come close to 1 us.
