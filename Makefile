@@ -114,3 +114,8 @@ SWEEP_NETLIST ?= extracted
 .PHONY: input-range phases back-to-back margins crossings
 input-range phases back-to-back margins crossings: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
+
+# correlator through the stock OpenROAD flow into build/flow, as the flow bench runs it
+.PHONY: flow
+flow:
+	bash flow/run.sh
