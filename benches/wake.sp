@@ -5,80 +5,19 @@
 
 * The frame starts once the correlator has armed at every corner (ready, 96
 * clocks of hold-off, 64 zero samples). With the chain delay of 292 ns at tt
-* (drawn core extracted) the first threshold crossing falls at 60.256 us, 5 ns
-* after a slicer edge, which is the worst phase.
-.param ten=1u tframe=59.964u amp_gate=60m cdec=1n
+* (drawn core extracted) the first threshold crossing falls at 60.264 us, 13 ns
+* after a slicer edge, near the worst phase. The start keeps the crossings of
+* the other corners 5 ns or more from an edge, where the decision would hang on
+* the solver's rounding; make phases steps the start over a whole period.
+.param ten=1u tframe=59.972u amp_gate=60m cdec=1n
 .param cal_start=22u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0
 .include benches/include/channel.inc
 xenv env 0 frame_wake tframe={tframe}
+vtframe tfr 0 dc {tframe}
 
 * trtol sets the carrier's time steps: 0.3 gives about 27 points a cycle
 .option trtol=0.3
 
-.control
-set num_threads=1
-let tframe = 59.964u
-save flag rf vgate vdd peak xdut.outp xdut.outn xdut.q
-tran 50n 81.5u 0 50n
-let half = 0.5 * vecmax(v(vdd))
-
-* gate level during the start bit
-let gate = v(rf) - v(vgate)
-meas tran gate_max max gate from=60.5u to=61.5u
-meas tran gate_min min gate from=60.5u to=61.5u
-let gate_peak_mv = (gate_max - gate_min) * 500
-
-* slicer-input step and the chain delay to the slicer's threshold
-let slicer_in = v(xdut.outn) - v(xdut.outp)
-meas tran idle_in avg slicer_in from=58u to=60u
-meas tran carrier_in avg slicer_in from=62u to=63.9u
-let step_mv = (carrier_in - idle_in) * 1000
-meas tran t_cross when slicer_in=0 rise=1 from=60u
-let chain_delay_ns = (t_cross - tframe) * 1e9
-
-* carrier points a cycle over the start bits (carrier on)
-let in_start = (time gt 60u) * (time lt 64u)
-let points_per_cycle = mean(in_start) * length(in_start) / 1600
-
-meas tran t_flag when v(flag)=$&half rise=1
-let flag_delay_us = (t_flag - tframe - 20u) * 1e6
-echo "gate_peak_mv = $&gate_peak_mv"
-echo "step_mv = $&step_mv"
-echo "chain_delay_ns = $&chain_delay_ns"
-echo "points_per_cycle = $&points_per_cycle"
-echo "flag_delay_us = $&flag_delay_us"
-rusage time
-
-* samples of the lone bits of 0xB4 as the correlator reads them
-* q only changes just after a rising clock edge, so the linearized points
-* 150 ns after each edge hold what the falling edge registers. Sample 0 is the
-* first 1 of the frame, and bit k spans samples 8k to 8k + 7.
-meas tran t_q1 when v(xdut.q)=$&half rise=1 from=60u
-let first = floor((floor(t_q1 / 250n) * 250n + 150n) / 50n + 0.5)
-set first = "$&first"
-set half = "$&half"
-linearize xdut.q
-let qlin = v(xdut.q)
-let first = $first
-let lone0_bit2 = 0
-let lone0_bit5 = 0
-let lone1_bit6 = 0
-let n = 0
-while n < 8
-  if qlin[first + (16 + n) * 5] < $half
-    let lone0_bit2 = lone0_bit2 + 1
-  end
-  if qlin[first + (40 + n) * 5] < $half
-    let lone0_bit5 = lone0_bit5 + 1
-  end
-  if qlin[first + (48 + n) * 5] > $half
-    let lone1_bit6 = lone1_bit6 + 1
-  end
-  let n = n + 1
-end
-echo "lone0_bit2 = $&lone0_bit2"
-echo "lone0_bit5 = $&lone0_bit5"
-echo "lone1_bit6 = $&lone1_bit6"
-.endc
+.include benches/include/frame_measure.inc
 .end

@@ -4,6 +4,8 @@ UNIT_R_LENGTH = 95
 REPLICA_UNITS = 6
 PMOS_UNIT = (4, 2)
 NMOS_UNIT = (4, 1)
+CASCODE_BIAS = (0.42, 8)
+MARGIN_UNITS = 6
 
 
 def build():
@@ -21,9 +23,16 @@ def build():
     cell.mos("nfet", "ME2", "enb", "en", "vss", "vss", 0.42, 0.15, "minimum")
 
     # core, 0.5 uA a branch
-    cell.mos("nfet", "MN1", "n1", "n1", "vss", "vss", *NMOS_UNIT, "unit, moderate inversion")
+    # The NMOS cascodes hold both sides' drains at one level, since drain-induced
+    # barrier lowering of the L = 1 units otherwise moved the current by 11% per volt
+    # of supply (ff, 85 C), and ready could not tell a settled core from a rising supply.
+    cell.mos("nfet", "MN1", "n1c", "n1", "vss", "vss", *NMOS_UNIT, "unit, moderate inversion")
+    cell.mos("nfet", "MNC1", "n1", "nc", "n1c", "vss", *NMOS_UNIT, "cascode, as the unit")
     for unit in "ABCD":
-        cell.mos("nfet", f"MN2{unit}", "p1", "n1", "rs", "vss", *NMOS_UNIT, "four units, K = 4")
+        cell.mos("nfet", f"MN2{unit}", "p1c", "n1", "rs", "vss", *NMOS_UNIT, "four units, K = 4")
+    cell.mos("nfet", "MNC2", "p1", "nc", "p1c", "vss", *NMOS_UNIT, "cascode, as MNC1")
+    pmos_unit("MPB", "nc", "cascode bias, 0.5 uA")
+    cell.mos("nfet", "MNB", "nc", "nc", "vss", "vss", *CASCODE_BIAS, "strong inversion, nc a Vov above n1")
     cell.res("res_high", "RC", "rs", "vss", "vss", 0.35, UNIT_R_LENGTH, "resistor unit, sets 0.5 uA")
     pmos_unit("MP1", "n1", "W/L 2, weak inversion for headroom at 1.62 V")
     cell.mos("pfet", "MP2", "p1", "p1", "vdd", "vdd", *PMOS_UNIT, "mirror unit")
@@ -71,7 +80,22 @@ def build():
     cell.mos("pfet", "MA3", "d", "d", "vdd", "vdd", *PMOS_UNIT, "mirror load")
     cell.mos("pfet", "MA4", "gp", "d", "vdd", "vdd", *PMOS_UNIT, "mirror load")
 
-    # ready = en and core running and vgate amplifier out of slew
+    # headroom replica: the core's stack with MARGIN_UNITS resistor units on top
+    cell.mos("pfet", "MH1", "h", "h", "vdd", "vdd", *PMOS_UNIT, "as MP2")
+    for index in range(MARGIN_UNITS):
+        plus = "h" if index == 0 else f"hr{index}"
+        minus = "hm" if index == MARGIN_UNITS - 1 else f"hr{index + 1}"
+        cell.res("res_high", f"RH{index + 1}", plus, minus, "vss", 0.35, UNIT_R_LENGTH,
+                 "six core units, six times the core's resistor drop")
+    cell.mos("nfet", "MHC", "hm", "nc", "hs", "vss", *NMOS_UNIT, "as MNC1")
+    cell.mos("nfet", "MHN", "hs", "n1", "vss", "vss", *NMOS_UNIT, "as MN1")
+    cell.mos("pfet", "MH2", "hok", "h", "vdd", "vdd", *PMOS_UNIT, "copy of the replica current")
+    cell.mos("nfet", "MH3", "hok", "n1", "vss", "vss", 3, 1, "three quarters of a unit")
+    cell.mos("nfet", "MX7", "hok", "enb", "vss", "vss", 0.42, 0.15, "keeps hok low while off")
+    cell.mos("pfet", "MQ15", "hbad", "hok", "vdd", "vdd", 0.42, 0.15, "minimum")
+    cell.mos("nfet", "MQ16", "hbad", "hok", "vss", "vss", 0.42, 0.15, "minimum")
+
+    # ready = en and core running and vgate amplifier out of slew and headroom
     # vok is high once the vgate side of the amplifier carries over a third of the tail
     cell.mos("pfet", "MQ1", "vok", "d", "vdd", "vdd", *PMOS_UNIT, "copy of the vgate side current")
     cell.mos("nfet", "MQ2", "vok", "n1", "vss", "vss", 2.6, 1, "a third of the tail, vgate within about 25 mV")
@@ -79,10 +103,12 @@ def build():
     cell.mos("nfet", "MQ4", "vslew", "vok", "vss", "vss", 0.42, 0.15, "minimum")
     cell.mos("pfet", "MQ5", "r1", "enb", "vdd", "vdd", 0.42, 8, "long L, slow rise filters start-up races")
     cell.mos("pfet", "MQ6", "r2", "cur", "r1", "vdd", 0.42, 8, "long L")
-    cell.mos("pfet", "MQ7", "r0", "vslew", "r2", "vdd", 0.42, 8, "long L")
+    cell.mos("pfet", "MQ7", "rh", "vslew", "r2", "vdd", 0.42, 8, "long L")
+    cell.mos("pfet", "MQ17", "r0", "hbad", "rh", "vdd", 0.42, 0.15, "minimum")
     cell.mos("nfet", "MQ8", "r0", "enb", "vss", "vss", 0.42, 0.15, "fast fall on en")
     cell.mos("nfet", "MQ9", "r0", "cur", "vss", "vss", 0.42, 0.15, "minimum")
     cell.mos("nfet", "MQ10", "r0", "vslew", "vss", "vss", 0.42, 0.15, "minimum")
+    cell.mos("nfet", "MQ18", "r0", "hbad", "vss", "vss", 0.42, 0.15, "minimum")
     cell.mim("CQ1", "r0", "vss", 22, 22, "1 pF, holds ready off for 1 to 3 us")
     cell.mos("pfet", "MQ11", "r3", "r0", "vdd", "vdd", 0.42, 0.15, "minimum")
     cell.mos("nfet", "MQ12", "r3", "r0", "vss", "vss", 0.42, 0.15, "minimum")
@@ -101,4 +127,7 @@ def build():
     cell.wire("CW9", "vok", "1f")
     cell.wire("CW10", "vslew", "1f")
     cell.wire("CW11", "ready", "5f", "route to the correlator")
+    cell.wire("CW12", "nc", "2f")
+    cell.wire("CW13", "h", "1f")
+    cell.wire("CW14", "hok", "1f")
     return cell

@@ -30,10 +30,10 @@ MARGIN_CORNERS = {
 WAKE_FIGURES = ["gate_peak_mv", "step_mv", "chain_delay_ns", "flag_delay_us",
                 "lone0_bit2", "lone0_bit5", "lone1_bit6"]
 BLOCK_BENCHES = ["ota_ol", "amp_loop", "cmfb_loop", "startup", "slicer_check", "det_margin"]
-FRAME_START_US = 59.964
+FRAME_START_US = 59.972
 SLICER_PERIOD_US = 0.25
-NO_VALUE = ("'none' marks a figure that the run did not print; the wake decks print an empty flag_delay_us "
-            "when the flag never rises (no crossing of half the supply).")
+NO_VALUE = ("'none' marks a figure that the run did not print; the frame decks print no flag_delay_us "
+            "when the flag never rises above half the supply.")
 
 
 class SweepError(RuntimeError):
@@ -204,14 +204,13 @@ def phases(jobs):
         for step in range(8):
             start = f"{FRAME_START_US + step * SLICER_PERIOD_US / 8:.5f}u"
             cases.append(Case(f"phase{step}_{level}mv", deck, corner,
-                              {f"tframe={FRAME_START_US}u": f"tframe={start}",
-                               f"let tframe = {FRAME_START_US}u": f"let tframe = {start}"}))
+                              {f"tframe={FRAME_START_US}u": f"tframe={start}"}))
     corners = {"ss_hot_low": CROSSINGS["ss_hot_low"]}
     results, config = run_cases("phases", cases, corners, jobs)
     names = ["chain_delay_ns", "flag_delay_us", "lone0_bit2", "lone0_bit5", "lone1_bit6"]
     return config, (f"Frame start stepped over one slicer period in eighths (31.25 ns) from {FRAME_START_US} us, "
                     "60 mV at ss_cold and ff_hot, 50 mV at ss, 85 C, 1.62 V. "
-                    "The wake50 deck prints no lone-bit counts. " + NO_VALUE), \
+                    + NO_VALUE), \
         table(["case", "corner"] + names, figure_rows(cases, results, names))
 
 
