@@ -114,3 +114,9 @@ SWEEP_NETLIST ?= extracted
 .PHONY: input-range phases back-to-back margins crossings
 input-range phases back-to-back margins crossings: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
+
+# behavioural model of the correlator and its sample stream
+.PHONY: model-tests
+model-tests:
+	$(PYTHON) -m pytest -q tests/model
+test: model-tests

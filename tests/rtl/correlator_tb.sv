@@ -218,18 +218,7 @@ module correlator_tb;
         // correlator reach its event control first, so the reset edge from
         // ready is seen as it would be by a real flip-flop.
         en = 1'b1;
-        dut.sample = '1;
-        dut.holdoff = '1;
-        dut.zeros = '1;
-        dut.receiving = '1;
-        dut.waived = '1;
-        dut.position = '1;
-        dut.votes = '1;
-        dut.framing_ok = '1;
-        dut.address_ok = '1;
-        dut.pending = '1;
-        dut.verdict = '1;
-        dut.flag = '1;
+        `include "registers_at_one.svh"
         #0 ready = 1'b0;
         #1;
         check({dut.sample, dut.holdoff, dut.zeros, dut.receiving, dut.waived, dut.position,

@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 out="${SIGNOFF_DIR:-$root/build/rtl}"
 mkdir -p "$out"
 
-iverilog -g2012 -Wall -o "$out/correlator_tb.vvp" \
+iverilog -g2012 -Wall -I "$root/tests/rtl" -o "$out/correlator_tb.vvp" \
     "$root/rtl/correlator.sv" "$root/tests/rtl/correlator_tb.sv"
 vvp -n "$out/correlator_tb.vvp" +frames="$root/tests/cases/frames" | tee "$out/correlator_tb.log"
 
