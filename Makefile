@@ -92,10 +92,10 @@ gmid:
 wake: all
 	signoff sim signoff/coewake.toml wake --corner tt
 
-# tests: measurement scripts, then the whole sign-off of the drawn core and of the channel
+# tests: measurement scripts and the model, then the whole sign-off of the drawn core and of the channel
 .PHONY: test
 test: all
-	$(PYTHON) -m pytest -q tests/scripts
+	$(PYTHON) -m pytest -q tests/scripts tests/model
 	status=0; for config in signoff/core.toml signoff/coewake.toml; do signoff run -v $$config || status=1; done; exit $$status
 
 # carrier time steps: the wake step at about 25 points a cycle against about 40, at tt
