@@ -78,3 +78,15 @@ Slicer decision flipped by long time steps
 ------------------------------------------
 
 The first ``make crossings`` run with the drawn core read one wrong decision of 36 in ``slicer_check`` at ff, 1.98 V, -40 C with resistors and capacitors high: the first decision of the slicer at 0.95 V common mode, with 1 mV at its input. Around that decision the simulator took steps of about 0.4 ns across the latch's regeneration, and the order of ``sp`` and ``sn`` reversed between 100.16 and 100.61 ns. With the largest step held to 0.2, 0.1 and 0.05 ns the same case read no errors and a delay of 2.12, 2.18 and 2.19 ns (2.03 ns before). The bench now holds the step to 0.1 ns.
+
+Reference current that followed the supply
+------------------------------------------
+
+On a 1 ms supply ramp with ``en`` tied high, ``ready`` rose at 1.09 V at ff and 85 C, while the reference core came within 5% of its running current only at 1.55 V (``ready_ramp``, schematic, before the fix; 1.40 V at ss_cold and 1.47 V at tt). "Settled" is taken against the current at the final supply, and the core's current rose by about 11% per volt of supply at ff and 85 C (a DC sweep of the reference alone), so no trip that tracks the devices could wait long enough. Scratch copies with ideal cascode gate voltages located the cause: an NMOS cascode on both core branches brought the slope to 1.2% per volt, a PMOS cascode on MP1 changed nothing, and NMOS units of L = 4 and L = 8 still gave 7% per volt. It is the drain-induced barrier lowering of the L = 1 NMOS units in weak inversion.
+
+The core now has an NMOS cascode on each branch, biased from a strong-inversion diode (MNB), and ``ready`` waits for a headroom replica: the core's PMOS diode, six resistor units and the cascoded NMOS unit in one branch, whose current must reach three quarters of a unit before ``hok`` rises. On the 1 ms ramp the core now settles at 1.14, 1.29 and 1.20 V and ``ready`` rises at 1.28, 1.42 and 1.34 V (ff_hot, ss_cold, tt), and the ``ready_slow_ramps`` row holds the smallest margin over ramps of 2 us, 200 us and 1 ms at every corner. The reference draws 1.4 uA more (6.9 uA at tt).
+
+Threshold crossing on a slicer edge
+-----------------------------------
+
+The CI run that landed 8f64916 failed the ``wake`` row at a corner that the part of its output we could read did not name, while ``wake_tt``, ``wake50``, ``near`` and ``idle`` passed and a fresh clone here passed every row. In that clone's ``wake`` run at ss_cold the chain crossed the slicer's threshold at 60.24937 us, 0.6 ns before a slicer edge, and two reruns of the same deck (one with trtol 0.29) put the crossing 0.5 and 1.4 ns before it, so the decision at that edge rested on the solver's rounding. We could not see the failing run's log, so this cause is likely but not proven. The frame now starts 8 ns later (59.972 us), which puts the crossing 13 ns after an edge at tt and 4 ns after one at ss_cold, where the slicer's input is several millivolts from zero. ``make phases`` still steps the start over a whole slicer period.

@@ -65,7 +65,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 
 `make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`.
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen and KLayout, Icarus Verilog (iverilog and vvp), GNU make and Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT` (sky130A). The Makefile stops with a message when `PDK_ROOT` or one of the tools is missing. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen and KLayout, Icarus Verilog (iverilog and vvp), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), GNU make, Python 3 with the packages of `requirements.txt` (pytest, cocotb, NumPy, SciPy and Matplotlib), and the SKY130 kit under `$PDK_ROOT` (sky130A). The Makefile stops with a message when `PDK_ROOT` or one of the tools is missing. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
