@@ -420,11 +420,20 @@ Core and outputs
 The core is an NMOS beta multiplier with K = 4 (four repeated W 4 / L 1 units against one) and a
 res_high_po resistor of about 95 kohm in the source of the K side. A PMOS mirror of W 4 / L 2
 units closes the loop. The PMOS threshold of this kit is near 1 V at 0.5 uA, so the mirror units
-work near weak inversion to leave headroom at 1.62 V. Each branch carries 0.51 uA at tt, and
+work near weak inversion to leave headroom at 1.62 V. Each branch carries 0.50 uA at tt, and
 every other current is a repeated unit of this mirror or of the NMOS diode ``n1``. Each bias
 output is two PMOS units.
 
-.. list-table:: Core branch current and outputs (``startup`` bench, ``.op`` of the running state)
+Both NMOS branches have a cascode (W 4 / L 1, as the unit) whose gate ``nc`` comes from a diode
+of W 0.42 / L 8 in strong inversion fed by one PMOS unit. That holds the drains of MN1 and of the
+K units at one level, 0.24 V at tt, whatever the supply. Without the cascodes the drain-induced
+barrier lowering of the L = 1 units moved the core current by about 11% per volt of supply at ff
+and 85 C, and the current at 1.6 V was 4% below that at 1.98 V. With them it moves by 1.3%
+per volt at ff and 85 C (a DC sweep of the reference alone, 1.98 down to 1.6 V), so the core is settled as soon as its stack has
+headroom. MN1's gate is its cascode's drain (``n1``), as in a wide-swing mirror, so the
+replicas and mirrors keep their gate line.
+
+.. list-table:: Core branch current and outputs (``.op`` of the running state as in the ``startup`` bench, schematic; at ss_cold the output is twice the core current, the ratio read at the other two)
    :header-rows: 1
 
    * - Corner
@@ -432,17 +441,17 @@ output is two PMOS units.
      - Against tt
      - Each bias output (uA)
    * - tt
-     - 0.514
+     - 0.499
      - 1.00
-     - 1.03
+     - 1.00
    * - ss_cold
-     - 0.377
-     - 0.73
-     - 0.75
+     - 0.386
+     - 0.77
+     - 0.77
    * - ff_hot
-     - 0.678
-     - 1.32
-     - 1.36
+     - 0.639
+     - 1.28
+     - 1.29
 
 The current is nearly proportional to absolute temperature, and the resistor corners add to
 that spread. It stays within the 1.5 times that the budget allows.
@@ -544,11 +553,14 @@ the ``startup`` bench with Cdec changed in a scratch copy.
 ready
 -----
 
-``ready`` is the NOR of three conditions, buffered by two inverters:
+``ready`` is the NOR of four conditions, buffered by two inverters:
 
 * ``en`` low,
 * ``cur`` high (the core is not running),
-* ``vgate`` still slewing.
+* ``vgate`` still slewing,
+* ``hok`` low (the headroom replica has no headroom).
+
+The headroom replica is one branch built as the core's tightest stack, the PMOS diode MH1 (as MP2) and the cascoded NMOS unit MHC and MHN (as MNC1 and MN1), with six resistor units of the core's kind in series between them. Its current is copied by MH2 against three quarters of a unit (MH3), so ``hok`` rises when the replica carries three quarters of its current, and the core, which needs six resistor drops less, then has about 0.13 V of headroom in hand. The replica tracks the core's own devices over process and temperature, which a fixed supply trip cannot: on a 1 ms ramp the core settles at 1.14, 1.29 and 1.20 V and ``ready`` rises at 1.28, 1.42 and 1.34 V (ff_hot, ss_cold, tt, ``ready_ramp``, schematic), and ``ready`` still passes at ss_cold with 0.2 V to spare below 1.62 V. The ``ready_ramp`` bench ramps the reference alone over 2 us, 200 us and 1 ms with ``en`` tied to the supply, and the ``ready_slow_ramps`` row holds the smallest time from the settled core to ``ready`` at every corner (5.9 us at ff_hot, on the 2 us ramp, where the slew and delay conditions come last).
 
 The third comes from the error amplifier. A PMOS copy of its ``vgate`` side current is compared
 with a third of the tail current, so ``vok`` goes high once ``vgate`` is within about 25 mV of
@@ -568,7 +580,11 @@ Supply current
    * - Part
      - Current
    * - core, two branches
-     - 1.03
+     - 1.00
+   * - cascode bias
+     - 0.50
+   * - headroom replica and its copy
+     - 0.96
    * - ``ibias_det`` and ``ibias_ota``
      - 2.06
    * - detector replica and ``vcm``
@@ -582,9 +598,9 @@ Supply current
    * - start-up pull-up
      - 0.01
    * - total (``i_supply_ua``)
-     - 5.50
+     - 6.91
 
-The total is 3.97 uA at ss_cold and 7.39 uA at ff_hot.
+The total is 5.33 uA at ss_cold and 8.94 uA at ff_hot (``startup``, schematic). The other parts were measured before the cascodes and the headroom replica were added, when the total was 5.50 uA at tt, and the core's branches then carried 1.03 uA.
 
 Start-up bench
 --------------
