@@ -114,3 +114,16 @@ SWEEP_NETLIST ?= extracted
 .PHONY: input-range phases back-to-back margins crossings
 input-range phases back-to-back margins crossings: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
+
+# behavioural model: its tests, the offset shares at tt, the datasheet's curve points
+# and the replica ratio check against the offset bench, each through signoff sim
+.PHONY: model-test offset-shares model-curves offset-ratio-check
+model-test:
+	$(PYTHON) -m pytest -q tests/model
+
+offset-shares model-curves: all
+	signoff sim signoff/coewake.toml model --corner tt --out build/model/tt
+	$(PYTHON) -m model.tables $(if $(filter offset-shares,$@),shares,curves) build/model/tt/spec/model/tt/command.log
+
+offset-ratio-check: all
+	$(PYTHON) -m model.ratio_check build/ratio-check

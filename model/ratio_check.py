@@ -1,0 +1,87 @@
+"""Checks the model's replica law against the offset bench: the nominal offset run at tt, again with
+one replica unit more in a scratch copy of its det_pair netlist, must move by the model's predicted
+step within 5%.
+
+    python3 -m model.ratio_check [OUT_FOLDER]"""
+import os
+import shutil
+import subprocess
+import sys
+
+from . import detector, netlist, spice_io, topology
+
+CONFIG = "signoff/coewake.toml"
+TOLERANCE = 0.05
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def signoff_sim(bench, out, *extra):
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", out, *extra],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise CheckError(f"signoff sim {bench} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    folder = os.path.join(out, "spec", bench, "tt")
+    if not os.path.isdir(folder):
+        raise CheckError(f"signoff sim {bench} left no run folder {folder}")
+    return folder
+
+
+def one_more_replica_unit(cells_text):
+    """The netlist with one replica unit added, and the replica's old and new current density ratios."""
+    groups = topology.detector_groups(cells_text)
+    if len(groups["replica"]) != 1:
+        raise CheckError("the replica must be one merged device, as the extraction writes it")
+    shapes = topology.shapes(groups)
+    old_ratio = detector.width_ratio(shapes["main"], shapes["replica"], shapes["main_sinks"], shapes["replica_sinks"])
+    kind, w, l, units = shapes["replica"]
+    new_ratio = old_ratio * (units + 1) / units
+    return netlist.replace_units(cells_text, "det_pair", groups["replica"][0].name, units + 1), old_ratio, new_ratio
+
+
+def relative_miss(measured, predicted):
+    if predicted == 0:
+        raise CheckError("the model predicts no move")
+    return measured / predicted - 1
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else "build/ratio-check"
+    try:
+        nominal = signoff_sim("offset", os.path.join(out, "offset"), "--samples", "0")
+        offset_before = spice_io.printed_values(open(os.path.join(nominal, "run.log")).read(), ["offset_mv"])["offset_mv"]
+
+        scratch = os.path.join(out, "scratch")
+        shutil.rmtree(scratch, ignore_errors=True)
+        shutil.copytree(nominal, scratch)
+        with open(os.path.join(scratch, "cells.spice")) as source:
+            changed, old_ratio, new_ratio = one_more_replica_unit(source.read())
+        with open(os.path.join(scratch, "cells.spice"), "w") as target:
+            target.write(changed)
+        os.environ["SPICE_USERINIT_DIR"] = os.path.abspath(os.path.join(out, "offset", "spice"))
+        offset_after = spice_io.printed_values(spice_io.run(os.path.join(scratch, "run.sp"), scratch), ["offset_mv"])["offset_mv"]
+
+        model_run = signoff_sim("model", os.path.join(out, "model"))
+        figures = spice_io.printed_values(open(os.path.join(model_run, "command.log")).read(),
+                                          ["replica_n", "temperature_c", "replica_ratio", "detector_loading"])
+        if abs(figures["replica_ratio"] / old_ratio - 1) > 1e-4:
+            raise CheckError(f"the model ran on a ratio of {figures['replica_ratio']:.5f}, the offset bench on {old_ratio:.5f}")
+        predicted = 1e3 * figures["detector_loading"] * detector.ratio_step(figures["replica_n"], figures["temperature_c"],
+                                                                            old_ratio, new_ratio)
+        measured = offset_after - offset_before
+        miss = relative_miss(measured, predicted)
+    except (OSError, CheckError, netlist.NetlistError, spice_io.SpiceError, detector.FitError) as problem:
+        print(f"ratio check: {problem}", file=sys.stderr)
+        return 1
+    print(f"replica ratio {old_ratio:.4f} -> {new_ratio:.4f} in a scratch copy of det_pair (extracted), offset bench at tt, nominal")
+    print(f"offset_mv {offset_before:.3f} -> {offset_after:.3f}, a move of {measured:.3f} mV")
+    print(f"model (replica n {figures['replica_n']:.4f}, fbnet loading {figures['detector_loading']:.4f}): "
+          f"predicted move {predicted:.3f} mV")
+    print(f"ratio check: {100 * miss:+.2f}% against the model ({'within' if abs(miss) <= TOLERANCE else 'outside'} 5%)")
+    return 0 if abs(miss) <= TOLERANCE else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

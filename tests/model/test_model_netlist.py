@@ -1,0 +1,69 @@
+import os
+
+import pytest
+
+from conftest import CASES
+from model import detector, netlist, topology
+
+
+def extracted():
+    return open(os.path.join(CASES, "det_pair_extracted.spice")).read()
+
+
+def test_detector_groups_of_an_extraction():
+    shapes = topology.shapes(topology.detector_groups(extracted()))
+    assert shapes["main"] == ("nfet", 7.0, 1.25, 6)
+    assert shapes["replica"] == ("nfet", 7.0, 1.25, 7)
+    assert shapes["main_sinks"] == ("nfet", 4.0, 8.0, 5)
+    assert shapes["replica_sinks"] == ("nfet", 4.0, 8.0, 5)
+    assert detector.width_ratio(shapes["main"], shapes["replica"], shapes["main_sinks"], shapes["replica_sinks"]) == pytest.approx(7 / 6)
+
+
+def test_detector_groups_of_a_schematic_with_swapped_halves():
+    text = """.subckt det_pair vdd vss rf vgate det ref ibias
+XMmain[1] vdd rf det det sky130_fd_pr__nfet_01v8 L=1.25 W=7 nf=1 mult=1 m=1
+XMmain[0] vdd rf det det sky130_fd_pr__nfet_01v8 L=1.25 W=7 nf=1 mult=1 m=1
+XMrep[0] vdd vgate ref ref sky130_fd_pr__nfet_01v8 L=1.25 W=7 nf=1 mult=1 m=1
+XMsink_det[0] det ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 mult=1 m=1
+XMsink_ref[0] ref ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 mult=1 m=1
+.ends det_pair
+"""
+    shapes = topology.shapes(topology.detector_groups(text))
+    assert shapes["main"][3] == 2 and shapes["replica"][3] == 1
+
+
+def test_continuation_lines_are_joined():
+    device = next(d for d in netlist.cell_devices(extracted(), "det_pair") if d.name == "X4")
+    assert device.units == 5 and device.number("ps") == pytest.approx(8.58)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(netlist.NetlistError):
+        topology.detector_groups(".subckt ota a b\n.ends ota\n")
+
+
+def test_mixed_units_fail():
+    text = extracted().replace("X6 det rf", "X9 det rf vdd det sky130_fd_pr__nfet_01v8 w=5 l=1.25 m=1 mult=1\nX6 det rf")
+    with pytest.raises(netlist.NetlistError):
+        topology.shapes(topology.detector_groups(text))
+
+
+def test_series_strings_from_a_shared_node():
+    devices = netlist.cell_devices(open(os.path.join(CASES, "fbnet_short.spice")).read(), "fbnet")
+    assert netlist.series_units(devices, "det", "inn", "sky130_fd_pr__res") == 2
+    assert netlist.series_units(devices, "inn", "outp", "sky130_fd_pr__res") == 5
+    with pytest.raises(netlist.NetlistError):
+        netlist.series_units(devices, "det", "outn", "sky130_fd_pr__res")
+
+
+def test_fixed_width_from_the_model_name():
+    device = netlist.Device("X28", "sky130_fd_pr__res_xhigh_po_0p35", ("a", "outn", "vss"), {"l": "340"})
+    assert device.w == pytest.approx(0.35) and device.l == 340
+
+
+def test_replace_units_in_a_scratch_copy():
+    changed = netlist.replace_units(extracted(), "det_pair", "X3", 8)
+    shapes = topology.shapes(topology.detector_groups(changed))
+    assert shapes["replica"][3] == 8 and shapes["main"][3] == 6
+    with pytest.raises(netlist.NetlistError):
+        netlist.replace_units(extracted(), "det_pair", "X99", 8)

@@ -1,0 +1,99 @@
+# Detection chain model
+
+The model describes the chain from the carrier at the detector gate to the slicer decision with a few equations, and takes every parameter from block simulations at the corner. It runs as the `model` command bench of `signoff/coewake.toml` (`python3 -m model.bench`), once a corner, on the cells exactly as signoff supplies them: det_pair and the OTA extracted, fbnet, the slicer and the reference from their schematics. Only numpy and scipy are used.
+
+## Simulations
+
+The bench writes three ngspice decks into its run folder, each with one thread.
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| detector.sp | det_pair biased by the reference, carrier on the gate at 40, 50, 60, 80 and 300 mV in turn | the steps for the fit, the replica threshold, the fall of `det` after a strong carrier |
+| small_signal.sp | det_pair, fbnet, OTA, slicer (clock held low) and reference, L-match without a carrier | the operating point of every device in the budget, the closed-loop response, `.noise` |
+| transient.sp | the same chain with its clock running, 60 mV from 1 us | the slicer-input step that the model is held to |
+
+The carrier rides on `vgate` through 10 ohm, so the gate sees the nominal level, and the time step is held to 0.1 ns. The `.noise` run asks for the sparse solver, because KLU breaks `.noise`, and the bench fails if fbnet's poly resistors do not appear among the noise sources.
+
+## Equations
+
+With its body tied to its source, a detector in weak inversion rectifies a carrier of peak A into a source step
+
+    step(A) = n UT ln I0(A / (n UT))
+
+and n is fitted to the four steps from 40 to 80 mV. The closed form fits within 0.3% at all three corners, so no table is needed (the fit fails above 3%). At 300 mV, outside the fit, it is 2.4 to 2.6% high.
+
+The replica's idle step, ref - det with no carrier in the same run, sets the threshold. The width ratio k of the replica to the main detector, read from the netlist with the sink units, gives the replica's own slope factor, ref - det = n_k UT ln k. n_k is 1.70 to 1.81 against 2.00 to 2.13 for the carrier, because the carrier's peaks reach further into strong inversion.
+
+In the chain, Rin ties each detector to the OTA's virtual ground, so both the threshold and the carrier's step are loaded by
+
+    a = gm Rin / (1 + gm Rin)
+
+with gm of the detectors from the operating point (a is 0.949 to 0.954). theta is the loaded threshold over the loaded step at 60 mV, and the margins in offset sigmas are
+
+    lower = threshold / sigma,   upper = (step - threshold) / sigma
+
+The slicer-input step is the closed-loop gain H(0) from the AC run times the loaded step. H is taken from `det - ref` to `outp - outn`, and its sign is kept, since the chain inverts.
+
+## Offset budget
+
+Each device's threshold mismatch is Pelgrom's, 4.7 mV um (nfet_01v8) and 8.3 mV um (pfet_01v8) for a pair over sqrt(W L), times the kit's own growth for small devices (its `delvto` factors in W and L, 1.65 at W 1 um and L 0.35 um for nfet_01v8). Units in parallel count as area. A current source counts as its gm/ID times its sigma, times its current over the input pair's gm, and an error at the OTA input reaches the detector output times (1 + Rin/Rf). gm, ID and the node voltages come from the operating point.
+
+| Group | Referred as |
+|---|---|
+| detector pair and step devices | main and replica directly; each sink through its gm/ID over the detector's |
+| OTA input pair | both sides, through (1 + Rin/Rf) |
+| folding sinks, cascode loads | current sources on each side |
+| slicer | input pair, with the NMOS and PMOS latch pairs divided by G and G squared, G = 2 Vtn / (Vcm - Vtn); then over the closed-loop gain |
+| fbnet and CMFB | fbnet's ratio mismatch times the gap between the output and input common modes, its string mismatch on Rf's DC current, the CMFB sense pair, and the divider halves |
+
+The resistor mismatch is the kit's body term (2.06% um for res_high_po, 4.64% um for res_xhigh_po). The total is the root sum of squares.
+
+## Noise and probabilities
+
+The output noise density of `.noise` is integrated from 1 kHz to 100 MHz, where the closed loop already limits it, and divided by H(0). This is an estimate: ngspice's devices are silent in a transient and it has no periodic noise analysis, so the slicer's own noise and the rectified noise at 400 MHz are left out.
+
+Each slicer sample of a bit is wrong with probability Q(distance / noise), where the distance from the threshold is moved by the chip's offset x. A bit is the majority of samples 3 to 5, so it is wrong when two or three are. A frame is the start bit, 0xB4 and the stop bit. A missed wake-up is any bit wrong, a false wake-up on idle is every 1 of the frame read from silence, and on the neighbour 0xB5 it is its last address bit misread with the rest right. Each is averaged over x drawn from the offset distribution. The samples are taken as independent and settled, so the figures are estimates too. The 3-sigma wake level is the carrier at which a chain whose offset sits 3 sigmas against the carrier misses at most 0.1% of its frames.
+
+The upper end of the input range is bounded only by the detector's slew, `det` falling back under the threshold within three samples less the amplifier's delay. The amplifier's recovery from a fully steered pair is not in the model, so the transistor runs of `make input-range` set the range (about 160 mV at tt against the model's 605 mV bound).
+
+## Results
+
+From `signoff sim signoff/coewake.toml model --corner CORNER`, model figures unless the row says otherwise (det_pair and OTA extracted, the rest schematic).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `step_error_pct` (limit 10) | 2.93 | 6.47 | 0.75 |
+| slicer-input step at 60 mV, model (mV) | -453.3 | -529.4 | -392.9 |
+| the same, transistor transient (mV) | -466.9 | -566.0 | -395.8 |
+| detector step at 60 mV in the chain, model and transient (mV) | 15.23, 15.29 | 17.94, 18.05 | 13.14, 13.19 |
+| n (carrier), n_k (width ratio) | 2.02, 1.72 | 2.13, 1.81 | 2.00, 1.70 |
+| replica step alone, loaded threshold (mV) | 6.88, 6.55 | 5.59, 5.31 | 8.11, 7.74 |
+| theta at 60 mV | 0.430 | 0.296 | 0.589 |
+| closed-loop gain, bandwidth (MHz) | 29.76, 0.80 | 29.51, 0.63 | 29.90, 1.01 |
+| offset sigma (mV) | 0.952 | 0.962 | 0.946 |
+| noise, estimate (uV rms) | 90 | 75 | 104 |
+| lower and upper margin at 60 mV (sigmas) | 6.88, 9.12 | 5.52, 13.13 | 8.18, 5.71 |
+| `margin_min_sigma` (limit 4) | 6.88 | 5.52 | 5.71 |
+| lower and upper margin at 50 mV (sigmas) | 6.88, 4.47 | 5.52, 7.82 | 8.18, 1.62 |
+| missed wake-up at 60 mV, 50 mV | 5.2e-12, 5.5e-6 | 2.5e-8, 2.5e-8 | 9.5e-9, 0.062 |
+| false wake-up, idle frame window | 1.3e-15 | 4.9e-12 | 8.7e-20 |
+| false wake-up on 0xB5 at 60 mV | 4.5e-21 | 6e-129 | 4.0e-10 |
+| 3-sigma wake level (mV) | 47.0 | 39.9 | 54.2 |
+| CPU time of the bench (s) | 65 | 63 | 62 |
+
+The detector part of the model meets the transient within 0.6% at every corner. The rest of the step error is the gain. H(0) is the incremental gain at the idle point, where the outputs sit about 0.2 V apart and the loop gain is lowest, while the step swings the outputs through balance, where the gain is higher (31.4 on average at ss_cold against 29.5). The budget's sigma lies within 4% of the 0.92 mV that 30 fixed-seed mismatch samples of the offset bench gave at tt (27 C). At 50 mV and 85 C the upper margin is 1.6 sigmas, the case that the pending list keeps as `wake50_margin_hot`.
+
+The loaded threshold at tt, 6.55 mV, agrees with the nominal threshold that the offset bench gave with its ramp slowed to 0.125 mV a clock (the design notes, Offset), since that bench sees fbnet's current too. `make offset-ratio-check` moved the nominal offset by 5.686 mV with one replica unit more, against 5.672 mV from the model (+0.25%).
+
+A planted fault, `replica_unit_dropped`, drops one replica unit from the schematic and the layout alike. The threshold then vanishes and `margin_min_sigma` falls to about 0 at all three corners, so `model_margin` fails.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make model-test` | the model's own tests |
+| `make offset-shares` | runs the bench at tt and prints each group's sigma and share |
+| `make model-curves` | runs the bench at tt and prints the miss probability against carrier level and the input range points |
+| `make offset-ratio-check` | the nominal offset run at tt, again with one replica unit more in a scratch copy of det_pair's extracted netlist; the move must match the model's a n_k UT ln(8/7) within 5% |
+
+`python3 -m model.tables shares|curves COMMAND_LOG` prints the same tables from any corner's run folder.
