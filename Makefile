@@ -119,3 +119,13 @@ input-range phases back-to-back margins crossings: all
 .PHONY: flow
 flow:
 	bash flow/run.sh
+
+# behavioural model: its tests, the offset shares at tt, the datasheet's curve points
+# and the replica ratio check against the offset bench, each through signoff sim
+.PHONY: offset-shares model-curves offset-ratio-check
+offset-shares model-curves: all
+	signoff sim signoff/coewake.toml model --corner tt --out build/model/tt
+	$(PYTHON) -m model.tables $(if $(filter offset-shares,$@),shares,curves) build/model/tt/spec/model/tt/command.log
+
+offset-ratio-check: all
+	$(PYTHON) -m model.ratio_check build/ratio-check
