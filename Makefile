@@ -115,6 +115,17 @@ SWEEP_NETLIST ?= extracted
 input-range phases back-to-back margins crossings: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
 
+# datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in
+# build/signoff (make datasheet-table RUN="what made it")
+DATASHEET_JOBS ?= 2
+.PHONY: datasheet datasheet-table
+datasheet: all layout-png
+	$(PYTHON) scripts/datasheet.py curves -j $(DATASHEET_JOBS)
+	$(PYTHON) scripts/datasheet.py model -j $(DATASHEET_JOBS)
+
+datasheet-table:
+	$(PYTHON) scripts/datasheet.py table --run "$(RUN)"
+
 # correlator through the stock OpenROAD flow into build/flow, as the flow bench runs it
 .PHONY: flow
 flow:

@@ -244,6 +244,43 @@ def draw(loop, phase, offsets, folder):
     figure.savefig(os.path.join(folder, "datasheet_offset.png"), dpi=90)
 
 
+def model_curves(jobs, folder):
+    """Step and miss probability against carrier level, from the model fitted at each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    sys.path.insert(0, ROOT)
+    from model import predict, tables
+
+    out = os.path.join(ROOT, "build", "sweeps", "datasheet-model")
+    command = ["signoff", "sim", "signoff/coewake.toml", "model", "-j", str(jobs), "--out",
+               os.path.relpath(out, ROOT)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError("model runs failed: " + (result.stdout + result.stderr).strip()[-400:])
+    levels = np.arange(30.0, 100.01, 1.0)
+    figure, (step_axis, miss_axis) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        log = os.path.join(out, "spec", "model", corner, "command.log")
+        if not os.path.exists(log):
+            raise DatasheetError(f"{log} is missing")
+        with open(log, errors="replace") as source:
+            chain = tables.chain_from(source.read())
+        steps = [1e3 * chain.step(level * 1e-3) for level in levels]
+        misses = [max(predict.miss_probability(chain, level * 1e-3), 1e-16) for level in levels]
+        step_axis.plot(levels, steps, label=corner)
+        miss_axis.semilogy(levels, misses, label=corner)
+    step_axis.set_ylabel("detector step (mV)")
+    step_axis.legend()
+    step_axis.set_title("Detector step and missed wake-up against carrier level (model)", fontsize=9)
+    miss_axis.set_ylabel("missed wake-up")
+    miss_axis.set_xlabel("carrier peak at the detector gate (mV)")
+    miss_axis.set_ylim(1e-16, 1)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "datasheet_model.png"), dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -254,10 +291,15 @@ def main(argv=None):
     curves = commands.add_parser("curves", help="the datasheet's transistor curves from fresh runs")
     curves.add_argument("-j", "--jobs", type=int, default=2)
     curves.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    model = commands.add_parser("model", help="the datasheet's model curves, fitted at each corner")
+    model.add_argument("-j", "--jobs", type=int, default=2)
+    model.add_argument("--out", default=os.path.join(ROOT, "doc"))
     args = parser.parse_args(argv)
     try:
         if args.command == "table":
             write_table(args.run, args.out, args.build)
+        elif args.command == "model":
+            model_curves(args.jobs, args.out)
         else:
             draw(loop_curves(args.jobs), phase_curve(args.jobs), offset_samples(args.jobs), args.out)
     except (DatasheetError, sweep.SweepError) as error:
