@@ -43,6 +43,25 @@ def flipped(samples, probability, seed):
     return [sample ^ (generator.random() < probability) for sample in samples]
 
 
+def flipped_by_level(samples, one_wrong, zero_wrong, seed):
+    """Each 1 inverted with chance one_wrong and each 0 with chance zero_wrong, from a seeded generator."""
+    for name, value in (("one_wrong", one_wrong), ("zero_wrong", zero_wrong)):
+        if not isinstance(value, (int, float)) or not 0 <= value <= 1:
+            raise ValueError(f"{name} must lie in [0, 1], got {value!r}")
+    _whole("seed", seed, 0, None)
+    generator = random.Random(seed)
+    return [sample ^ (generator.random() < (one_wrong if sample else zero_wrong)) for sample in samples]
+
+
+def level_flips(chain, amplitude, offset):
+    """Chances that a 1 and a 0 sample read wrong at a carrier level, from the chain's model with its
+    threshold moved by offset (volts)."""
+    from model import predict
+    step = chain.step(amplitude)
+    return (float(predict.sample_error(1, step, chain.threshold, offset, chain.noise_sigma)),
+            float(predict.sample_error(0, step, chain.threshold, offset, chain.noise_sigma)))
+
+
 def draw(address, phase=0, widen=0, flip_probability=0.0, seed=0, stop_samples=SAMPLES_PER_BIT, lead=0, tail=0):
     """One frame as the channel gives it: stretched, then with single samples flipped."""
     return flipped(frame(address, phase, widen, stop_samples, lead, tail), flip_probability, seed)

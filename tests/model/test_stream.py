@@ -88,3 +88,29 @@ def test_garbled_noise_arguments_fail(probability, seed):
 def test_address_must_be_a_byte():
     with pytest.raises(ValueError):
         stream.frame(0x1B4)
+
+
+def test_flipped_by_level_inverts_only_the_ones_at_certainty():
+    samples = [1, 0, 1, 1, 0, 0]
+    assert stream.flipped_by_level(samples, 1.0, 0.0, seed=3) == [0, 0, 0, 0, 0, 0]
+    assert stream.flipped_by_level(samples, 0.0, 1.0, seed=3) == [1, 1, 1, 1, 1, 1]
+
+
+def test_flipped_by_level_rejects_a_garbled_chance():
+    with pytest.raises(ValueError):
+        stream.flipped_by_level([1, 0], 1.5, 0.0, seed=1)
+    with pytest.raises(ValueError):
+        stream.flipped_by_level([1, 0], 0.1, "0.1", seed=1)
+
+
+def test_level_flips_follow_the_offset_sign():
+    from model import predict
+    chain = predict.Chain(n=2.0, temp_c=27, threshold=6.5e-3, closed_loop_gain=30, offset_sigma=1e-3,
+                          noise_sigma=0.1e-3)
+    step = chain.step(60e-3)
+    # threshold moved up to the step: half of the 1s read wrong, no 0 does
+    one_wrong, zero_wrong = stream.level_flips(chain, 60e-3, step - chain.threshold)
+    assert abs(one_wrong - 0.5) < 1e-9 and zero_wrong < 1e-12
+    # threshold moved down to the idle level: half of the 0s read wrong, no 1 does
+    one_wrong, zero_wrong = stream.level_flips(chain, 60e-3, -chain.threshold)
+    assert abs(zero_wrong - 0.5) < 1e-9 and one_wrong < 1e-12

@@ -4,11 +4,13 @@ import os
 import random
 import sys
 
+from scipy.optimize import brentq
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "scripts")]
 
 import frame_pwl  # noqa: E402
-from model import stream  # noqa: E402
+from model import stream, tables  # noqa: E402
 from model.correlator import SAMPLES_PER_BIT  # noqa: E402
 
 CLOCK_NS = 250
@@ -22,6 +24,12 @@ TAIL = 120
 NOISY_CASES = 64
 NOISY_SEED = 5
 NOISY_FLIP_PROBABILITIES = (0.02, 0.05, 0.1)
+
+# frames drawn by the chain's model at tt
+CHAIN = os.path.join(ROOT, "tests", "cases", "model", "chain_tt.txt")
+CHANNEL_OFFSET_SIGMA = 3
+CHANNEL_ONE_WRONG = (0.02, 0.1, 0.3)
+CHANNEL_SEEDS = (11, 12, 13, 14)
 
 
 @dataclasses.dataclass
@@ -215,6 +223,19 @@ def cases():
                                    flip_probability=draw.choice(NOISY_FLIP_PROBABILITIES), seed=draw.randrange(2**31),
                                    stop_samples=draw.choice((6, 7, 8)), lead=8 * (frame_index == 0), tail=0))
         listed.append(case.idle(24).case(expect="model"))
+
+    # Frames as the chain's model gives them at the carrier levels where a chain 3 sigma off
+    # misreads 2, 10 and 30% of its 1 samples, against the model alone
+    chain = tables.chain_from(open(CHAIN).read())
+    offset = CHANNEL_OFFSET_SIGMA * chain.offset_sigma
+    for share in CHANNEL_ONE_WRONG:
+        amplitude = brentq(lambda level: stream.level_flips(chain, level, offset)[0] - share, 0.02, 0.1)
+        one_wrong, zero_wrong = stream.level_flips(chain, amplitude, offset)
+        for seed in CHANNEL_SEEDS:
+            samples = stream.flipped_by_level(stream.frame(wake, phase=seed % SAMPLES_PER_BIT),
+                                              one_wrong, zero_wrong, seed)
+            name = f"channel_{1e3 * amplitude:.2f}mv_seed{seed}".replace(".", "p")
+            listed.append(armed(name, node, 30).at(QUIET_START).send(samples).idle(24).case(expect="model"))
 
     names = [case.name for case in listed]
     if len(set(names)) != len(names):
