@@ -53,7 +53,7 @@ The slope factor of these devices at 5 uA is near 1.7, higher than the textbook 
 
 At 1.62 V, -40 C and ss, with ``vgate`` at the reference's 0.839 V and 0.75 uA into ``ibias``, an operating point of det_pair alone puts ``det`` at 0.236 V. The sinks then have 0.236 V across them against a Vdsat of 0.087 V, a margin of 0.149 V, and the detectors have 1.38 V against 0.039 V.
 
-Both margins must be at least four offset sigmas. With the chain's largest measured sigma of 0.96 mV (drawn core extracted) that is 3.9 mV, so the smallest margin at 60 mV (5.7 mV) holds 6.0 sigma. ``make margins`` prints every corner, with the chain's own threshold. At 50 mV the step shrinks roughly with the square of the amplitude, and ``make margins`` measured 10.0 to 10.2 mV at 85 C against a threshold of 8.2 mV, an upper margin of only 1.8 to 2.1 sigma (Corners), which the pending list keeps as ``wake50_margin_hot``.
+Both margins must be at least four offset sigmas. With the chain's largest measured sigma of 0.96 mV (drawn core extracted) that is 3.9 mV, so the smallest margin at 60 mV (5.7 mV) holds 6.0 sigma. ``make margins`` prints every corner, with the chain's own threshold. At 50 mV the step shrinks roughly with the square of the amplitude, and ``make margins`` measured 10.0 to 10.2 mV at 85 C against a threshold of 8.2 mV, an upper margin of only 1.8 to 2.1 sigma (Corners). The datasheet states this limit of the stretch level, with the model's chance of a missed wake-up.
 
 Amplifier
 =========
@@ -940,7 +940,7 @@ A strong carrier lifts ``det`` by far more than the threshold, and the chain mus
      - 0 and 0
      - 8
 
-With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 167 mV (ss_cold) and 223 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 231 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 223 mV and 3 at 231 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The ``input_range`` row of the pending list keeps the case.
+With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 167 mV (ss_cold) and 223 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 231 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 223 mV and 3 at 231 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The datasheet gives the measured range in its operating conditions.
 
 Corners
 -------
@@ -949,11 +949,11 @@ Four make targets close the corners outside CI. Each runs ``signoff sim`` on a c
 
 ``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
-``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The ``wake50_margin_hot`` row of the pending list keeps the case.
+``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 6% at ff_hot, and the datasheet states it.
 
 ``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
-The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.413 and 0.632 us at ss_cold and between 0.444 and 0.663 us at ff_hot, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 283 to 285 ns and 294 to 301 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 597 to 602 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.726 and 0.944 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 56 ns and passes the budget of 0.75 us. It has the same cause as the small upper margin at 50 mV and 85 C, and the ``wake50_margin_hot`` row of the pending list keeps both.
+The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.413 and 0.632 us at ss_cold and between 0.444 and 0.663 us at ff_hot, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 283 to 285 ns and 294 to 301 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 597 to 602 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.726 and 0.944 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 56 ns and passes the budget of 0.75 us. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
 
 ``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.413 us after the second ended.
 

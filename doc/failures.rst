@@ -86,7 +86,11 @@ On a 1 ms supply ramp with ``en`` tied high, ``ready`` rose at 1.09 V at ff and 
 
 The core now has an NMOS cascode on each branch, biased from a strong-inversion diode (MNB), and ``ready`` waits for a headroom replica: the core's PMOS diode, six resistor units and the cascoded NMOS unit in one branch, whose current must reach three quarters of a unit before ``hok`` rises. On the 1 ms ramp the core now settles at 1.14, 1.29 and 1.20 V and ``ready`` rises at 1.28, 1.42 and 1.34 V (ff_hot, ss_cold, tt), and the ``ready_slow_ramps`` row holds the smallest margin over ramps of 2 us, 200 us and 1 ms at every corner. The reference draws 1.4 uA more (6.9 uA at tt).
 
-Threshold crossing on a slicer edge
------------------------------------
+Co-simulation error that voided a finished run
+----------------------------------------------
 
-The CI run that landed 8f64916 failed the ``wake`` row at a corner that the part of its output we could read did not name, while ``wake_tt``, ``wake50``, ``near`` and ``idle`` passed and a fresh clone here passed every row. In that clone's ``wake`` run at ss_cold the chain crossed the slicer's threshold at 60.24937 us, 0.6 ns before a slicer edge, and two reruns of the same deck (one with trtol 0.29) put the crossing 0.5 and 1.4 ns before it, so the decision at that edge rested on the solver's rounding. We could not see the failing run's log, so this cause is likely but not proven. The frame now starts 8 ns later (59.972 us), which puts the crossing 13 ns after an edge at tt and 4 ns after one at ss_cold, where the slicer's input is several millivolts from zero. ``make phases`` still steps the start over a whole slicer period.
+The CI run that landed 8f64916 failed the ``wake`` row at one corner, while ``wake_tt``, ``wake50``, ``near`` and ``idle`` passed and a fresh clone here passed every row. The next CI run here, on a fresh clone of 26c773d, failed the same way at ss_cold, and its log showed the cause: ``Error: time reversal (8.0626128e-05->8.062611509e-05) in Icarus Shim VPI!``, printed when the flag rose. ngspice had stepped back 12.9 ps after the correlator's output event, and the Icarus shim of d_cosim reports any step back beyond one tick of the design's time precision, which was 1 ps. The shim only reports it and carries on, and the run printed its flag delay (0.655 us), but signoff voids a run that prints an error. Of the 25 whole-channel runs whose logs we kept (that CI run, the datasheet's phase runs and five reruns), one showed the line, so it depends on where the solver happens to place its steps.
+
+The correlator's time precision is now 1 ns (``timescale 1ns/1ns``), so a step back of less than a nanosecond stays within one tick. Every input of the correlator changes on a clock edge of whole nanoseconds or on the slicer's decision, which the correlator samples half a clock later, so the coarser precision changes no sample.
+
+While looking for this cause we also moved the frame start of the frame benches by 8 ns (59.972 us), since at ss_cold the chain crossed the slicer's threshold only 0.6 ns before a slicer edge (60.24937 us), and two reruns put it 0.5 and 1.4 ns before. The decision at that edge then rested on the solver's rounding. The crossing now falls 13 ns after an edge at tt and 4 ns after one at ss_cold.

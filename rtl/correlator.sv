@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+// A precision of 1 ns lets ngspice's d_cosim step back by less than a tick after
+// an output event. The Icarus shim prints an error for any step back beyond one
+// tick, 12.9 ps was seen with 1 ps ticks, and signoff voids a run on such a line.
+`timescale 1ns/1ns
 
 // Address correlator of the wake-up channel. It registers the slicer output on
 // the falling edge of the 4 MHz clock, stays disarmed for a hold-off after reset
