@@ -949,7 +949,7 @@ Four make targets close the corners outside CI. Each runs ``signoff sim`` on a c
 
 ``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
-``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 6% at ff_hot, and the datasheet states it.
+``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 5% at ff_hot, and the datasheet states it.
 
 ``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
@@ -1004,3 +1004,83 @@ The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at
      - not run
 
 The whole CI run (``.ci/run``: the build, the script tests, both sign-offs) on a fresh clone of 0698a4b took 811 s of wall time and 69 CPU minutes, and on one of 6e2aa55, which changed only comments and documents, 843 s and 71 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The earlier CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs. The offset bench now runs without the correlator and starts its ramp at 2 us, which takes a run to about 5 CPU s on either netlist (Offset).
+
+Model
+=====
+
+The Python model in ``model/`` carries the chain from the carrier at the gate to the slicer's decision in a few equations, and takes every parameter from block simulations at the corner (``model/README.md`` gives the equations). It is the ``model`` command bench, which runs three short decks through signoff's header and netlists (det_pair alone with the carrier at 40, 50, 60 and 80 mV, the operating point, closed-loop response and ``.noise`` of the chain, and a 60 mV transient of the chain with its clock running), fits the detector's slope factor, and compares its slicer-input step with that transient. The locked row ``model_step`` holds that error within 10%, and the project row ``model_margin`` holds the model's smaller threshold margin at 60 mV at four offset sigmas or more.
+
+.. list-table:: Model at each corner (``model`` bench in CI on a fresh clone of 26c773d, det_pair and OTA extracted, the rest schematic; model figures unless marked)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - slicer-input step at 60 mV, model and transistor transient (mV)
+     - -453, -467
+     - -530, -566
+     - -393, -396
+   * - ``step_error_pct``
+     - 3.0
+     - 6.4
+     - 0.9
+   * - slope factor n of the detector
+     - 2.01
+     - 2.14
+     - 1.99
+   * - threshold (mV) and theta at 60 mV
+     - 6.53, 0.43
+     - 5.32, 0.30
+     - 7.69, 0.58
+   * - closed-loop gain and bandwidth (MHz)
+     - 29.7, 0.79
+     - 29.6, 0.64
+     - 29.8, 1.00
+   * - offset sigma from the budget (mV)
+     - 0.95
+     - 0.96
+     - 0.95
+   * - noise at the detector output, estimate (uV rms)
+     - 90
+     - 75
+     - 104
+   * - lower and upper margin at 60 mV (sigmas)
+     - 6.9, 9.2
+     - 5.5, 13.1
+     - 8.1, 5.8
+   * - upper margin at 50 mV (sigmas)
+     - 4.5
+     - 7.8
+     - 1.7
+   * - missed wake-up at 60 and 50 mV, estimate
+     - 6e-12, 5e-6
+     - 2e-8, 2e-8
+     - 6e-9, 0.05
+   * - false wake-up on 0xB5 at 60 mV, and in an idle frame window, estimate
+     - 3e-21, 2e-15
+     - 2e-125, 4e-12
+     - 3e-10, 1e-19
+   * - carrier at which a chain 3 sigmas off still wakes (mV)
+     - 47
+     - 40
+     - 54
+   * - CPU time of the bench (s)
+     - 69
+     - 69
+     - 63
+
+The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma agrees with the 30-sample figure of the ``offset`` row (0.92 mV at 27 C) within 4%. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels (2e-8 at ss_cold) is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
+
+``make offset-shares`` prints each group's share of the offset at tt from the model's budget: the detector pair and step devices 53.7%, the OTA input pair 41.2%, the folding sinks 2.0%, the slicer 1.7%, fbnet and the CMFB 0.9%, and the cascode loads 0.5% (0.952 mV in all). The OTA input pair gives 0.61 mV rather than the plan's 0.45 mV, since the kit scales the mismatch of its L = 0.5 um devices up. ``make offset-ratio-check`` runs the nominal offset bench at tt with one replica unit added (a width ratio of 8:6 for 7:6) in a scratch copy of the extracted det_pair, and the figure moved by 5.678 mV against the model's 5.654 mV, 0.4% off (CI's run). Both targets run in CI, and the ratio check fails beyond 5%.
+
+The planted fault ``replica_unit_dropped`` drops one replica unit from det_pair's schematic and from the layout script alike, so LVS still matches. The replica then has the main detector's width, the threshold falls to about zero, and ``model_margin`` fails at every corner.
+
+Correlator benches and flow
+===========================
+
+The correlator's cocotb bench (``tests/rtl/correlator_bench.py``, the ``correlator_tb`` bench) drives 176 cases into the RTL in Icarus and compares ``flag`` on every falling clock edge with the model's correlator (``model/correlator.py``), whose sample streams come from ``model/stream.py``. The cases cover the eight sample phases, 0xB4 and each of its one-bit neighbours, the frame under way at arming (0x36 for the node 0xB0 at eight phases), ``q`` high for 1.5, 18 and 30 us after ``en``, ``en`` and ``ready`` rising mid-frame, back-to-back frames with stop bits of 6, 7 and 8 samples, lone bits stretched and shrunk by up to three samples, every vote window, 64 seeded frames with random flips, and twelve frames drawn by the chain's model at tt at the carrier levels where a chain 3 sigmas off misreads 2, 10 and 30% of its 1 samples. Where the specification fixes the answer, the bench also checks that a matching frame flags 0 to 1 us after its end and that a neighbour never flags. The planted fault ``correlator_vote_early`` moves the vote to samples 2 to 4 and fails 21 cases. The RTL testbench of the second review (``tests/rtl/correlator_tb.sv``, 99 checks, ``rtl_cases``) stays as it was.
+
+The reset test (``reset_x``) powers the RTL up twice while ``ready`` is low, once with every register unknown and once with every register at 1, and checks that ``flag`` is known after reset and over 300 clocks after ``ready`` rises: 341 checks from each start, no unknown output.
+
+``flow/run.sh`` takes the correlator through the stock OpenROAD flow for sky130hd with the slow and fast corners (ss_100C_1v60 and ff_n40C_1v95, 5% derate), and then times the final database one corner at a time. It gives 187 cells (32 flip-flops, 1889 um2 of cells on a 69 um square die), no routing violation, a worst setup slack of 8.96 ns (the 10 ns bound on the release of ``en`` and ``ready`` to the reset pins) and a worst hold slack of 0.18 ns at the fast corner. Its power at tt and 4 MHz is 8.8 uW, from the switching activity of a gate-level run of the routed netlist through the hold-off and one matching frame. The flow takes about 90 CPU s.
