@@ -59,7 +59,7 @@ PYTHON_EXE ?= $(PYTHON)
 .PHONY: schematic-png layout-png
 schematic-png:
 	@mkdir -p $(HOME)/.xschem
-	for cell in det_pair ota fbnet; do $(PYTHON) scripts/schematic_png.py schematic/$$cell.sch doc/$${cell}_schematic.png $(XSCHEMRC) || exit 1; done
+	for cell in det_pair ota fbnet slicer; do $(PYTHON) scripts/schematic_png.py schematic/$$cell.sch doc/$${cell}_schematic.png $(XSCHEMRC) || exit 1; done
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)

@@ -4,7 +4,7 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CELLS = ["slicer", "reference"]
+CELLS = ["reference"]
 
 sys.path.insert(0, HERE)
 for name in sys.argv[1:] or CELLS:

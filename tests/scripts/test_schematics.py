@@ -9,7 +9,7 @@ sys.path.insert(0, SCHEMATIC)
 import xsch  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["slicer", "reference"])
+@pytest.mark.parametrize("name", ["reference"])
 def test_committed_schematic_is_generated(name):
     cell = importlib.import_module(name).build()
     with open(os.path.join(SCHEMATIC, f"{name}.sch")) as committed:
