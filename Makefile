@@ -92,10 +92,10 @@ gmid:
 wake: all
 	signoff sim signoff/coewake.toml wake --corner tt
 
-# tests: measurement scripts, then the whole sign-off of the drawn core and of the channel
+# tests: measurement scripts and the model, then the whole sign-off of the drawn core and of the channel
 .PHONY: test
 test: all
-	$(PYTHON) -m pytest -q tests/scripts
+	$(PYTHON) -m pytest -q tests/scripts tests/model
 	status=0; for config in signoff/core.toml signoff/coewake.toml; do signoff run -v $$config || status=1; done; exit $$status
 
 # carrier time steps: the wake step at about 25 points a cycle against about 40, at tt
@@ -115,7 +115,28 @@ SWEEP_NETLIST ?= extracted
 input-range phases back-to-back margins crossings: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
 
+# datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in
+# build/signoff (make datasheet-table RUN="what made it")
+DATASHEET_JOBS ?= 2
+.PHONY: datasheet datasheet-table
+datasheet: all layout-png
+	$(PYTHON) scripts/datasheet.py curves -j $(DATASHEET_JOBS)
+	$(PYTHON) scripts/datasheet.py model -j $(DATASHEET_JOBS)
+
+datasheet-table:
+	$(PYTHON) scripts/datasheet.py table --run "$(RUN)"
+
 # correlator through the stock OpenROAD flow into build/flow, as the flow bench runs it
 .PHONY: flow
 flow:
 	bash flow/run.sh
+
+# behavioural model: its tests, the offset shares at tt, the datasheet's curve points
+# and the replica ratio check against the offset bench, each through signoff sim
+.PHONY: offset-shares model-curves offset-ratio-check
+offset-shares model-curves: all
+	signoff sim signoff/coewake.toml model --corner tt --out build/model/tt
+	$(PYTHON) -m model.tables $(if $(filter offset-shares,$@),shares,curves) build/model/tt/spec/model/tt/command.log
+
+offset-ratio-check: all
+	$(PYTHON) -m model.ratio_check build/ratio-check
