@@ -13,17 +13,11 @@ CELLS := det_pair ota fbnet slicer reference
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-SCHEMATICS := $(foreach cell,$(CELLS),schematic/$(cell).sch)
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 
-.PHONY: all schematics netlists
+.PHONY: all netlists
 
 all: netlists layout extract frames rtl
-
-schematics: $(SCHEMATICS)
-
-schematic/%.sch: schematic/%.py schematic/xsch.py
-	$(PYTHON) schematic/generate.py $*
 
 # xschem needs its folder in HOME, and an in-memory undo buffer in batch runs
 build/netlist/%.spice: schematic/%.sch
@@ -59,7 +53,7 @@ PYTHON_EXE ?= $(PYTHON)
 .PHONY: schematic-png layout-png
 schematic-png:
 	@mkdir -p $(HOME)/.xschem
-	for cell in det_pair ota fbnet slicer; do $(PYTHON) scripts/schematic_png.py schematic/$$cell.sch doc/$${cell}_schematic.png $(XSCHEMRC) || exit 1; done
+	for cell in $(CELLS); do $(PYTHON) scripts/schematic_png.py schematic/$$cell.sch doc/$${cell}_schematic.png $(XSCHEMRC) || exit 1; done
 
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)
