@@ -59,7 +59,7 @@ Amplifier
 =========
 
 The amplifier is a fully differential folded-cascode OTA (``schematic/ota.sch``) closed by a
-resistive feedback network (``schematic/fbnet.py``) to a gain of 31.5, just under 30 dB. It takes
+resistive feedback network (``schematic/fbnet.sch``) to a gain of 31.5, just under 30 dB. It takes
 the detector outputs ``det`` and ``ref`` near 0.3 V and drives the slicer inputs around ``vcm``,
 about 0.8 V. With no carrier, ``ref`` sits 5.5 to 7.5 mV above ``det`` in the ``amp_loop``
 bench, so the idle output ``outp - outn`` is +0.16 to +0.22 V. A 60 mV carrier lifts ``det`` past
@@ -264,7 +264,7 @@ CMFB sense devices give about 0.13, 0.07 and 0.07 mV. The output common mode has
 Slicer
 ======
 
-The slicer (``schematic/slicer.py``) is a StrongARM latch with an NMOS input pair. It samples the
+The slicer (``schematic/slicer.sch``) is a StrongARM latch with an NMOS input pair. It samples the
 OTA outputs on the rising edge of the 4 MHz clock, and an SR latch holds the decision as ``q``
 until the next edge. ``q`` is 1 when ``inp`` was above ``inn`` at the edge.
 
@@ -385,7 +385,7 @@ At the detector output this is about 0.13 mV, well inside the chain's offset bud
 Reference
 =========
 
-The reference (``schematic/reference.py``) makes every bias current of the channel, the
+The reference (``schematic/reference.sch``) makes every bias current of the channel, the
 detector gate bias ``vgate`` and the OTA's output common mode ``vcm``. It runs from a beta
 multiplier, and ``ready`` tells the correlator when the biases are up.
 
@@ -692,6 +692,39 @@ Schematics
 ``schematic/det_pair.sch`` and ``schematic/ota.sch`` read as the circuit: supplies at top and bottom, signal from left to right, the two halves mirrored, and the reason for each size beside its device. Repeated units are one symbol with a vector name (``Mtail[13:0]``), which xschem netlists as separate instances, so each unit keeps its own mismatch draw. They carry no wire-load capacitors, since the extraction brings real ones. The OTA's sheet has the core and the CMFB on top and the bias generator below, joined by the bias labels.
 
 Both were checked against the netlists that the old device tables gave (wire loads removed, hold capacitors in units) with ``netgen -batch lvs`` and the kit's setup file. Both match uniquely: det_pair with 32 devices (7 after parallel merging) and 7 nets, the OTA with 80 devices (31 after merging) and 21 nets after merging. A line-by-line comparison of the two netlists, with instance names set aside, found every card equal, junction areas included.
+
+``schematic/fbnet.sch``, ``schematic/slicer.sch`` and ``schematic/reference.sch`` are drawn in the same way. They keep their estimated wire-load capacitors, drawn on the nets they load, because they are not laid out. A series string is one vector symbol whose ends carry bus labels (``Rf_n[1:63]`` from ``inn`` to ``outp``), so every unit keeps its own mismatch draw. Each was checked against the netlist that its device table gave, with ``netgen -batch lvs`` and the kit's setup file, and each matches uniquely. The tables and their writer were then removed.
+
+.. list-table:: netgen against the device tables' netlists
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Nets
+     - After netgen's merging
+   * - fbnet
+     - 134 (130 res_high_po units, 2 MIM, 2 wire loads)
+     - 133
+     - 8 devices, 7 nets
+   * - slicer
+     - 48 (37 MOS, 11 wire loads)
+     - 22
+     - 44 devices, 22 nets
+   * - reference
+     - 92 (62 MOS, 14 resistors, 2 MIM, 14 wire loads)
+     - 44
+     - 76 devices, 34 nets
+
+A card-by-card comparison of each pair of netlists, with instance names set aside and inner nets matched through the ports, found every card equal, junction areas included. ``startup``, ``amp_loop``, ``slicer_check`` and the model bench gave the same figures at tt before and after, except in the tenth digit of ``amp_loop`` and the sixth of ``ready_ramp`` (7.203676 against 7.203724 us), since the netlists list their cards in another order.
+
+.. image:: fbnet_schematic.png
+   :width: 100%
+
+.. image:: slicer_schematic.png
+   :width: 100%
+
+.. image:: reference_schematic.png
+   :width: 100%
 
 .. image:: det_pair_schematic.png
    :width: 100%

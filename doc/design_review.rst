@@ -133,8 +133,8 @@ The first cut, with every transistor row met on the schematic at three corners, 
    * - C4
      - The leaf .sch files were grids of unconnected devices with a label on every pin, written by a script from device tables, and showed no circuit when opened.
      - serious
-     - det_pair and ota are drawn by hand in xschem, with wires, mirrored halves, vector names for repeated units and the reason beside each size. fbnet, slicer and reference follow with later work.
-     - netgen matches each new netlist against the table's (design notes), and ``doc/det_pair_schematic.png`` and ``doc/ota_schematic.png`` show the sheets.
+     - All five leaf cells are drawn by hand in xschem, with wires, mirrored halves, vector names for repeated units and the reason beside each size, and the device tables are gone.
+     - netgen matches each new netlist against the table's (design notes), and the PNGs beside the design notes show the sheets.
    * - C5
      - A script in CI recomputed the offset sigma that the sign-off already judges.
      - minor

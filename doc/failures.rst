@@ -94,3 +94,8 @@ The CI run that landed 8f64916 failed the ``wake`` row at one corner, while ``wa
 The correlator's time precision is now 1 ns (``timescale 1ns/1ns``), so a step back of less than a nanosecond stays within one tick. Every input of the correlator changes on a clock edge of whole nanoseconds or on the slicer's decision, which the correlator samples half a clock later, so the coarser precision changes no sample.
 
 While looking for this cause we also moved the frame start of the frame benches by 8 ns (59.972 us), since at ss_cold the chain crossed the slicer's threshold only 0.6 ns before a slicer edge (60.24937 us), and two reruns put it 0.5 and 1.4 ns before. The decision at that edge then rested on the solver's rounding. The crossing now falls 13 ns after an edge at tt and 4 ns after one at ss_cold.
+
+fbnet current over its budget
+-----------------------------
+
+The plan keeps fbnet's DC current into the detectors under 2% of their current, so that it moves the threshold by at most 0.1 mV. With no carrier the amplifier's outputs differ by about 0.2 V, because ``ref`` sits a threshold above ``det``, so Rf carries about 34 nA more into one detector than into the other. Removing that current in a scratch copy of the nominal offset run moved the threshold by 0.31 to 0.48 mV at tt (schematic; the design notes, fbnet current). The shift is systematic, and the margins are counted with it inside them, since ``make margins`` takes the chain's own threshold and the model loads both detectors with fbnet. The cures (Rf several times larger, or an idle output near zero) change the loop, and none has been tried yet, so the budget stays on the pending list with this figure.

@@ -85,7 +85,7 @@ Cdec must lie between 100 pF and 1 nF. The lower bound keeps the carrier on `vga
 
 | Folder | Contents |
 |---|---|
-| schematic/ | leaf cells as xschem schematics and symbols: det_pair and ota drawn by hand, and fbnet, slicer and reference written by generate.py from their device tables (CELL.py) |
+| schematic/ | the five leaf cells as xschem schematics and symbols, drawn by hand |
 | layout/ | core.tcl, the Magic script that draws det_pair and ota |
 | spice/ | the levels above the leaves: core.spice and coewake.spice |
 | rtl/ | the correlator in SystemVerilog |
