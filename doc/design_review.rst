@@ -148,8 +148,8 @@ The first cut, with every transistor row met on the schematic at three corners, 
    * - C7
      - On a 1 ms supply ramp with ``en`` tied high, ``ready`` rises at a supply of 1.09 V at ff and 85 C, 0.24 ms before the core settles at 1.43 V (run). A fixed supply trip cannot serve at every corner.
      - serious
-     - ``ready`` must wait for a condition that tracks the circuit, such as a headroom replica of the tightest stack. This comes with later work.
-     - Not covered yet. A reference-only bench with 2 us, 200 us and 1 ms ramps at every corner comes with the fix.
+     - The core's current followed the supply by 11% per volt (drain-induced barrier lowering of its L = 1 NMOS units), so no tracking trip could wait long enough. The core now has NMOS cascodes (1.3% per volt), and ``ready`` waits for a headroom replica of the core's stack with six resistor units on top (design notes, ready).
+     - The ``ready_ramp`` bench (the reference alone on 2 us, 200 us and 1 ms ramps) and its row ``ready_slow_ramps`` at every corner.
    * - C8
      - The CI budget was set from one run (1307 s, 132 CPU minutes), while the notes recorded 1632 s and 170 CPU minutes. With extraction, the model and the flow, the run would pass 30 minutes on 8 cores, and a 2-core machine would pass CI's two hours.
      - serious
