@@ -45,13 +45,13 @@ Two commands do the whole set-up. The first builds everything from source and ru
 make wake
 ```
 
-The second runs the tests: the measurement scripts' own tests, then the whole sign-off of the drawn core (`signoff/core.toml`: DRC, LVS, extraction and one row on each drawn block) and of the channel (`signoff/coewake.toml`: every bench at every corner, the correlator's RTL cases and the planted faults).
+The second runs the tests: the measurement scripts' and the model's own tests (tests/scripts, tests/model), then the whole sign-off of the drawn core (`signoff/core.toml`: DRC, LVS, extraction and one row on each drawn block) and of the channel (`signoff/coewake.toml`: every bench at every corner, the model bench, the correlator's cocotb bench, reset test, RTL cases and flow, and the planted faults).
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make all` and `make test`, and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
+CI runs `.ci/run`, which installs what it uses, runs `make all`, `make test`, `make offset-shares` (each group's share of the offset at tt, from the model) and `make offset-ratio-check` (the nominal offset run with one replica unit added must move by the model's step within 5%), and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
 
 The sweeps that close the corners run outside CI, because together they take several CPU hours. Each records its figures, failures too, in `doc/sweeps/` (`SWEEP_JOBS=N` runs N at once, and `SWEEP_NETLIST=schematic` simulates every cell from its schematic):
 
@@ -63,7 +63,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 | `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at the passives' corners against the transistors' |
 
-`make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`.
+`make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`. `make datasheet` reruns the simulations behind the datasheet's curves and redraws them, `make datasheet-table RUN="..."` writes its table from the sign-off in `build/signoff`, `make model-curves` prints the model's miss probability against carrier level, and `make flow` runs the correlator's flow into `build/flow`.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen and KLayout, Icarus Verilog (iverilog and vvp), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), GNU make, Python 3 with the packages of `requirements.txt` (pytest, cocotb, NumPy, SciPy and Matplotlib), and the SKY130 kit under `$PDK_ROOT` (sky130A). The Makefile stops with a message when `PDK_ROOT` or one of the tools is missing. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -89,9 +89,11 @@ Cdec must lie between 100 pF and 1 nF. The lower bound keeps the carrier on `vga
 | layout/ | core.tcl, the Magic script that draws det_pair and ota |
 | spice/ | the levels above the leaves: core.spice and coewake.spice |
 | rtl/ | the correlator in SystemVerilog |
+| flow/ | the correlator's OpenROAD flow script, its configuration, constraints and timing scripts |
+| model/ | the Python model of the chain and of the correlator, and the model bench |
 | benches/ | ngspice benches, one for each row, and the whole-channel fixture |
 | gmid/ | gm/ID tables and their generator (`make gmid`) |
-| scripts/ | frame and address generator, CPU report, carrier step check, corner sweeps, schematic and layout pictures |
-| tests/ | script tests, the correlator's RTL testbench, the frames and address in tests/cases, and the planted faults' patches in tests/faults |
+| scripts/ | frame and address generator, CPU report, carrier step check, corner sweeps, flow figures, datasheet, schematic and layout pictures |
+| tests/ | script and model tests, the correlator's cocotb bench, reset test and RTL testbench (tests/rtl), the frames, address and model inputs in tests/cases, and the planted faults' patches in tests/faults |
 | signoff/ | the sign-off configurations (coewake.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | design notes, design review, design failures, the sweeps' records (sweeps/) and the pictures |
+| doc/ | datasheet, design notes, design review, design failures, the sweeps' records (sweeps/) and the pictures |

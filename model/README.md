@@ -58,42 +58,4 @@ The upper end of the input range is bounded only by the detector's slew, `det` f
 
 ## Results
 
-From `signoff sim signoff/coewake.toml model --corner CORNER`, model figures unless the row says otherwise (det_pair and OTA extracted, the rest schematic).
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `step_error_pct` (limit 10) | 2.93 | 6.47 | 0.75 |
-| slicer-input step at 60 mV, model (mV) | -453.3 | -529.4 | -392.9 |
-| the same, transistor transient (mV) | -466.9 | -566.0 | -395.8 |
-| detector step at 60 mV in the chain, model and transient (mV) | 15.23, 15.29 | 17.94, 18.05 | 13.14, 13.19 |
-| n (carrier), n_k (width ratio) | 2.02, 1.72 | 2.13, 1.81 | 2.00, 1.70 |
-| replica step alone, loaded threshold (mV) | 6.88, 6.55 | 5.59, 5.31 | 8.11, 7.74 |
-| theta at 60 mV | 0.430 | 0.296 | 0.589 |
-| closed-loop gain, bandwidth (MHz) | 29.76, 0.80 | 29.51, 0.63 | 29.90, 1.01 |
-| offset sigma (mV) | 0.952 | 0.962 | 0.946 |
-| noise, estimate (uV rms) | 90 | 75 | 104 |
-| lower and upper margin at 60 mV (sigmas) | 6.88, 9.12 | 5.52, 13.13 | 8.18, 5.71 |
-| `margin_min_sigma` (limit 4) | 6.88 | 5.52 | 5.71 |
-| lower and upper margin at 50 mV (sigmas) | 6.88, 4.47 | 5.52, 7.82 | 8.18, 1.62 |
-| missed wake-up at 60 mV, 50 mV | 5.2e-12, 5.5e-6 | 2.5e-8, 2.5e-8 | 9.5e-9, 0.062 |
-| false wake-up, idle frame window | 1.3e-15 | 4.9e-12 | 8.7e-20 |
-| false wake-up on 0xB5 at 60 mV | 4.5e-21 | 6e-129 | 4.0e-10 |
-| 3-sigma wake level (mV) | 47.0 | 39.9 | 54.2 |
-| CPU time of the bench (s) | 65 | 63 | 62 |
-
-The detector part of the model meets the transient within 0.6% at every corner. The rest of the step error is the gain. H(0) is the incremental gain at the idle point, where the outputs sit about 0.2 V apart and the loop gain is lowest, while the step swings the outputs through balance, where the gain is higher (31.4 on average at ss_cold against 29.5). The budget's sigma lies within 4% of the 0.92 mV that 30 fixed-seed mismatch samples of the offset bench gave at tt (27 C). At 50 mV and 85 C the upper margin is 1.6 sigmas, the case that the pending list keeps as `wake50_margin_hot`.
-
-The loaded threshold at tt, 6.55 mV, agrees with the nominal threshold that the offset bench gave with its ramp slowed to 0.125 mV a clock (the design notes, Offset), since that bench sees fbnet's current too. `make offset-ratio-check` moved the nominal offset by 5.686 mV with one replica unit more, against 5.672 mV from the model (+0.25%).
-
-A planted fault, `replica_unit_dropped`, drops one replica unit from the schematic and the layout alike. The threshold then vanishes and `margin_min_sigma` falls to about 0 at all three corners, so `model_margin` fails.
-
-## Commands
-
-| Command | Does |
-|---|---|
-| `make model-test` | the model's own tests |
-| `make offset-shares` | runs the bench at tt and prints each group's sigma and share |
-| `make model-curves` | runs the bench at tt and prints the miss probability against carrier level and the input range points |
-| `make offset-ratio-check` | the nominal offset run at tt, again with one replica unit more in a scratch copy of det_pair's extracted netlist; the move must match the model's a n_k UT ln(8/7) within 5% |
-
-`python3 -m model.tables shares|curves COMMAND_LOG` prints the same tables from any corner's run folder.
+The figures at each corner, from the model bench in CI, are in the design notes (Model), and the datasheet draws the miss probability against carrier level (`make datasheet`).
