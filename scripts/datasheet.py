@@ -206,6 +206,11 @@ def offset_samples(jobs):
     return samples
 
 
+def save(figure, folder, name):
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, name), dpi=90)
+
+
 def draw(loop, phase, offsets, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -222,16 +227,14 @@ def draw(loop, phase, offsets, folder):
     phase_axis.set_xlabel("frequency (Hz)")
     gain_axis.legend()
     gain_axis.set_title("Closed amplifier, loop gain (amp_loop, core extracted)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "datasheet_loop.png"), dpi=90)
+    save(figure, folder, "datasheet_loop.png")
 
     figure, axis = plt.subplots(figsize=(5, 3))
     axis.plot([point[0] for point in phase], [point[1] for point in phase], "o-")
     axis.set_xlabel("threshold crossing after the last slicer edge (ns)")
     axis.set_ylabel("flag delay (us)")
     axis.set_title("Flag delay against slicer phase, 60 mV, tt (wake, core extracted)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "datasheet_phase.png"), dpi=90)
+    save(figure, folder, "datasheet_phase.png")
 
     figure, axis = plt.subplots(figsize=(5, 3))
     for temp, values in sorted(offsets.items()):
@@ -240,8 +243,7 @@ def draw(loop, phase, offsets, folder):
     axis.set_ylabel("samples")
     axis.legend()
     axis.set_title("Offset, 30 mismatch samples a temperature, tt (offset, core extracted)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "datasheet_offset.png"), dpi=90)
+    save(figure, folder, "datasheet_offset.png")
 
 
 def model_curves(jobs, folder):
@@ -277,8 +279,7 @@ def model_curves(jobs, folder):
     miss_axis.set_ylabel("missed wake-up")
     miss_axis.set_xlabel("carrier peak at the detector gate (mV)")
     miss_axis.set_ylim(1e-16, 1)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "datasheet_model.png"), dpi=90)
+    save(figure, folder, "datasheet_model.png")
 
 
 def main(argv=None):
