@@ -4,10 +4,10 @@
 .include build/frames/wake.inc
 
 * The frame starts once the correlator has armed at every corner (ready, 96
-* clocks of hold-off, 64 zero samples). With the chain delay of 292 ns at tt
-* (drawn core extracted) the first threshold crossing falls at 60.264 us, 13 ns
+* clocks of hold-off, 64 zero samples). With the chain delay of 295 ns at tt
+* (drawn core extracted) the first threshold crossing falls at 60.267 us, 17 ns
 * after a slicer edge, near the worst phase. The start keeps the crossings of
-* the other corners 4 ns or more from an edge, where the decision would hang on
+* the other corners 3 ns or more from an edge, where the decision would hang on
 * the solver's rounding; make phases steps the start over a whole period.
 .param ten=1u tframe=59.972u amp_gate=60m cdec=1n
 .param cal_start=22u cal_stop=23u

@@ -3,8 +3,8 @@
 .include spice/coewake.spice
 .include build/frames/wake.inc
 
-* Timed as wake. At 50 mV the chain takes 383 ns at tt to reach the threshold
-* (drawn core extracted), so the first crossing falls 104 ns after a slicer edge.
+* Timed as wake. At 50 mV the chain takes 386 ns at tt to reach the threshold
+* (drawn core extracted), so the first crossing falls 108 ns after a slicer edge.
 .param ten=1u tframe=59.972u amp_gate=50m cdec=1n
 .param cal_start=22u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0

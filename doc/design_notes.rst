@@ -677,7 +677,7 @@ The reference settles just after the supply ramp ends. Two planted faults on the
      - the core never settles, no ``t_ramp_us`` is printed, and ``startup_ramp`` fails at every corner
    * - ``startup_held_on``
      - MSD's drain on ``su`` in place of ``cur``, so nothing pulls ``cur`` low once the core runs
-     - MST stays on and ``startup_share_pct`` reads 376%, 435% and 400%, so ``startup_branch_off`` fails
+     - MST stays on and ``startup_share_pct`` reads 378%, 436% and 401%, so ``startup_branch_off`` fails
 
 A first choice for the never-on fault, the pull-up switch MSU1 driven by ``en`` in place of ``enb``, did not stop the core: it started from leakage alone and settled 3.2 us after the ramp at tt. The bench marks every settling and crossing measure that may find nothing, and then leaves out the figures that rest on it, so a dead reference fails its rows with no figure rather than voiding the run.
 
@@ -790,16 +790,16 @@ Whole channel
 
 The whole-channel benches (``wake``, ``wake50``, ``near``, ``idle``, ``offset``) share the fixture ``benches/include/channel.inc``: the supply, ``en`` and the 4 MHz clock through 1 kohm with 2 ns edges, the address pins tied through 1 kohm, and the off-core L-match. The match is a 50 ohm source, a 0.8 pF series capacitor, a 100 nH shunt inductor with 12.6 ohm in series (Q of 20 at 400 MHz) returned to ``vgate``, 0.6 pF of pad and board capacitance on ``rf``, and Cdec of 1 nF, the largest that the ports allow. Every bench starts with ``en`` low and raises it at 1 us, and the correlator is the RTL through d_cosim.
 
-The carrier level is set for the gate, not the source. During the hold-off, a 1 us burst at a nominal level is measured at the gate by an ideal peak detector in the fixture, and the frame's level is scaled from it. ``wake`` at tt then reads 60.2 mV peak at the gate during the start bit, and ``wake50`` reads 49.9 mV (CI's run, drawn core extracted).
+The carrier level is set for the gate, not the source. During the hold-off, a 1 us burst at a nominal level is measured at the gate by an ideal peak detector in the fixture, and the frame's level is scaled from it. ``wake`` at tt then reads 60.1 mV peak at the gate during the start bit, and ``wake50`` reads 49.9 mV (CI's run on a fresh clone of f91a2da, drawn core extracted).
 
-The ``idle`` bench takes the channel's supply current from the transient with the clock running and no carrier, averaged over the last 10 us: 40.4 uA at tt, against the specification's 70 uA and the 44 uA budget, and 28.7 uA at ss_cold and 54.4 uA at ff_hot, where the beta multiplier's current has moved with temperature and the resistor corner (whole ``signoff run`` in CI).
+The ``idle`` bench takes the channel's supply current from the transient with the clock running and no carrier, averaged over the last 10 us: 40.8 uA at tt, against the specification's 70 uA and the 44 uA budget, and 30.7 uA at ss_cold and 53.3 uA at ff_hot, where the beta multiplier's current has moved with temperature and the resistor corner (CI's run on a fresh clone of f91a2da). The correlator's own 4.9 uA (8.8 uW at 1.8 V from the flow) comes on top, since it runs here as a logic model.
 
 Frame timing
 ------------
 
-The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero samples). ``ready`` rises 8.8 us after ``en`` at tt and 15.5 us at ss_cold (``startup``), so the benches send their frame at 59.964 us. That start puts the first threshold crossing at tt about 5 ns after a slicer edge, the worst phase: the chain's delay to the slicer's threshold is 292 ns at tt with the drawn core extracted, so the first 1 is sampled about 245 ns after the crossing, and the flag delay is 0.663 us against a budget of 0.225 to 0.75 us. The start was 60.014 us while the benches simulated the schematics, whose chain took 246 ns. At ss_cold the chain is 6 ns faster, its crossing falls just before an edge, and the flag comes a slicer period earlier. ``make phases`` steps the start over a whole period (Corners).
+The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero samples). ``ready`` rises 8.5 us after ``en`` at tt and 14.6 us at ss_cold (``startup``), so the benches send their frame at 59.972 us. That start puts the first threshold crossing at tt 17 ns after a slicer edge, close to the worst phase: the chain's delay to the slicer's threshold is 295 ns at tt with the drawn core extracted, so the first 1 is sampled about 233 ns after the crossing, and the flag delay is 0.656 us against a budget of 0.225 to 0.75 us. The worst phase, a crossing just after an edge, would add up to 17 ns. The start keeps every corner's crossing at least 3 ns from an edge (Design failures, Co-simulation error that voided a finished run). ``make phases`` steps the start over a whole period (Corners), and the datasheet plots the flag delay against the phase at tt.
 
-.. list-table:: ``wake`` and ``wake50``, drawn core extracted (the whole ``signoff run`` in CI)
+.. list-table:: ``wake`` and ``wake50``, drawn core extracted (CI's run on a fresh clone of f91a2da)
    :header-rows: 1
 
    * - Figure
@@ -807,29 +807,29 @@ The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero sam
      - ss_cold
      - ff_hot
    * - chain delay to the threshold, 60 mV (ns)
-     - 292
-     - 285
      - 295
+     - 281
+     - 303
    * - slicer-input step at 60 mV (mV)
-     - 452
-     - 532
-     - 389
+     - 451
+     - 533
+     - 387
    * - flag delay, 60 mV (us)
-     - 0.663
-     - 0.413
-     - 0.663
+     - 0.656
+     - 0.656
+     - 0.656
    * - lone 0s and lone 1 at 60 mV (samples of 8)
      - 8, 8 and 8
      - 6, 6 and 8
      - 8, 8 and 7
    * - chain delay to the threshold, 50 mV (ns)
-     - 383
-     - 355
-     - 425
+     - 386
+     - 353
+     - 427
    * - flag delay, 50 mV (us)
-     - 0.663
-     - 0.663
-     - 0.663
+     - 0.656
+     - 0.656
+     - 0.656
 
 Offset
 ------
@@ -874,7 +874,7 @@ The ramp's step of 0.5 mV a clock adds its quantisation, about 0.14 mV rms, to e
 
 Once the old figure's ``vgate`` drift is taken off, the two agree within one ramp step (0.5 mV new, 0.33 mV old) in every run. The largest single difference is the second seed at -40 C, where the old run read 1.88 mV with 1.54 mV of it drift, and the new one reads 0.07 mV. The new figure reads 0.23 mV lower on average over the nine seeded runs (at most 0.46 mV), which is within the two benches' quantisation. The runs were ``signoff sim signoff/coewake.toml offset --corner tt --samples 0`` and ``--samples 3``, at ``--at temp=-40,27,85``, of each deck.
 
-The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. With 30 fixed-seed mismatch samples at tt (``signoff sim signoff/coewake.toml offset --corner tt``, drawn core extracted), the sigma is 0.96, 0.92 and 0.93 mV at -40, 27 and 85 C, under the specification's 1.5 mV and its 1.0 mV stretch, and the means are 0.22, 0.15 and 0.27 mV. The samples are seeded, so CI repeats these figures.
+The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. With 30 fixed-seed mismatch samples at tt (``signoff sim signoff/coewake.toml offset --corner tt``, drawn core extracted), the sigma was 0.96, 0.92 and 0.93 mV at -40, 27 and 85 C, under the specification's 1.5 mV and its 1.0 mV stretch, and the means were 0.22, 0.15 and 0.27 mV. The samples are seeded, so CI repeats these figures as long as the netlists keep their order. The kit draws each device's mismatch in the order of the netlist's cards, so the hand-drawn fbnet, slicer and reference, whose netlists list the same devices in another order, gave another set of 30 samples: 0.87, 0.89 and 0.83 mV (CI's run on a fresh clone of f91a2da). Both sets are estimates of one sigma from 30 samples, whose own spread is about 13%.
 
 The bench lets the simulator choose its step up to 50 ns, and the slicer decides at the clock edges. With the largest step held to 1 ns and to 0.1 ns in scratch copies, three seeded runs at 27 C gave the same figure within 0.1 uV (``signoff sim signoff/coewake.toml offset --corner tt --samples 3``, extracted).
 
@@ -978,7 +978,7 @@ With a sample kept for the slicer's phase, the largest level that wakes is about
 Corners
 -------
 
-Four make targets close the corners outside CI. Each runs ``signoff sim`` on a configuration of its own, with det_pair and the OTA extracted and the other cells from their schematics, and writes its figures, failures too, to ``doc/sweeps/``.
+Four make targets close the corners outside CI. Each runs ``signoff sim`` on a configuration of its own, with det_pair and the OTA extracted and the other cells from their schematics, and writes its figures, failures too, to ``doc/sweeps/``. These records, and the input-range figures above, were made before the reference gained its cascodes and headroom replica and before the frame benches' start moved 8 ns later (59.964 us then). They have not been rerun since, so a flag delay there can differ from today's by the 8 ns of the start, or by a slicer period where a crossing has moved past an edge.
 
 ``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
@@ -998,7 +998,7 @@ The time step is set by the truncation-error tolerance. With ``.option trtol=0.3
 Simulation time
 ---------------
 
-The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at the end of every deck) in CI's whole ``signoff run`` on 8 cores, on a fresh clone, with det_pair and the OTA extracted. CI prints the same sums from its own run (``scripts/bench_cpu.py``).
+The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at the end of every deck) or the command's own count, in CI's whole ``signoff run`` on a fresh clone of f91a2da on 8 cores, with det_pair and the OTA extracted. CI prints the sums of the decks from its own run (``scripts/bench_cpu.py``).
 
 .. list-table:: CPU time of one run (s), drawn core extracted
    :header-rows: 1
@@ -1008,42 +1008,50 @@ The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at
      - ss_cold
      - ff_hot
    * - ``wake``
-     - 366
-     - 356
-     - 369
+     - 385
+     - 378
+     - 391
    * - ``wake50``
-     - 364
-     - 350
-     - 363
+     - 369
+     - 367
+     - 401
    * - ``near``
-     - 419
-     - 399
-     - 403
+     - 426
+     - 422
+     - 437
    * - ``idle``
-     - 75
-     - 69
-     - 94
-   * - ``startup``
-     - 2.7
-     - 2.6
-     - 2.6
+     - 80
+     - 73
+     - 96
+   * - ``model`` (ngspice included)
+     - 64
+     - 68
+     - 64
+   * - ``startup``, ``ready_ramp``
+     - 3.6, 2.5
+     - 3.5, 2.4
+     - 3.5, 2.6
    * - ``ota_ol``, ``amp_loop``, ``cmfb_loop``
      - under 1.2
      - under 1.2
      - under 1.2
    * - ``offset`` (90 mismatch runs at tt)
-     - 4.6 a run, 411 in all
+     - 4.8 a run, 430 in all
      - not run
      - not run
+   * - ``flow`` (one run)
+     - 91
+     -
+     -
 
-The whole CI run (``.ci/run``: the build, the script tests, both sign-offs) on a fresh clone of 0698a4b took 811 s of wall time and 69 CPU minutes, and on one of 6e2aa55, which changed only comments and documents, 843 s and 71 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The earlier CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs. The offset bench now runs without the correlator and starts its ramp at 2 us, which takes a run to about 5 CPU s on either netlist (Offset).
+The whole CI run (``.ci/run``: the build, the script and model tests, both sign-offs with their faults, the offset shares and the ratio check) on that clone took 1173 s of wall time and 85 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s, and the channel's faults 140 s, most of it the replica fault's three model runs. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The first CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs, before the offset bench lost its correlator and started its ramp at 2 us.
 
 Model
 =====
 
 The Python model in ``model/`` carries the chain from the carrier at the gate to the slicer's decision in a few equations, and takes every parameter from block simulations at the corner (``model/README.md`` gives the equations). It is the ``model`` command bench, which runs three short decks through signoff's header and netlists (det_pair alone with the carrier at 40, 50, 60 and 80 mV, the operating point, closed-loop response and ``.noise`` of the chain, and a 60 mV transient of the chain with its clock running), fits the detector's slope factor, and compares its slicer-input step with that transient. The locked row ``model_step`` holds that error within 10%, and the project row ``model_margin`` holds the model's smaller threshold margin at 60 mV at four offset sigmas or more.
 
-.. list-table:: Model at each corner (``model`` bench in CI on a fresh clone of 26c773d, det_pair and OTA extracted, the rest schematic; model figures unless marked)
+.. list-table:: Model at each corner (``model`` bench in CI on a fresh clone of f91a2da, det_pair and OTA extracted, the rest schematic; model figures unless marked)
    :header-rows: 1
 
    * - Figure
@@ -1103,7 +1111,7 @@ The Python model in ``model/`` carries the chain from the carrier at the gate to
      - 69
      - 63
 
-The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma agrees with the 30-sample figure of the ``offset`` row (0.92 mV at 27 C) within 4%. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels (2e-8 at ss_cold) is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
+The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma (0.95 mV at tt) lies between the two 30-sample figures of the ``offset`` row at 27 C, 0.92 mV and 0.89 mV (Offset), each an estimate with a spread of about 13%. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels (2e-8 at ss_cold) is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
 
 ``make offset-shares`` prints each group's share of the offset at tt from the model's budget: the detector pair and step devices 53.7%, the OTA input pair 41.2%, the folding sinks 2.0%, the slicer 1.7%, fbnet and the CMFB 0.9%, and the cascode loads 0.5% (0.952 mV in all). The OTA input pair gives 0.61 mV rather than the plan's 0.45 mV, since the kit scales the mismatch of its L = 0.5 um devices up. ``make offset-ratio-check`` runs the nominal offset bench at tt with one replica unit added (a width ratio of 8:6 for 7:6) in a scratch copy of the extracted det_pair, and the figure moved by 5.678 mV against the model's 5.654 mV, 0.4% off (CI's run). Both targets run in CI, and the ratio check fails beyond 5%.
 

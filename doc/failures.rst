@@ -89,11 +89,11 @@ The core now has an NMOS cascode on each branch, biased from a strong-inversion 
 Co-simulation error that voided a finished run
 ----------------------------------------------
 
-The CI run that landed 8f64916 failed the ``wake`` row at one corner, while ``wake_tt``, ``wake50``, ``near`` and ``idle`` passed and a fresh clone here passed every row. The next CI run here, on a fresh clone of 26c773d, failed the same way at ss_cold, and its log showed the cause: ``Error: time reversal (8.0626128e-05->8.062611509e-05) in Icarus Shim VPI!``, printed when the flag rose. ngspice had stepped back 12.9 ps after the correlator's output event, and the Icarus shim of d_cosim reports any step back beyond one tick of the design's time precision, which was 1 ps. The shim only reports it and carries on, and the run printed its flag delay (0.655 us), but signoff voids a run that prints an error. Of the 25 whole-channel runs whose logs we kept (that CI run, the datasheet's phase runs and five reruns), one showed the line, so it depends on where the solver happens to place its steps.
+The CI run that landed 8f64916 failed the ``wake`` row at one corner, while ``wake_tt``, ``wake50``, ``near`` and ``idle`` passed and a fresh clone here passed every row. The next CI run here, on a fresh clone of 7ef009f, failed the same way at ss_cold, and its log showed the cause: ``Error: time reversal (8.0626128e-05->8.062611509e-05) in Icarus Shim VPI!``, printed when the flag rose. ngspice had stepped back 12.9 ps after the correlator's output event, and the Icarus shim of d_cosim reports any step back beyond one tick of the design's time precision, which was 1 ps. The shim only reports it and carries on, and the run printed its flag delay (0.655 us), but signoff voids a run that prints an error. Of the 25 whole-channel runs whose logs we kept (that CI run, the datasheet's phase runs and five reruns), one showed the line, so it depends on where the solver happens to place its steps.
 
 The correlator's time precision is now 1 ns (``timescale 1ns/1ns``), so a step back of less than a nanosecond stays within one tick. Every input of the correlator changes on a clock edge of whole nanoseconds or on the slicer's decision, which the correlator samples half a clock later, so the coarser precision changes no sample.
 
-While looking for this cause we also moved the frame start of the frame benches by 8 ns (59.972 us), since at ss_cold the chain crossed the slicer's threshold only 0.6 ns before a slicer edge (60.24937 us), and two reruns put it 0.5 and 1.4 ns before. The decision at that edge then rested on the solver's rounding. The crossing now falls 13 ns after an edge at tt and 4 ns after one at ss_cold.
+While looking for this cause we also moved the frame start of the frame benches by 8 ns (59.972 us), since at ss_cold the chain crossed the slicer's threshold only 0.6 ns before a slicer edge (60.24937 us), and two reruns put it 0.5 and 1.4 ns before. The decision at that edge then rested on the solver's rounding. In the CI run on a fresh clone of f91a2da the crossing fell 17 ns after an edge at tt and 3.5 ns after one at ss_cold, where the slicer's input is already several millivolts from zero.
 
 fbnet current over its budget
 -----------------------------

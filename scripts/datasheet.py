@@ -22,10 +22,10 @@ SOURCES = {
     "det_margin": "extracted", "startup": "schematic", "ready_ramp": "schematic", "model": "model",
     "correlator_tb": "RTL", "reset_x": "RTL", "rtl_cases": "RTL", "flow": "routed layout",
 }
-SOURCE_NOTE = ("extracted: det_pair and ota from their extracted layout, fbnet, slicer and reference from their "
-               "schematics; schematic: the reference alone from its schematic; model: the Python model with "
-               "parameters fitted at the corner; RTL: the correlator in Icarus; routed layout: the correlator "
-               "after the stock OpenROAD flow.")
+SOURCE_NOTE = ("Extracted means det_pair and the OTA from their extracted layout, with fbnet, the slicer and the "
+               "reference from their schematics. Schematic means the reference alone from its schematic, model the "
+               "Python model with its parameters fitted at the corner, RTL the correlator in Icarus, and routed "
+               "layout the correlator after the stock OpenROAD flow.")
 
 
 class DatasheetError(RuntimeError):
