@@ -107,7 +107,7 @@ With ``en`` low every bias current stops, and the reference draws leakage only (
 Curves
 ------
 
-The curves below come from ``make datasheet`` (``scripts/datasheet.py``), which runs its own simulations through ``signoff sim`` at the corner named on each plot, with det_pair and the OTA extracted and the other cells from their schematics.
+The curves below come from ``make datasheet`` (``scripts/datasheet.py``), run on the tree of c0c3fc1, which runs its own simulations through ``signoff sim`` at the corner named on each plot, with det_pair and the OTA extracted and the other cells from their schematics.
 
 .. figure:: datasheet_loop.png
 
