@@ -125,7 +125,7 @@ datasheet-table:
 flow:
 	bash flow/run.sh
 
-# behavioural model: its tests, the offset shares at tt, the datasheet's curve points
+# behavioural model: the offset shares at tt, the datasheet's curve points
 # and the replica ratio check against the offset bench, each through signoff sim
 .PHONY: offset-shares model-curves offset-ratio-check
 offset-shares model-curves: all

@@ -37,11 +37,10 @@ print i_run_ua
 set i_run = "$&i_run_ua"
 
 save @m.x1.xmp2.msky130_fd_pr__pfet_01v8[id] @m.x2.xmp2.msky130_fd_pr__pfet_01v8[id] @m.x3.xmp2.msky130_fd_pr__pfet_01v8[id]
-save v(rdy1) v(rdy2) v(rdy3) v(vdd1) v(vdd2) v(vdd3) v(vg1) v(vg2) v(vg3)
+save v(rdy1) v(rdy2) v(rdy3) v(vdd3)
 tran 100n 1.1m 0 1u
 
 * settled: core current within 5% of the running state, held to the end of the run
-let t_settle_max = 0
 let t_ready_min = 1
 let ramp = 1
 while ramp le 3

@@ -298,6 +298,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "table":
+            if not args.run.strip():
+                raise DatasheetError("name the run that made build/signoff (RUN=...)")
             write_table(args.run, args.out, args.build)
         elif args.command == "model":
             model_curves(args.jobs, args.out)
