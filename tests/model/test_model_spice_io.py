@@ -36,8 +36,38 @@ def test_a_marker_without_its_table_fails():
         spice_io.marked_tables("device_row 0\nNote: nothing matched\n")
 
 
-def test_transient_raw_with_blank_lines():
-    name, vectors = spice_io.read_raw(os.path.join(CASES, "transient.raw"))[0]
+# an ASCII transient of three points, blank lines between them as ngspice writes them
+TRANSIENT_RAW = """Title: * transient known answer
+Date: typed for the model tests
+Command: ngspice-45
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(det)	voltage
+	2	v(ref)	voltage
+Values:
+ 0	0.000000000000000e+00
+	3.000000000000000e-01
+	3.100000000000000e-01
+
+ 1	1.000000000000000e-06
+	3.200000000000000e-01
+	3.100000000000000e-01
+
+ 2	3.000000000000000e-06
+	3.200000000000000e-01
+	3.050000000000000e-01
+
+"""
+
+
+def test_transient_raw_with_blank_lines(tmp_path):
+    path = tmp_path / "transient.raw"
+    path.write_text(TRANSIENT_RAW)
+    name, vectors = spice_io.read_raw(str(path))[0]
     assert name == "Transient Analysis"
     assert np.allclose(vectors["time"], [0, 1e-6, 3e-6])
     assert np.allclose(vectors["v(det)"], [0.30, 0.32, 0.32])
@@ -67,14 +97,14 @@ def test_complex_raw_round_trip(tmp_path):
 
 
 def test_truncated_raw_fails(tmp_path):
-    text = open(os.path.join(CASES, "transient.raw")).read()
+    text = TRANSIENT_RAW
     (tmp_path / "short.raw").write_text(text[: text.rindex(" 2\t")])
     with pytest.raises(spice_io.SpiceError):
         spice_io.read_raw(tmp_path / "short.raw")
 
 
 def test_garbled_raw_value_fails(tmp_path):
-    text = open(os.path.join(CASES, "transient.raw")).read().replace("3.200000000000000e-01", "three", 1)
+    text = TRANSIENT_RAW.replace("3.200000000000000e-01", "three", 1)
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(spice_io.SpiceError):
         spice_io.read_raw(tmp_path / "bad.raw")

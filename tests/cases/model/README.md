@@ -4,7 +4,6 @@ Short files in the formats that ngspice and the netlisters write, typed for the 
 
 | File | Holds |
 |---|---|
-| transient.raw | ASCII raw file of a short transient, three points, blank lines between them as ngspice writes them |
 | show.log | two device tables as `show DEVICE : gm id vth` prints them, each after its `echo device_row` line |
 | det_pair_extracted.spice | det_pair as a merged extraction names its devices, drain and source swapped on some |
 | fbnet_short.spice | a feedback network with Rin of two units and Rf of five, and a second string that meets it at inn |
