@@ -62,7 +62,7 @@ The second runs the tests: the measurement scripts' and the model's own tests (t
 make test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make all`, `make test`, `make offset-shares` (each group's share of the offset at tt, from the model) and `make offset-ratio-check` (the nominal offset run with one replica unit added must move by the model's step within 5%), and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
+CI runs `.ci/run`, which installs what it uses, runs `make all`, `make test`, prints each group's share of the offset at tt from the sign-off's model run (as `make offset-shares` does) and `make offset-ratio-check` (the nominal offset run with one replica unit added must move by the model's step within 5%), and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
 
 The sweeps that close the corners run outside CI, because together they take several CPU hours. Each records its figures, failures too, in `doc/sweeps/` (`SWEEP_JOBS=N` runs N at once, and `SWEEP_NETLIST=schematic` simulates every cell from its schematic):
 
