@@ -42,7 +42,7 @@ bdesign designed 0 v = 6.87e-3 + 17.84e-6 * (temper - 27)
 
 .control
 set num_threads=1
-save det ref qf vdd designed vgate outp outn vcm
+save det ref qf vdd designed vgate outp outn vcm lp_ramp
 tran 50n 10u 0 50n
 let half = 0.5 * vecmax(v(vdd))
 let diff = v(det) - v(ref)
@@ -69,6 +69,15 @@ meas tran diff_trip find diff at=$&t_mid
 let threshold_mv = (diff_trip - diff_start) * 1000
 let offset_mv = threshold_mv - v(designed)[0] * 1000
 echo "threshold_mv = $&threshold_mv"
+* the ramp at the same instant: the threshold referred to the gate, where a
+* carrier's step arrives. fbnet's idle current shrinks (det - ref) before the
+* ramp by Rin's load on the detectors (about 5%), but not the gate level at the
+* trip. At this ramp rate both figures carry the loop's lag (about 0.3 mV);
+* the sweeps that need the level itself run the ramp ten times slower.
+let ramp = v(lp_ramp) - v(vgate)
+meas tran ramp_trip find ramp at=$&t_mid
+let gate_threshold_mv = ramp_trip * 1000
+echo "gate_threshold_mv = $&gate_threshold_mv"
 meas tran vgate_start avg v(vgate) from=1.5u to=2u
 meas tran vgate_trip find v(vgate) at=$&t_mid
 let vgate_drift_mv = (vgate_trip - vgate_start) * 1000

@@ -883,29 +883,11 @@ The sign-off runs it with det_pair and the OTA extracted, like every other bench
 fbnet current
 -------------
 
-With no carrier, ``ref`` sits about 7 mV above ``det``, so the closed amplifier idles with ``outp`` about 0.2 V above ``outn``. Rf then carries about 34 nA more into ``det`` than into ``ref``, and at the detector's gm near 110 uS that moves ``det`` by about 0.3 mV. We measured it by removing Rf's DC current in a scratch copy of the nominal offset run, with a current-controlled source that draws from each detector exactly what arrives through its Rin, and a slower ramp (0.125 mV a clock) so that the quantisation stays small.
+``vgate`` follows ``vcm``, so the amplifier's outputs sit about a detector's Vgs above its inputs, and Rf carries about 90 nA from each output into its detector. With no carrier ``ref`` sits a threshold above ``det``, the closed amplifier idles with ``outp`` about 0.2 V above ``outn``, and Rf carries about 35 nA more into ``det`` than into ``ref``. That difference shrinks (ref - det) at idle by Rin's load on the detectors, 1/gm of about 9 kohm against Rin of 180 kohm, but it does not move the trip: there the outputs balance, Rf carries the same current into both detectors, and a carrier trips the chain at the same level at the gate.
 
-.. list-table:: Nominal threshold shift from fbnet's DC current, tt, schematic (mV)
-   :header-rows: 1
+``make fbnet-current`` shows it over ss, tt and ff at -40, 27 and 85 C (``doc/sweeps/fbnet-current.txt``, core extracted). It runs the nominal offset deck with its ramp ten times slower (0.047 mV a slicer clock) and reltol 1e-4, with a 0 V source in each detector's lead to fbnet, once as it is and once with what arrives through each Rin drawn off the detector again. The gate threshold moves by 0.00 to 0.05 mV, one step of that ramp, against the 0.1 mV that the plan's budget is for, and (ref - det) at idle by 0.27 to 0.38 mV, about 5% of it. The current itself is 93 to 132 nA into ``det``, 1.77 to 2.83% of the detector's sink current: the plan's 2% is met at 85 C and missed at -40 and 27 C. Three attempts at the share each met it or came close only by spending another of the plan's figures, the detector current, the amplifier's headroom or the loop's bandwidth (Design failures, fbnet current over its budget), so the budget stays on the pending list with its best figure.
 
-   * - Temperature
-     - With the current
-     - Current removed
-     - Shift
-   * - -40 C
-     - -0.31
-     - 0.07
-     - -0.38
-   * - 27 C
-     - -0.32
-     - -0.01
-     - -0.31
-   * - 85 C
-     - -0.28
-     - 0.20
-     - -0.48
-
-The current lowers the threshold by 0.31 to 0.48 mV, against the plan's budget of 0.1 mV. It would take Rf several times larger, or an idle output near zero, to bring it under that, and both change the loop. We budget it instead: the margin run takes its threshold from the whole chain's nominal offset run, so the shift is inside its figures, and the ``fbnet_current`` row of the pending list keeps the unmet budget.
+The model gives the step and the threshold the same load (``detector_loading``), so its margins are counted at ``det`` and the load cancels; ``make margins`` counts them at the gate, with det_pair's own step and the chain's gate threshold.
 
 Input range
 -----------
@@ -982,13 +964,13 @@ Four make targets close the corners outside CI. Each runs ``signoff sim`` on a c
 
 ``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
-``make margins`` takes the detector step from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the threshold from the whole chain's nominal offset run, so fbnet's DC current is inside it, over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). It counts both margins in offset sigmas of 0.96 mV, the largest of the offset row's three (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.0 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.0 to 6.1 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 12.8 to 13.1 sigmas at -40 C to 6.2 to 6.4 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.7 to 4.9 sigmas at 27 C but only 2.1, 2.0 and 1.8 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.2 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 5% at ff_hot, and the datasheet states it.
+``make margins`` takes the detector step and det_pair's own threshold from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the chain's nominal threshold at the gate from the offset deck, with its ramp ten times slower and reltol 1e-4 (fbnet current), over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). Step and threshold are both counted at the gate, before fbnet's load on the detectors. It counts both margins in offset sigmas of 0.89 mV, the largest of the offset row's three in CI's run on 3934cfa (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.4 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.4 to 6.5 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 13.9 to 14.3 sigmas at -40 C to 6.7 to 7.1 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.9 to 5.2 sigmas at 27 C but only 2.4, 2.2 and 2.1 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.05 to 8.15 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 5% at ff_hot, and the datasheet states it. The earlier record of this run took the chain's threshold as (det - ref) from the offset deck's own ramp; the loop's lag there about made up for fbnet's load, and its thresholds were within 0.14 mV of these.
 
 ``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
 The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.413 and 0.632 us at ss_cold and between 0.444 and 0.663 us at ff_hot, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 283 to 285 ns and 294 to 301 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 597 to 602 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.726 and 0.944 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 56 ns and passes the budget of 0.75 us. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
 
-``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.413 us after the second ended.
+``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.414 us after the second ended.
 
 Carrier time steps
 ------------------

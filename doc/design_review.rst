@@ -128,8 +128,8 @@ The first cut, with every transistor row met on the schematic at three corners, 
    * - C3
      - The idle outputs differ by about 0.2 V, so fbnet's 5.85 Mohm take about 34 nA more from one detector than from the other, which moves the threshold by about 0.3 mV. The notes said far less than 0.1 mV.
      - minor
-     - Measured: removing Rf's DC current in a scratch copy moves the nominal threshold by 0.31 to 0.48 mV at tt. It is budgeted in the margin run, whose threshold comes from the whole chain, and the pending row says so.
-     - ``make margins``, and the ``fbnet_current`` pending row.
+     - Measured at nine corners by drawing fbnet's current off each detector again: the gate threshold moves by 0.00 to 0.05 mV, within the 0.1 mV, while (ref - det) at idle shrinks by 0.27 to 0.38 mV under Rin's load, which the margins count alike on step and threshold. The current is 1.77 to 2.83% of the sink current; three attempts at the 2% each spent another figure of the plan, so the budget stays pending with its best figure.
+     - ``make fbnet-current`` and ``make margins``, and the ``fbnet_current`` pending row.
    * - C4
      - The leaf .sch files were grids of unconnected devices with a label on every pin, written by a script from device tables, and showed no circuit when opened.
      - serious

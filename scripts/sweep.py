@@ -36,6 +36,46 @@ NO_VALUE = ("'none' marks a figure that the run did not print; the frame decks p
             "when the flag never rises above half the supply.")
 
 
+# The offset deck as the sweeps that need its threshold's level run it. The ramp is about ten
+# times slower from 4 mV on (0.047 mV a slicer clock), so that the loop's lag and the clock's
+# step stay under 0.1 mV, and reltol is 1e-4: at ngspice's default the slicer now and then
+# decides wrongly while its input lingers within about 10 mV (design failures, fbnet current
+# over its budget). Nominal runs only.
+SLOW_OFFSET = {
+    "vramp lp_ramp vgate dc 0 pwl(0 0 2u 0 10u 16m)": "vramp lp_ramp vgate dc 0 pwl(0 0 2u 0 4u 4m 36u 10m)",
+    "tran 50n 10u 0 50n": "tran 50n 36u 0 50n",
+    "* designed threshold": ".options reltol=1e-4\n\n* designed threshold",
+}
+# fbnet's DC current into each detector through a 0 V source in its det or ref lead, and the
+# detectors' sink current as five times det_pair's bias input (its mirror ratio), before the ramp
+FBNET_SENSED = {
+    "xfb det ref inp inn outp outn 0 fbnet":
+        "xfb det_fb ref_fb inp inn outp outn 0 fbnet\nvfb_det det det_fb 0\nvfb_ref ref ref_fb 0",
+    "xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference":
+        "vbias_det ibias_det_ref ibias_det 0\nxref vdd 0 en ibias_det_ref ibias_ota vgate vcm ready reference",
+    "save det ref qf vdd designed vgate outp outn vcm lp_ramp":
+        "save det ref qf vdd designed vgate outp outn vcm lp_ramp i(vfb_det) i(vfb_ref) i(vbias_det)",
+    'echo "gate_threshold_mv = $&gate_threshold_mv"\n':
+        'echo "gate_threshold_mv = $&gate_threshold_mv"\n'
+        "let diff_start_mv = diff_start * 1000\n"
+        'echo "diff_start_mv = $&diff_start_mv"\n'
+        "meas tran fb_det avg i(vfb_det) from=1.5u to=2u\n"
+        "meas tran fb_ref avg i(vfb_ref) from=1.5u to=2u\n"
+        "meas tran bias_det avg i(vbias_det) from=1.5u to=2u\n"
+        "let fbnet_det_na = -fb_det * 1e9\n"
+        "let fbnet_ref_na = -fb_ref * 1e9\n"
+        "let sink_na = 5 * bias_det * 1e9\n"
+        'echo "fbnet_det_na = $&fbnet_det_na"\n'
+        'echo "fbnet_ref_na = $&fbnet_ref_na"\n'
+        'echo "sink_na = $&sink_na"\n',
+}
+# a scratch what-if: what arrives through each Rin is drawn off the detector again, so fbnet's
+# DC current (and its signal current) never reaches the detectors
+FBNET_REMOVED = {
+    "vfb_ref ref ref_fb 0": "vfb_ref ref ref_fb 0\nbfb_det det 0 i = -i(vfb_det)\nbfb_ref ref 0 i = -i(vfb_ref)",
+}
+
+
 class SweepError(RuntimeError):
     pass
 
@@ -225,13 +265,13 @@ def back_to_back(jobs):
 def margins(jobs, sigma_mv):
     cases = []
     for corner in MARGIN_CORNERS:
-        cases.append(Case("offset_nominal", "benches/offset.sp", corner))
+        cases.append(Case("offset_slow", "benches/offset.sp", corner, SLOW_OFFSET))
         cases.append(Case("step_60mv", "benches/det_margin.sp", corner))
         cases.append(Case("step_50mv", "benches/det_margin.sp", corner, {"amp_gate=60m": "amp_gate=50m"}))
     results, config = run_cases("margins", cases, MARGIN_CORNERS, jobs)
     rows = []
     for corner in MARGIN_CORNERS:
-        chain = results["offset_nominal@" + corner]["figures"].get("threshold_mv")
+        chain = results["offset_slow@" + corner]["figures"].get("gate_threshold_mv")
         alone = results["step_60mv@" + corner]["figures"].get("threshold_mv")
         for level in (60, 50):
             step = results[f"step_{level}mv@{corner}"]["figures"].get("step_mv")
@@ -243,8 +283,40 @@ def margins(jobs, sigma_mv):
             rows.append(row + [f"{theta:.2f}", f"{lower:.1f}", f"{upper:.1f}", f"{smaller:.1f}"])
     header = ["corner", "mV", "step", "threshold alone", "threshold chain", "theta", "lower sigma",
               "upper sigma", "smaller"]
-    return config, (f"Detector step (det_margin deck) and the chain's nominal threshold (offset deck), "
+    return config, (f"Detector step and threshold of det_pair alone (det_margin deck), and the chain's "
+                    f"nominal threshold at the gate (offset deck, ramp ten times slower, reltol 1e-4), "
                     f"margins in units of a {sigma_mv} mV offset sigma."), table(header, rows)
+
+
+def fbnet_current(jobs):
+    cases = []
+    for corner in MARGIN_CORNERS:
+        cases.append(Case("fbnet_in", "benches/offset.sp", corner, {**SLOW_OFFSET, **FBNET_SENSED}))
+        cases.append(Case("fbnet_removed", "benches/offset.sp", corner,
+                          {**SLOW_OFFSET, **FBNET_SENSED, **FBNET_REMOVED}))
+    results, config = run_cases("fbnet-current", cases, MARGIN_CORNERS, jobs)
+    rows = []
+    for corner in MARGIN_CORNERS:
+        with_current = results["fbnet_in@" + corner]["figures"]
+        removed = results["fbnet_removed@" + corner]["figures"]
+        names = ("fbnet_det_na", "fbnet_ref_na", "sink_na", "gate_threshold_mv", "diff_start_mv")
+        if any(with_current.get(name) is None for name in names) or \
+                any(removed.get(name) is None for name in names[3:]):
+            rows.append([corner] + ["none"] * 10)
+            continue
+        share = 100 * max(with_current["fbnet_det_na"], with_current["fbnet_ref_na"]) / with_current["sink_na"]
+        rows.append([corner] + [number(with_current[name]) for name in names[:3]] + [f"{share:.2f}"] +
+                    [number(with_current["gate_threshold_mv"]), number(removed["gate_threshold_mv"]),
+                     f"{with_current['gate_threshold_mv'] - removed['gate_threshold_mv']:+.2f}",
+                     number(-with_current["diff_start_mv"]), number(-removed["diff_start_mv"]),
+                     f"{removed['diff_start_mv'] - with_current['diff_start_mv']:+.2f}"])
+    header = ["corner", "into det nA", "into ref nA", "sink nA", "share %", "gate thr mV", "removed",
+              "shift", "ref-det idle mV", "removed", "shift"]
+    return config, ("fbnet's DC current into each detector before the ramp, the larger as a share of the "
+                    "detector's sink current, and the nominal threshold at the gate and (ref - det) before "
+                    "the ramp, with the current and with it drawn off each detector again (offset deck, "
+                    "ramp ten times slower, reltol 1e-4). The plan's budget is a 2% share, so that the "
+                    "threshold moves by at most 0.1 mV."), table(header, rows)
 
 
 def crossings(jobs):
@@ -267,18 +339,20 @@ def crossings(jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings"])
+    parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings",
+                                          "fbnet-current"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
-    parser.add_argument("--sigma-mv", type=float, default=0.96,
+    parser.add_argument("--sigma-mv", type=float, default=0.89,
                         help="offset sigma that the margins are counted in, by default the largest of the "
-                             "offset row's three at tt (0.96 mV at -40 C, drawn core extracted)")
+                             "offset row's three at tt in CI's run on 3934cfa (0.89 mV at 27 C, drawn core "
+                             "extracted)")
     parser.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted",
                         help="simulate the drawn cells extracted, or every cell from its schematic")
     args = parser.parse_args(argv)
     global SCHEMATIC
     SCHEMATIC = args.netlist == "schematic"
     runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
-               "crossings": crossings}
+               "crossings": crossings, "fbnet-current": fbnet_current}
     if args.sweep == "margins":
         config, title, body = margins(args.jobs, args.sigma_mv)
     else:

@@ -58,3 +58,16 @@ def test_config_of_unchanged_decks_goes_into_a_new_folder(tmp_path):
         text = written.read()
     assert text.startswith("# Written by scripts/sweep.py") and 'name = "ss_cold_high"' in text
     assert not (folder / "decks").exists()
+
+
+def test_offset_deck_takes_the_slow_ramp_and_fbnet_sensing():
+    # the fbnet-current and margins sweeps rewrite the offset deck as it stands, so an edit
+    # of the deck that drops one of their anchors must fail here rather than in a long sweep
+    with open(os.path.join(sweep.ROOT, "benches", "offset.sp")) as source:
+        deck = source.read()
+    slow = sweep.substitute(deck, sweep.SLOW_OFFSET)
+    assert "pwl(0 0 2u 0 4u 4m 36u 10m)" in slow and "tran 50n 36u" in slow
+    assert slow.index(".options reltol=1e-4") < slow.index(".control")
+    removed = sweep.substitute(deck, {**sweep.SLOW_OFFSET, **sweep.FBNET_SENSED, **sweep.FBNET_REMOVED})
+    assert "xfb det_fb ref_fb" in removed and "bfb_det det 0 i = -i(vfb_det)" in removed
+    assert 'echo "sink_na = $&sink_na"' in removed and "gate_threshold_mv" in removed

@@ -46,7 +46,7 @@ The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every b
 
 The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
 
-CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: only the plan's budget for fbnet's DC current is open. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
+CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: only the plan's budget for fbnet's DC current is open (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for). The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
 
 ## Use
 
@@ -72,6 +72,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 | `make phases` | the frame start stepped over one slicer period in eight steps, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV |
 | `make back-to-back` | a frame for 0xB5 followed at once by a matching one, at ss_cold |
 | `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
+| `make fbnet-current` | fbnet's DC current into the detectors as a share of their current, and the threshold with that current and with it drawn off again, over ss, tt and ff at -40, 27 and 85 C |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at the passives' corners against the transistors' |
 
 `make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`. `make datasheet` reruns the simulations behind the datasheet's curves and redraws them, `make datasheet-table RUN="..."` writes its table from the sign-off in `build/signoff`, `make model-curves` prints the model's miss probability against carrier level, and `make flow` runs the correlator's flow into `build/flow`.
