@@ -168,7 +168,10 @@ DC current from the outputs into the detectors stays under 0.1 uA at the low res
 With the outputs at 0.8 V and the detectors at 0.3 V, it is 85 nA at tt, 80 nA at ss_cold and
 94 nA at ff_hot. At the real idle point the ``det`` side carries more, because ``outp`` sits
 above ``vcm``. There it is 101 nA at tt, 80 nA at ss_cold and 127 nA at ff_hot (the bench's
-``vcm`` is 0.88 V at 1.98 V).
+``vcm`` is 0.88 V at 1.98 V). In the whole chain, where ``vgate`` follows ``vcm`` and Rf carries
+a detector's Vgs, ``make fbnet-current`` measured 93 to 132 nA into ``det`` over ss, tt and ff at
+-40, 27 and 85 C, 1.77 to 2.83% of the detector's sink current against the plan's 2%, with the
+threshold at the gate moved by 0.05 mV at most (fbnet current).
 
 Cf is not C_in / 31.5 (30 fF). Rf's own capacitance to substrate, about 200 fF spread along
 5.7 Mohm, makes it a distributed RC line with a time constant near 1 us. At 1 MHz the line delays
@@ -892,7 +895,7 @@ The model gives the step and the threshold the same load (``detector_loading``),
 Input range
 -----------
 
-A strong carrier lifts ``det`` by far more than the threshold, and the chain must come back out of it within the next bit. The correlator votes on samples 3 to 5 of each bit, so with one sample kept for the slicer's phase, a lone 0 after a 1 must read at least 5 of its 8 samples at ``q``, and a lone 1 at least 6. 0xB4 has lone 0s in bits 2 and 5 and a lone 1 in bit 6, and ``wake`` prints how many samples of each read right (``lone0_bit2``, ``lone0_bit5``, ``lone1_bit6``). At 60 mV every one reads all 8 at tt (``wake``), 6 to 8 at ss_cold and 7 or 8 at ff_hot over the eight slicer phases of ``make phases``.
+A strong carrier lifts ``det`` by far more than the threshold, and the chain must come back out of it within the next bit. The correlator votes on samples 3 to 5 of each bit, so with one sample kept for the slicer's phase, a lone 0 after a 1 must read at least 5 of its 8 samples at ``q``, and a lone 1 at least 6. 0xB4 has lone 0s in bits 2 and 5 and a lone 1 in bit 6, and ``wake`` prints how many samples of each read right (``lone0_bit2``, ``lone0_bit5``, ``lone1_bit6``). At 60 mV every one reads all 8 at tt (``wake``), 6 to 8 at ss_cold and 7 or 8 at ff_hot over the eight slicer phases of ``make phases``, and at 50 mV at ss, 85 C, 1.62 V the lone 0s read 7 or 8 and the lone 1 6 or 7.
 
 ``make input-range`` runs the matching frame at 100, 150, 200, 400 and 600 mV (nominal) at tt and ss_cold, with det_pair and the OTA extracted (``doc/sweeps/input-range.txt``). The fixture scales the source from its 60 mV calibration, and the gate reads 3 to 18% more than nominal at these levels.
 
@@ -960,15 +963,15 @@ With a sample kept for the slicer's phase, the largest level that wakes is about
 Corners
 -------
 
-Four make targets close the corners outside CI. Each runs ``signoff sim`` on a configuration of its own, with det_pair and the OTA extracted and the other cells from their schematics, and writes its figures, failures too, to ``doc/sweeps/``. These records, and the input-range figures above, were made before the reference gained its cascodes and headroom replica and before the frame benches' start moved 8 ns later (59.964 us then). They have not been rerun since, so a flag delay there can differ from today's by the 8 ns of the start, or by a slicer period where a crossing has moved past an edge.
+Four make targets close the corners outside CI, beside ``make input-range`` (Input range) and ``make fbnet-current`` (fbnet current). Each runs ``signoff sim`` on a configuration of its own, with det_pair and the OTA extracted and the other cells from their schematics, and writes its figures, failures too, to ``doc/sweeps/``. All six were last run on the circuits of 3934cfa, after the reference gained its cascodes and headroom replica and the frame benches' start moved to 59.972 us, and the figures below are from those runs.
 
-``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.98 to 2.13 us after the supply ramp and 0.39 to 0.74 us after ``en``, ``vgate`` settled in 7.9 to 12.3 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
+``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.82 to 2.16 us after the supply ramp and 0.41 to 0.77 us after ``en``, ``vgate`` settled in 8.0 to 11.5 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
 ``make margins`` takes the detector step and det_pair's own threshold from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the chain's nominal threshold at the gate from the offset deck, with its ramp ten times slower and reltol 1e-4 (fbnet current), over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). Step and threshold are both counted at the gate, before fbnet's load on the detectors. It counts both margins in offset sigmas of 0.89 mV, the largest of the offset row's three in CI's run on 3934cfa (``doc/sweeps/margins.txt``). At 60 mV the smaller margin is at least 6.4 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.4 to 6.5 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 13.9 to 14.3 sigmas at -40 C to 6.7 to 7.1 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.9 to 5.2 sigmas at 27 C but only 2.4, 2.2 and 2.1 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.05 to 8.15 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 5% at ff_hot, and the datasheet states it. The earlier record of this run took the chain's threshold as (det - ref) from the offset deck's own ramp; the loop's lag there about made up for fbnet's load, and its thresholds were within 0.14 mV of these.
 
 ``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
-The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.413 and 0.632 us at ss_cold and between 0.444 and 0.663 us at ff_hot, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 283 to 285 ns and 294 to 301 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 597 to 602 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.726 and 0.944 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 56 ns and passes the budget of 0.75 us. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
+The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.437 and 0.656 us at ss_cold and at ff_hot alike, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 282 to 286 ns and 302 to 305 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 595 to 605 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.749 and 0.968 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 32 ns and passes the budget of 0.75 us. The lone bits there still read 7 or 8 samples for each lone 0 and 6 or 7 for the lone 1. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
 
 ``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.414 us after the second ended.
 

@@ -89,7 +89,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | clk | in | 4 MHz slicer and correlator clock |
 | en | in | high runs the channel, low stops every bias current and the slicer clock, resets the correlator and clears `flag` |
 | addr[7:0] | in | address, static while `en` is high |
-| flag | out | rises 0.225 to 0.75 us after a matching frame at 60 mV ends (up to 0.944 us at 50 mV, ss, 85 C, 1.62 V), held until `en` falls |
+| flag | out | rises 0.225 to 0.75 us after a matching frame at 60 mV ends (up to 0.968 us at 50 mV, ss, 85 C, 1.62 V), held until `en` falls |
 
 Cdec must lie between 100 pF and 1 nF. The lower bound keeps the carrier on `vgate` near 1% of the gate swing with a 150 nH inductor, and the upper bound is what the `vgate` driver settles within the correlator's hold-off at every corner.
 
