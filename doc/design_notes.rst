@@ -909,56 +909,56 @@ A strong carrier lifts ``det`` by far more than the threshold, and the chain mus
      - Lone 1 (bit 6)
    * - 103 mV
      - tt
-     - 0.413 us
+     - 0.406 us
      - 6 and 6
      - 8
    * - 105 mV
      - ss_cold
-     - 0.413 us
+     - 0.406 us
      - 6 and 6
      - 8
-   * - 161 mV
+   * - 160 mV
      - tt
-     - 0.413 us
+     - 0.406 us
      - 6 and 6
      - 8
-   * - 167 mV
+   * - 166 mV
      - ss_cold
-     - 0.413 us
+     - 0.406 us
      - 4 and 4
      - 8
-   * - 223 mV
+   * - 222 mV
      - tt
-     - 0.413 us
+     - 0.406 us
      - 4 and 4
      - 8
-   * - 231 mV
+   * - 230 mV
      - ss_cold
      - no flag
      - 3 and 3
      - 8
-   * - 465 mV
+   * - 463 mV
      - tt
      - no flag
-     - 3 and 3
+     - 2 and 2
      - 8
-   * - 473 mV
+   * - 471 mV
      - ss_cold
      - no flag
-     - 0 and 0
+     - 1 and 1
      - 8
-   * - 694 mV
+   * - 691 mV
      - tt
      - no flag
      - 1 and 1
      - 8
-   * - 703 mV
+   * - 701 mV
      - ss_cold
      - no flag
      - 0 and 0
      - 8
 
-With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 167 mV (ss_cold) and 223 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 231 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 223 mV and 3 at 231 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The datasheet gives the measured range in its operating conditions.
+With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 166 mV (ss_cold) and 222 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 230 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 222 mV and 3 at 230 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The datasheet gives the measured range in its operating conditions.
 
 Corners
 -------
