@@ -888,7 +888,7 @@ fbnet current
 
 ``vgate`` follows ``vcm``, so the amplifier's outputs sit about a detector's Vgs above its inputs, and Rf carries about 90 nA from each output into its detector. With no carrier ``ref`` sits a threshold above ``det``, the closed amplifier idles with ``outp`` about 0.2 V above ``outn``, and Rf carries about 35 nA more into ``det`` than into ``ref``. That difference shrinks (ref - det) at idle by Rin's load on the detectors, 1/gm of about 9 kohm against Rin of 180 kohm, but it does not move the trip: there the outputs balance, Rf carries the same current into both detectors, and a carrier trips the chain at the same level at the gate.
 
-``make fbnet-current`` shows it over ss, tt and ff at -40, 27 and 85 C (``doc/sweeps/fbnet-current.txt``, core extracted). It runs the nominal offset deck with its ramp ten times slower (0.047 mV a slicer clock) and reltol 1e-4, with a 0 V source in each detector's lead to fbnet, once as it is and once with what arrives through each Rin drawn off the detector again. The gate threshold moves by 0.00 to 0.05 mV, one step of that ramp, against the 0.1 mV that the plan's budget is for, and (ref - det) at idle by 0.27 to 0.38 mV, about 5% of it. The current itself is 93 to 132 nA into ``det``, 1.77 to 2.83% of the detector's sink current: the plan's 2% is met at 85 C and missed at -40 and 27 C. Three attempts at the share each met it or came close only by spending another of the plan's figures, the detector current, the amplifier's headroom or the loop's bandwidth (Design failures, fbnet current over its budget), so the budget stays on the pending list with its best figure.
+``make fbnet-current`` shows it over ss, tt and ff at -40, 27 and 85 C (``doc/sweeps/fbnet-current.txt``, core extracted). It runs the nominal offset deck with its ramp ten times slower (0.047 mV a slicer clock) and reltol 1e-4, with a 0 V source in each detector's lead to fbnet, once as it is and once with what arrives through each Rin drawn off the detector again. The gate threshold moves by 0.00 to 0.05 mV, one step of that ramp, against the 0.1 mV that the plan's budget is for, and (ref - det) at idle by 0.27 to 0.38 mV, about 5% of it. The current itself is 93 to 132 nA into ``det``, 1.77 to 2.83% of the detector's sink current: the plan's 2% is met at 85 C and missed at -40 and 27 C. Three attempts at the share each met it or came close only by spending another of the plan's figures, the detector current, the amplifier's headroom or the loop's bandwidth (Design failures, fbnet current over its budget), so the budget stays on the pending list with its figure as built.
 
 The model gives the step and the threshold the same load (``detector_loading``), so its margins are counted at ``det`` and the load cancels; ``make margins`` counts them at the gate, with det_pair's own step and the chain's gate threshold.
 

@@ -100,9 +100,9 @@ fbnet current over its budget
 
 The plan keeps fbnet's DC current into the detectors under 2% of their current, so that it moves the threshold by at most 0.1 mV. ``vgate`` follows ``vcm``, so the amplifier's outputs sit about a detector's Vgs (0.5 to 0.6 V) above its inputs, and Rf (5.67 Mohm) carries about 90 nA into each detector. With no carrier the outputs also differ by about 0.2 V, which adds about 17 nA on the ``det`` side and takes as much off the ``ref`` side. ``make fbnet-current`` measured 93 to 132 nA into ``det``, 1.77 to 2.83% of the detector's sink current over ss, tt and ff at -40, 27 and 85 C, over the 2% at -40 and 27 C at every process and worst at ss, -40 C (core extracted, ``doc/sweeps/fbnet-current.txt``).
 
-A first scratch measurement read a threshold shift of 0.31 to 0.48 mV at tt from this current, from the offset deck's (det - ref) figure with a ramp of 0.125 mV a slicer clock at ngspice's default tolerances. It was wrong on two counts. (det - ref) before the ramp is shrunk by Rin's load on the detectors (1/gm of about 9 kohm against Rin of 180 kohm, about 5%), while at the trip the outputs balance and both detectors carry the same current, so that figure moves by 0.27 to 0.38 mV although the gate level at the trip does not. And while the slicer's input lingered for many clocks within about 10 mV of its trip, the slicer decided wrongly now and then at the default reltol of 1e-3: at tt, 27 C it tripped once with 6 to 10 mV at its input the other way, which it did not at reltol 1e-4. With the ramp that the sweeps now use, reltol 1e-5 gave the same gate threshold as 1e-4 (6.93 mV at tt, 27 C). Fix: the offset deck prints the ramp at the trip (``gate_threshold_mv``), and ``make fbnet-current`` and ``make margins`` run the deck with its ramp ten times slower at reltol 1e-4. Drawing the current off each detector again then moves the gate threshold by 0.00 to 0.05 mV (one step of that ramp), within the 0.1 mV that the budget is for. The offset row's own ramp (0.5 mV a clock) gave the same 30 offset samples at tt, 27 C at reltol 1e-3 and 1e-4.
+A first scratch measurement read a threshold shift of 0.31 to 0.48 mV at tt from this current, from the offset deck's (det - ref) figure with a ramp of 0.125 mV a slicer clock at ngspice's default tolerances. It was wrong on two counts. (det - ref) before the ramp is shrunk by Rin's load on the detectors (1/gm of about 9 kohm against Rin of 180 kohm, about 5%), while at the trip the outputs balance and Rf carries the same current into both detectors, so that figure moves by 0.27 to 0.38 mV although the gate level at the trip does not. And while the slicer's input lingered for many clocks within about 10 mV of its trip, the slicer decided wrongly now and then at the default reltol of 1e-3: at tt, 27 C it tripped once with 6 to 10 mV at its input the other way, which it did not at reltol 1e-4. With the ramp that the sweeps now use, reltol 1e-5 gave the same gate threshold as 1e-4 (6.93 mV at tt, 27 C). Fix: the offset deck prints the ramp at the trip (``gate_threshold_mv``), and ``make fbnet-current`` and ``make margins`` run the deck with its ramp ten times slower at reltol 1e-4. Drawing the current off each detector again then moves the gate threshold by 0.00 to 0.05 mV (one step of that ramp), within the 0.1 mV that the budget is for. The offset row's own ramp (0.5 mV a clock) gave the same 30 offset samples at tt, 27 C at reltol 1e-3 and 1e-4.
 
-Three attempts at the share itself, each a scratch copy of the offset deck at the same nine corners, reading the currents before the ramp, and of ``amp_loop`` at the three locked corners (core extracted; the copies are not kept):
+Three attempts at the share itself, each a scratch copy of the offset deck at the same nine corners, reading the currents before the ramp, and for the third also of ``amp_loop`` at the three locked corners (core extracted; the copies are not kept):
 
 1. Detector current 1.5 times, with an ideal current-controlled source standing in for a third unit of the reference's detector bias mirror: 1.23 to 1.94%, within 2% everywhere. The detectors then draw 15 uA against the plan's 10 uA, and the supply rises from 40.8 to 46.2 uA at tt (the offset deck, before the ramp). Not kept.
 2. ``vgate`` 100 mV above ``vcm``, with an ideal level shift between the reference and the detectors: 1.48 to 2.42%, still over at -40 C. The detectors' outputs, the amplifier's input common mode, rose 99 mV, which by the headroom table of the design notes leaves the amplifier's tail about 0.14 V at ss, -40 C, 1.62 V against the 0.15 V that the plan asks (estimated from that table, not measured). Not kept.

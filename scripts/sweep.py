@@ -69,8 +69,8 @@ FBNET_SENSED = {
         'echo "fbnet_ref_na = $&fbnet_ref_na"\n'
         'echo "sink_na = $&sink_na"\n',
 }
-# a scratch what-if: what arrives through each Rin is drawn off the detector again, so fbnet's
-# DC current (and its signal current) never reaches the detectors
+# a what-if of the bench, not a circuit: a behavioural source draws off each detector what
+# arrives through its Rin, so that no current of fbnet's, DC or signal, reaches the detectors
 FBNET_REMOVED = {
     "vfb_ref ref ref_fb 0": "vfb_ref ref ref_fb 0\nbfb_det det 0 i = -i(vfb_det)\nbfb_ref ref 0 i = -i(vfb_ref)",
 }
