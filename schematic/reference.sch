@@ -263,7 +263,7 @@ N 2020 200 2060 200 {}
 N 2060 170 2060 260 {}
 N 2060 230 1990 230 {}
 C {capa.sym} 1990 260 0 0 {name=CW6 value=1f m=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 2060 290 0 0 {name=RG W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2060 290 0 0 {name=RG W=0.35 L=397 model=res_high_po spiceprefix=X mult=1}
 N 2060 320 2060 340 {}
 N 2040 290 1960 290 {}
 C {lab_pin.sym} 1960 290 0 0 {name=l46 lab=vss}
@@ -505,7 +505,8 @@ biases it. MF3 (25 to 40 nA) and RG (0.4 Mohm) load gp with about 1.6 Mohm,
 which keeps the gp pole well above the loop crossover with 100 pF. RG also
 stops gp 0.5 to 0.9 V below its quiescent level, so the slew current stays
 within 0.1 to 0.23 mA. MX4 turns the output stage off and MX5 (L 0.5)
-discharges Cdec while en is low. CW8 is the route to the pad.} 2840 60 0 0 0.25 0.25 {}
+discharges Cdec while en is low. CW8 is the route to the pad. RG is res_high_po,
+because res_xhigh_po's model can settle at a false operating point of hundreds of volts.} 2840 60 0 0 0.25 0.25 {}
 T {Headroom replica: MH1 as MP2, RH[1:6]
 six core units (six times the core's
 resistor drop), MHC as MNC1 and MHN as
