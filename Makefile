@@ -59,15 +59,16 @@ layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LAYOUTS)
 
 # frames and the node address for the whole-channel benches
-FRAMES := wake near back_to_back
+FRAMES := wake near back_to_back false_wake twin_94
+ADDRESSES := node_address false_wake_address twin_94_address
 .PHONY: frames
-frames: $(foreach frame,$(FRAMES),build/frames/$(frame).inc) build/frames/node_address.inc
+frames: $(foreach frame,$(FRAMES),build/frames/$(frame).inc) $(foreach address,$(ADDRESSES),build/frames/$(address).inc)
 
 build/frames/%.inc: tests/cases/frames/%.txt scripts/frame_pwl.py
 	@mkdir -p build/frames
 	$(PYTHON) scripts/frame_pwl.py frame $< $@ --name frame_$*
 
-build/frames/node_address.inc: tests/cases/node_address.txt scripts/frame_pwl.py
+$(foreach address,$(ADDRESSES),build/frames/$(address).inc): build/frames/%.inc: tests/cases/%.txt scripts/frame_pwl.py
 	@mkdir -p build/frames
 	$(PYTHON) scripts/frame_pwl.py address $< $@
 
@@ -84,6 +85,8 @@ gmid:
 # main job: the whole channel on a matching frame at tt
 .PHONY: wake
 wake: all
+	@echo "wake: the whole channel on transistors (det_pair and the OTA extracted) and the correlator's RTL,"
+	@echo "wake: one matching frame at 60 mV peak at tt, about 7 CPU minutes with nothing printed until it ends"
 	signoff sim signoff/coewake.toml wake --corner tt
 
 # tests: measurement scripts and the model, then the whole sign-off of the drawn core and of the channel

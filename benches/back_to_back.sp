@@ -1,6 +1,7 @@
 * back_to_back: a frame for 0xB5 followed at once by a matching one, 60 mV peak at the gate
 .include benches/include/correlator.inc
 .include spice/coewake.spice
+.include build/frames/node_address.inc
 .include build/frames/back_to_back.inc
 
 * Timed as wake. The first frame's stop bit is followed at once by the second

@@ -1,6 +1,7 @@
 * idle: flag and supply current with no carrier, clock running
 .include benches/include/correlator.inc
 .include spice/coewake.spice
+.include build/frames/node_address.inc
 
 * no carrier, and the time-point source is parked after the run
 .param ten=1u tframe=200u amp_gate=0 cdec=1n

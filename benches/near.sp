@@ -1,6 +1,7 @@
 * near: flag on a frame one bit away from the address, 60 mV peak carrier at the gate
 .include benches/include/correlator.inc
 .include spice/coewake.spice
+.include build/frames/node_address.inc
 .include build/frames/near.inc
 
 * Timed as wake. The frame is 0xB5, which differs from the address in its last bit.
@@ -15,4 +16,5 @@ vtframe tfr 0 dc {tframe}
 .option trtol=0.3
 
 .include benches/include/frame_measure.inc
+.include benches/include/lone_bits.inc
 .end

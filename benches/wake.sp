@@ -1,6 +1,7 @@
 * wake: flag delay after a matching frame, 60 mV peak carrier at the detector gate
 .include benches/include/correlator.inc
 .include spice/coewake.spice
+.include build/frames/node_address.inc
 .include build/frames/wake.inc
 
 * The frame starts once the correlator has armed at every corner (ready, 96
@@ -20,4 +21,5 @@ vtframe tfr 0 dc {tframe}
 .option trtol=0.3
 
 .include benches/include/frame_measure.inc
+.include benches/include/lone_bits.inc
 .end

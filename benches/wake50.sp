@@ -1,6 +1,7 @@
 * wake50: flag delay after a matching frame, 50 mV peak carrier at the detector gate
 .include benches/include/correlator.inc
 .include spice/coewake.spice
+.include build/frames/node_address.inc
 .include build/frames/wake.inc
 
 * Timed as wake. At 50 mV the chain takes 386 ns at tt to reach the threshold
@@ -16,4 +17,5 @@ vtframe tfr 0 dc {tframe}
 .option trtol=0.3
 
 .include benches/include/frame_measure.inc
+.include benches/include/lone_bits.inc
 .end

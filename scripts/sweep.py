@@ -228,13 +228,63 @@ def figure_rows(cases, results, names):
 
 # sweeps
 
+RANGE_LEVELS_MV = (60, 100, 150, 200, 300, 400, 600)
+RANGE_CORNERS = ("tt", "ss_cold", "ff_hot")
+# another node's frame that reads as this node's address when every 1 lasts one bit longer:
+# the bench's own pair, and a second pair tried once at a level and corner of its own
+STRETCH_TWINS = {
+    "0x88 for 0xCC": {},
+    "0x94 for 0xDE": {"build/frames/false_wake_address.inc": "build/frames/twin_94_address.inc",
+                      "build/frames/false_wake.inc": "build/frames/twin_94.inc",
+                      "frame_false_wake": "frame_twin_94"},
+}
+TWIN_EXTRA_CASES = (("0x94 for 0xDE", 300, "ff_hot"), ("0x94 for 0xDE", 600, "ss_cold"))
+
+
+def range_verdict(frame, figures):
+    """'woke' or 'no flag' against what the frame should do, and whether that is right."""
+    peak = figures.get("flag_peak_frac")
+    if peak is None:
+        return "no figure"
+    woke = peak > 0.5
+    if frame == "0xB4":
+        delay = figures.get("flag_delay_us")
+        right = woke and delay is not None and 0 <= delay <= 1.0
+        return ("woke" if woke else "no flag") + ("" if right else ", a miss")
+    return "flag rose, a false wake-up" if peak > 0.1 else "no flag"
+
+
 def input_range(jobs):
-    cases = [Case(f"range_{level}", "benches/wake.sp", corner, {"amp_gate=60m": f"amp_gate={level}m"})
-             for level in (100, 150, 200, 400, 600) for corner in ("tt", "ss_cold")]
+    cases = []
+    for level in RANGE_LEVELS_MV:
+        for corner in RANGE_CORNERS:
+            cases.append(Case(f"wake_{level}mv", "benches/wake.sp", corner, {"amp_gate=60m": f"amp_gate={level}m"}))
+            cases.append(Case(f"twin_{level}mv", "benches/false_wake.sp", corner,
+                              {"amp_gate=400m": f"amp_gate={level}m"}))
+    for twin, level, corner in TWIN_EXTRA_CASES:
+        cases.append(Case(f"twin94_{level}mv", "benches/false_wake.sp", corner,
+                          {"amp_gate=400m": f"amp_gate={level}m", **STRETCH_TWINS[twin]}))
     results, config = run_cases("input-range", cases, {}, jobs)
-    return config, ("Matching frame at 100, 150, 200, 400 and 600 mV peak at the gate (wake deck). "
-                    + NO_VALUE), \
-        table(["case", "corner"] + WAKE_FIGURES, figure_rows(cases, results, WAKE_FIGURES))
+    names = ["gate_peak_mv", "flag_peak_frac", "flag_delay_us", "lone0_bit2", "lone0_bit5", "lone1_bit6"]
+    rows = []
+    for case in cases:
+        result = results[case.label + "@" + case.corner]
+        figures = result["figures"]
+        level = case.label.split("_")[1]
+        frame = "0xB4" if case.label.startswith("wake") else \
+            ("0x88 for 0xCC" if case.label.startswith("twin_") else "0x94 for 0xDE")
+        row = [level, case.corner, frame] + [number(figures.get(name)) for name in names]
+        verdict = range_verdict(frame.split()[0], figures)
+        if "error" in result:
+            verdict = "run failed: " + " ".join(result["error"])
+        rows.append(row + [verdict])
+    return config, ("Matching frame (0xB4, wake deck) and a frame for another node whose 1s, each read one "
+                    "bit long, spell this node's address (0x88 for node 0xCC, false_wake deck), at 60 to 600 mV "
+                    "peak at the gate. Frame 0x94 for node 0xDE was tried once at 300 mV at ff_hot and 600 mV at "
+                    "ss_cold. The lone-bit counts are the samples of bits 2 and 5 read 0 and of bit 6 read 1, "
+                    "which are lone bits of 0xB4 only. A matching frame must raise the flag within 1 us of its "
+                    "end and the other must not raise it. " + NO_VALUE), \
+        table(["mV", "corner", "frame"] + names + ["verdict"], rows)
 
 
 def phases(jobs):

@@ -1,6 +1,6 @@
 * Whole-channel fixture: supply, enable, clock, address pins, L-match and carrier
-* The deck sets ten, tframe, amp_gate, cdec, cal_* and ramp_*, and instantiates its envelope on node env.
-.include build/frames/node_address.inc
+* The deck sets ten, tframe, amp_gate, cdec, cal_* and ramp_*, includes the node_address subcircuit
+* (build/frames/node_address.inc unless it tests another node) and instantiates its envelope on node env.
 .param tcar=2.5n
 
 vdd vdd 0 {vdd}

@@ -71,3 +71,22 @@ def test_offset_deck_takes_the_slow_ramp_and_fbnet_sensing():
     removed = sweep.substitute(deck, {**sweep.SLOW_OFFSET, **sweep.FBNET_SENSED, **sweep.FBNET_REMOVED})
     assert "xfb det_fb ref_fb" in removed and "bfb_det det 0 i = -i(vfb_det)" in removed
     assert 'echo "sink_na = $&sink_na"' in removed and "gate_threshold_mv" in removed
+
+
+@pytest.mark.parametrize("frame, figures, verdict", [
+    ("0xB4", {"flag_peak_frac": 1.0, "flag_delay_us": 0.41}, "woke"),
+    ("0xB4", {"flag_peak_frac": 1.0, "flag_delay_us": 1.2}, "woke, a miss"),
+    ("0xB4", {"flag_peak_frac": 0.0}, "no flag, a miss"),
+    ("0x88", {"flag_peak_frac": 1.0, "flag_delay_us": 0.41}, "flag rose, a false wake-up"),
+    ("0x88", {"flag_peak_frac": 0.0}, "no flag"),
+    ("0x88", {}, "no figure"),
+])
+def test_input_range_verdicts(frame, figures, verdict):
+    assert sweep.range_verdict(frame, figures) == verdict
+
+
+def test_stretch_twins_swap_the_false_wake_deck():
+    deck = open(os.path.join(sweep.ROOT, "benches", "false_wake.sp")).read()
+    for substitutions in sweep.STRETCH_TWINS.values():
+        text = sweep.substitute(deck, {"amp_gate=400m": "amp_gate=600m", **substitutions})
+        assert "amp_gate=600m" in text
