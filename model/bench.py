@@ -1,4 +1,5 @@
 """The model's command bench: block simulations at the corner, the fitted model, and its transistor check."""
+import dataclasses
 import math
 import os
 import resource
@@ -107,7 +108,7 @@ rusage time
 .end
 """
 
-TRANSIENT_DECK = """* model: slicer-input step of the chain at 60 mV, transistor transient
+TRANSIENT_DECK = """* model: {title}, transistor transient of the chain
 {common}ven en_src 0 dc {{vdd}}
 ren en_src en 1k
 vclk clk_src 0 dc 0 pulse(0 {{vdd}} 0 2n 2n 123n 250n)
@@ -116,12 +117,12 @@ rclk clk_src clk 1k
 xfb det ref inp inn outp outn 0 fbnet
 xota vdd 0 inp inn outp outn vcm ibias_ota ota
 xslicer vdd 0 clk en outn outp q slicer
-.control
+{options}.control
 set num_threads=1
 save det ref outp outn
-tran 0.1n {stop} 0 0.1n
+tran 0.1n {stop} 0 {max_step}
 set filetype=ascii
-write transient.raw v(det) v(ref) v(outp) v(outn)
+write {raw} v(det) v(ref) v(outp) v(outn)
 rusage time
 .endc
 .end
@@ -130,6 +131,15 @@ rusage time
 TRANSIENT_CARRIER = 1.0e-6
 TRANSIENT_IDLE = (0.5e-6, 1.0e-6)
 TRANSIENT_ON = (2.0e-6, 3.0e-6)
+
+# Stretch of a 1: a burst of carrier at each level, with time for the chain to come back between
+# them. The fit takes all three, and the 600 mV point is printed against the fitted line. The
+# bursts are 1.5 us, shorter than a bit, to save time. The run steps by truncation error with trtol=1 (28,000 points in all, against
+# 42,000 at trtol=0.3): at tt it gave the three stretches within 5 ns of trtol=0.3 in two thirds of the time.
+STRETCH_LEVELS = (150e-3, 300e-3, 600e-3)
+STRETCH_START = 1.0e-6
+STRETCH_BIT = 1.5e-6
+STRETCH_GAP = 3.0e-6
 
 
 class BenchError(RuntimeError):
@@ -142,6 +152,16 @@ def environment():
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the model runs as a command bench of signoff")
     return {name: os.environ[name] for name in names}
+
+
+def burst_pwl(levels, start, on, gap):
+    """Bursts of carrier, each level for ON after START, with GAP of silence after each."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    t = start
+    for level in levels:
+        points += [(t + 1e-9, level), (t + on, level), (t + on + 1e-9, 0.0), (t + on + gap, 0.0)]
+        t += on + gap
+    return " ".join(f"{time_point:.6g} {value:.6g}" for time_point, value in points)
 
 
 def level_pwl(steps, start, hold, end_time=None):
@@ -200,6 +220,17 @@ def transient_step(raw_path):
     det = vectors["v(det)"] - vectors["v(ref)"]
     return (measure.step(time_axis, slicer, TRANSIENT_IDLE, TRANSIENT_ON),
             measure.step(time_axis, det, TRANSIENT_IDLE, TRANSIENT_ON))
+
+
+def stretches(raw_path):
+    """Stretch of each burst at the slicer input (outn - outp, positive while the carrier is read)."""
+    time_axis, vectors = _transient(raw_path, ("v(outp)", "v(outn)"))
+    slicer = vectors["v(outn)"] - vectors["v(outp)"]
+    found = []
+    for index in range(len(STRETCH_LEVELS)):
+        on = STRETCH_START + index * (STRETCH_BIT + STRETCH_GAP)
+        found.append(measure.stretch(time_axis, slicer, on, on + STRETCH_BIT, on + STRETCH_BIT + STRETCH_GAP))
+    return found
 
 
 def response(raw_path):
@@ -329,13 +360,27 @@ def run(env, out=sys.stdout):
     # transistor transient of the chain at 60 mV
     transient_stop = TRANSIENT_ON[1]
     carrier = CARRIER.format(levels=level_pwl((60e-3,), TRANSIENT_CARRIER, transient_stop - TRANSIENT_CARRIER))
-    deck = write(folder, "transient.sp", TRANSIENT_DECK.format(common=common, carrier=carrier, stop=f"{transient_stop:.6g}"))
+    deck = write(folder, "transient.sp", TRANSIENT_DECK.format(
+        title="slicer-input step at 60 mV", common=common, carrier=carrier, options="", stop=f"{transient_stop:.6g}",
+        max_step="0.1n", raw="transient.raw"))
     log_texts.append(spice_io.run(deck, folder))
     transistor_step, transistor_det_step = transient_step(os.path.join(folder, "transient.raw"))
+
+    # transistor transient of the chain: one bit at each stretch level
+    stretch_stop = STRETCH_START + len(STRETCH_LEVELS) * (STRETCH_BIT + STRETCH_GAP)
+    carrier = CARRIER.format(levels=burst_pwl(STRETCH_LEVELS, STRETCH_START, STRETCH_BIT, STRETCH_GAP))
+    deck = write(folder, "stretch.sp", TRANSIENT_DECK.format(
+        title="stretch of a 1 after a strong carrier", common=common, carrier=carrier, options=".option trtol=1\n",
+        stop=f"{stretch_stop:.6g}", max_step="50n", raw="stretch.raw"))
+    log_texts.append(spice_io.run(deck, folder))
+    measured_stretches = stretches(os.path.join(folder, "stretch.raw"))
 
     # model
     loading = detector.fbnet_loading(0.5 * (point["main"][2] + point["replica"][2]), rin_units * op["r_unit_fb"])
     chain = predict.Chain(n, temp_c, loading * threshold, abs(gain), budget.sigma, noise_sigma, loading)
+    stretch, stretch_misfit = predict.fit_stretch([chain.step(level) for level in STRETCH_LEVELS], measured_stretches,
+                                                  chain.threshold)
+    chain = dataclasses.replace(chain, stretch=stretch)
     model_step = gain * chain.step(60e-3)
     step_error = 100.0 * abs(model_step - transistor_step) / abs(transistor_step)
     figures = Figures(out)
@@ -391,13 +436,24 @@ def run(env, out=sys.stdout):
     figures.line("p_false_idle", predict.false_wake_idle(chain), "model: a frame window with no carrier read as 0xB4")
     figures.line("wake_level_3sigma_mv", 1e3 * predict.wake_level(chain),
                  "model: carrier that wakes a chain 3 offset sigmas off with at most 0.1% of frames missed")
-    allowance = predict.recovery_allowance(bandwidth)
-    figures.line("slew_level_mv", 1e3 * predict.slew_limited_level(chain, slew, allowance),
-                 "model: detector slew bound on the input range, amplifier recovery not modelled")
+    for level, measured in zip(STRETCH_LEVELS, measured_stretches):
+        figures.line(f"stretch_{round(level * 1e3)}mv_ns", 1e9 * measured,
+                     "chain transient: how much longer a 1 of this level lasts at the slicer input than on air")
+    figures.line("stretch_base_ns", 1e9 * stretch.base, "model: stretch of a 1 at the threshold, fitted")
+    figures.line("stretch_ns_per_mv", 1e6 * stretch.per_volt, "model: stretch per mV of detector step above the threshold, fitted")
+    figures.line("stretch_fit_misfit_ns", 1e9 * stretch_misfit, "model: worst misfit of the stretch line over its three levels")
+    figures.line("stretch_600mv_model_ns", 1e9 * chain.stretch_of(0.6), "model: stretch of a 1 at 600 mV, from the fitted line")
+    figures.line("range_level_mv", 1e3 * predict.range_level(chain),
+                 "model: largest carrier after which a lone 0 reads five samples at every phase (1000 when beyond 1 V)")
+    for level in (0.1, 0.2, 0.4, 0.6):
+        tag = f"{round(level * 1e3)}"
+        figures.line(f"p_miss_{tag}", predict.miss_probability(chain, level), f"model: missed wake-up on a matching frame at {tag} mV")
+    figures.line("p_false_stretch_400", predict.false_wake_stretched(chain, 0.4, 0x88),
+                 "model: frame 0x88 read as 0xCC at 400 mV, a 1 stretched into the next bit")
 
     analysis = sum(spice_io.analysis_seconds(text) for text in log_texts)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures.line("ngspice_cpu_s", analysis, "ngspice analysis time of the three runs")
+    figures.line("ngspice_cpu_s", analysis, "ngspice analysis time of the four runs")
     figures.line("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime,
                  "CPU time of the command, ngspice included")
     return figures.values

@@ -33,20 +33,36 @@ def step(time, values, before, after):
     return window_average(time, values, *after) - window_average(time, values, *before)
 
 
+def crossing(time, values, start, level, rising, stop=None):
+    """First time after START (and before STOP) at which the waveform rises (or falls) through LEVEL,
+    interpolated between the points on either side."""
+    time, values = _waveform(time, values)
+    beyond = values >= level if rising else values <= level
+    window = (time >= start) & (time <= (time[-1] if stop is None else stop))
+    after = np.nonzero(window & beyond)[0]
+    direction = "rise" if rising else "fall"
+    if after.size == 0 or after[0] == 0 or beyond[after[0] - 1]:
+        raise MeasureError(f"the waveform does not {direction} through {level:.4f} V after {start:.3e} s"
+                           + ("" if stop is None else f" and before {stop:.3e} s"))
+    k = after[0]
+    return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+
+
 def falling_slew(time, values, start, high, low):
     """Slope (V/s, positive) of a fall between the levels HIGH and LOW, first crossings after START."""
     time, values = _waveform(time, values)
     if high <= low:
         raise MeasureError("the upper level must lie above the lower one")
-
-    def crossing(level):
-        after = np.nonzero((time >= start) & (values <= level))[0]
-        if after.size == 0 or after[0] == 0:
-            raise MeasureError(f"the waveform never falls through {level:.4f} V after {start:.3e} s")
-        k = after[0]
-        return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
-
-    t_high, t_low = crossing(high), crossing(low)
+    t_high = crossing(time, values, start, high, rising=False)
+    t_low = crossing(time, values, start, low, rising=False)
     if t_low <= t_high:
         raise MeasureError("the fall is not monotonic between the two levels")
     return (high - low) / (t_low - t_high)
+
+
+def stretch(time, values, on, off, stop):
+    """How much longer than the burst from ON to OFF the waveform stays above zero: the delay of its
+    fall after OFF less the delay of its rise after ON. The fall must come before STOP."""
+    rise = crossing(time, values, on, 0.0, rising=True, stop=off)
+    fall = crossing(time, values, off, 0.0, rising=False, stop=stop)
+    return (fall - off) - (rise - on)

@@ -11,10 +11,22 @@ ADDRESS = 0xB4
 NEIGHBOUR = 0xB5
 SAMPLES_VOTED = 3
 WAKE_TARGET = 1e-3
+SAMPLE_PERIOD = 250e-9
 
 
 class PredictionError(ValueError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Stretch:
+    """How much longer a 1 lasts at the slicer input than on air: base + per_volt * (step - threshold).
+    The second term is the time the chain takes to bring a large detector step back to the threshold."""
+    base: float
+    per_volt: float
+
+    def of(self, step, threshold):
+        return self.base + self.per_volt * max(step - threshold, 0.0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,9 +40,13 @@ class Chain:
     offset_sigma: float
     noise_sigma: float
     loading: float = 1.0
+    stretch: Stretch = Stretch(0.0, 0.0)
 
     def step(self, amplitude):
         return self.loading * float(detector.conversion_step(amplitude, self.n, self.temp_c))
+
+    def stretch_of(self, amplitude):
+        return self.stretch.of(self.step(amplitude), self.threshold)
 
     def slicer_step(self, amplitude):
         """Differential step at the slicer inputs, outp - outn with carrier less without: the chain inverts."""
@@ -80,10 +96,35 @@ def _averaged(function, chain):
     return float(np.trapezoid(function(offsets) * weights, offsets))
 
 
+def fit_stretch(steps, stretches, threshold):
+    """Stretch parameters from measured stretches at detector STEPS, by least squares, and the worst misfit."""
+    steps, stretches = np.asarray(steps, dtype=float), np.asarray(stretches, dtype=float)
+    if steps.size < 2 or steps.shape != stretches.shape or not np.all(np.isfinite(stretches)):
+        raise PredictionError("the stretch fit needs two or more steps, each with its stretch")
+    excess = np.maximum(steps - threshold, 0.0)
+    if np.ptp(excess) <= 0:
+        raise PredictionError("the stretch fit needs steps of different size above the threshold")
+    per_volt, base = np.polyfit(excess, stretches, 1)
+    fitted = Stretch(float(base), float(per_volt))
+    misfit = max(abs(fitted.of(step, threshold) - measured) for step, measured in zip(steps, stretches))
+    return fitted, misfit
+
+
+def stretch_error(stretch, period=SAMPLE_PERIOD):
+    """Chance over the slicer's phase that a stretch misreads a bit. The vote is wrong once samples 3 and 4
+    of a 0 after a 1 still read 1 (stretch beyond 4 periods plus the phase), or once samples 4 and 5 of a
+    lone 1 already read 0 (a 1 shortened by more than 3 periods less the phase)."""
+    long_one = np.clip((stretch - 4 * period) / period, 0.0, 1.0)
+    short_one = np.clip((-stretch - 3 * period) / period, 0.0, 1.0)
+    return float(long_one + short_one)
+
+
 def miss_given_offset(chain, amplitude, offset):
-    """Chance that a matching frame is read wrong at a given offset (any bit wrong)."""
+    """Chance that a matching frame is read wrong at a given offset (any bit wrong). Every 1 of the
+    frame is stretched alike and the slicer's phase is the same for every bit, so the stretch misreads
+    the frame once, not bit by bit."""
     step = chain.step(amplitude)
-    right = np.ones_like(np.asarray(offset, dtype=float))
+    right = np.full_like(np.asarray(offset, dtype=float), 1 - stretch_error(chain.stretch_of(amplitude)))
     for bit in frame_bits(ADDRESS):
         right = right * (1 - bit_error(sample_error(bit, step, chain.threshold, offset, chain.noise_sigma)))
     return 1 - right
@@ -141,16 +182,39 @@ def miss_curve(chain, amplitudes):
     return [(float(amplitude), miss_probability(chain, amplitude)) for amplitude in amplitudes]
 
 
-def recovery_allowance(bandwidth, samples=3, clock_period=250e-9):
-    """Time for det to fall back under the threshold after a 1, so that a lone 0 still reads five of its
-    eight samples with one kept for the slicer's phase, less the amplifier's delay."""
-    return samples * clock_period - 1 / (2 * np.pi * bandwidth)
+def stretched_reading(frame_address):
+    """What a frame reads as when every 1 lasts one bit longer: the start bit runs into the MSB."""
+    bits = frame_bits(frame_address)
+    read = [bits[0]] + [bits[k] | bits[k - 1] for k in range(1, len(bits))]
+    return read[1:9], read[9]
 
 
-def slew_limited_level(chain, slew, allowance):
-    """Largest carrier after which det falls back under the threshold within ALLOWANCE (seconds)
-    at the hold capacitor's slew (V/s). This bounds the detector alone. The amplifier's own
-    recovery from a fully steered pair is not in the model and sets a lower level on transistors."""
-    if slew <= 0 or allowance <= 0:
-        raise PredictionError("slew and allowance must be positive")
-    return detector.amplitude_for_step((chain.threshold + slew * allowance) / chain.loading, chain.n, chain.temp_c)
+def false_wake_stretched(chain, amplitude, frame_address, period=SAMPLE_PERIOD):
+    """Chance over the slicer's phase that a frame whose stretched reading is the node's address wakes
+    the node: each 0 after a 1 must read 1 (stretch beyond 4 periods plus the phase), while a 1 must not
+    run over two bits (12 periods) and the stop bit must stay 0 (the frame's LSB is 0)."""
+    address_bits, stop = stretched_reading(frame_address)
+    if stop or frame_address & 1:
+        raise PredictionError(f"frame 0x{frame_address:02X} ends in a 1, so its stretched stop bit fails")
+    stretch = chain.stretch_of(amplitude)
+    if stretch >= 12 * period:
+        return 0.0
+    return float(np.clip((stretch - 4 * period) / period, 0.0, 1.0))
+
+
+def stretched_address(frame_address):
+    bits, _ = stretched_reading(frame_address)
+    return int("".join(str(bit) for bit in bits), 2)
+
+
+def range_level(chain, top=1.0, period=SAMPLE_PERIOD):
+    """Largest carrier after which a lone 0 still reads five of its eight samples at every phase, that is
+    a stretch of at most 3 periods. TOP if even that carrier stays within it."""
+    def excess(amplitude):
+        return chain.stretch_of(amplitude) - 3 * period
+
+    if excess(top) <= 0:
+        return top
+    if excess(1e-3) > 0:
+        raise PredictionError("even 1 mV stretches a 1 past three samples")
+    return brentq(excess, 1e-3, top, xtol=1e-6)

@@ -11,16 +11,17 @@ import numpy as np
 from . import offset, predict, spice_io
 
 CHAIN_FIGURES = ("temperature_c", "detector_n", "threshold_mv", "closed_loop_gain", "offset_sigma_mv", "noise_uv",
-                 "detector_loading")
-MISS_LEVELS_MV = np.arange(30.0, 100.01, 2.5)
+                 "detector_loading", "stretch_base_ns", "stretch_ns_per_mv")
+MISS_LEVELS_MV = np.concatenate((np.arange(30.0, 100.0, 2.5), np.arange(100.0, 600.01, 25.0)))
 RANGE_LEVELS_MV = (60, 100, 150, 200, 300, 400, 600)
 
 
 def chain_from(text):
     values = spice_io.printed_values(text, CHAIN_FIGURES)
+    stretch = predict.Stretch(values["stretch_base_ns"] * 1e-9, values["stretch_ns_per_mv"] * 1e-6)
     return predict.Chain(values["detector_n"], values["temperature_c"], values["threshold_mv"] * 1e-3,
                          values["closed_loop_gain"], values["offset_sigma_mv"] * 1e-3, values["noise_uv"] * 1e-6,
-                         values["detector_loading"])
+                         values["detector_loading"], stretch)
 
 
 def shares(text, out):
@@ -36,7 +37,6 @@ def shares(text, out):
 
 def curves(text, out):
     chain = chain_from(text)
-    extra = spice_io.printed_values(text, ["detector_slew_v_per_us", "bandwidth_mhz"])
     print(f"Missed wake-up on a matching frame, model, {chain.temp_c:g} C", file=out)
     print(f"{'carrier peak (mV)':>18}{'step (mV)':>12}{'miss':>14}", file=out)
     for level_mv in MISS_LEVELS_MV:
@@ -45,15 +45,13 @@ def curves(text, out):
     print(f"3-sigma chain wakes from {1e3 * predict.wake_level(chain):.1f} mV", file=out)
     print(file=out)
     print("Upper end of the input range, model", file=out)
-    print(f"{'carrier peak (mV)':>18}{'detector step (mV)':>20}{'slicer-input step, linear (mV)':>32}", file=out)
+    print(f"{'carrier peak (mV)':>18}{'detector step (mV)':>20}{'stretch of a 1 (ns)':>22}{'frame 0x88 read as 0xCC':>26}",
+          file=out)
     for level_mv in RANGE_LEVELS_MV:
-        step = chain.step(level_mv * 1e-3)
-        print(f"{level_mv:>18}{1e3 * step:>20.1f}{1e3 * chain.slicer_step(level_mv * 1e-3):>32.0f}", file=out)
-    allowance = predict.recovery_allowance(extra["bandwidth_mhz"] * 1e6)
-    bound = predict.slew_limited_level(chain, extra["detector_slew_v_per_us"] * 1e6, allowance)
-    print(f"detector slew bound {1e3 * bound:.0f} mV (the amplifier's recovery is not modelled, and the transistor "
-          "runs of make input-range set the range)", file=out)
-
+        level = level_mv * 1e-3
+        print(f"{level_mv:>18}{1e3 * chain.step(level):>20.1f}{1e9 * chain.stretch_of(level):>22.0f}"
+              f"{predict.false_wake_stretched(chain, level, 0x88):>26.3f}", file=out)
+    print(f"a lone 0 reads five samples at every phase up to {1e3 * predict.range_level(chain):.0f} mV", file=out)
 
 def main(argv):
     if len(argv) != 3 or argv[1] not in ("shares", "curves"):

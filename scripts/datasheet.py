@@ -19,6 +19,7 @@ TYPICAL = "tt"
 SOURCES = {
     "ota_ol": "extracted", "amp_loop": "extracted", "cmfb_loop": "extracted", "offset": "extracted",
     "wake": "extracted", "wake50": "extracted", "idle": "extracted", "near": "extracted",
+    "false_wake": "extracted", "overload": "extracted",
     "det_margin": "extracted", "startup": "schematic", "ready_ramp": "schematic", "model": "model",
     "correlator_tb": "RTL", "reset_x": "RTL", "rtl_cases": "RTL", "flow": "routed layout",
 }
@@ -246,6 +247,26 @@ def draw(loop, phase, offsets, folder):
     save(figure, folder, "datasheet_offset.png")
 
 
+def range_points(path):
+    """(level in mV, corner, woke) of every matching frame in the input-range record."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing; run make input-range first")
+    points = []
+    for line in open(path).read().splitlines():
+        fields = line.split()
+        if len(fields) < 3 or fields[2] != "0xB4":
+            continue
+        if not re.fullmatch(r"\d+", fields[0]) or fields[1] not in ("tt", "ss_cold", "ff_hot"):
+            raise DatasheetError(f"{path}: cannot read {line!r}")
+        verdict = " ".join(fields[9:])
+        if verdict not in ("woke", "woke, a miss", "no flag, a miss"):
+            raise DatasheetError(f"{path}: no verdict in {line!r}")
+        points.append((int(fields[0]), fields[1], verdict == "woke"))
+    if not points:
+        raise DatasheetError(f"{path} lists no matching frame")
+    return points
+
+
 def model_curves(jobs, folder):
     """Step and miss probability against carrier level, from the model fitted at each corner."""
     import matplotlib
@@ -261,9 +282,10 @@ def model_curves(jobs, folder):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise DatasheetError("model runs failed: " + (result.stdout + result.stderr).strip()[-400:])
-    levels = np.arange(30.0, 100.01, 1.0)
+    levels = np.geomspace(30.0, 600.0, 160)
+    points = range_points(os.path.join(ROOT, "doc", "sweeps", "input-range.txt"))
     figure, (step_axis, miss_axis) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
-    for corner in ("tt", "ss_cold", "ff_hot"):
+    for corner, color in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
         log = os.path.join(out, "spec", "model", corner, "command.log")
         if not os.path.exists(log):
             raise DatasheetError(f"{log} is missing")
@@ -271,11 +293,16 @@ def model_curves(jobs, folder):
             chain = tables.chain_from(source.read())
         steps = [1e3 * chain.step(level * 1e-3) for level in levels]
         misses = [max(predict.miss_probability(chain, level * 1e-3), 1e-16) for level in levels]
-        step_axis.plot(levels, steps, label=corner)
-        miss_axis.semilogy(levels, misses, label=corner)
+        step_axis.loglog(levels, steps, color=color, label=corner)
+        miss_axis.loglog(levels, misses, color=color, label=corner)
+        woke = [level for level, where, ok in points if where == corner and ok]
+        missed = [level for level, where, ok in points if where == corner and not ok]
+        miss_axis.plot(woke, [1e-15] * len(woke), "o", color=color, fillstyle="none")
+        miss_axis.plot(missed, [0.3] * len(missed), "x", color=color)
     step_axis.set_ylabel("detector step (mV)")
     step_axis.legend()
-    step_axis.set_title("Detector step and missed wake-up against carrier level (model)", fontsize=9)
+    step_axis.set_title("Detector step and missed wake-up against carrier level (model; marks: transistor frames "
+                        "of make input-range, o woke, x missed)", fontsize=8)
     miss_axis.set_ylabel("missed wake-up")
     miss_axis.set_xlabel("carrier peak at the detector gate (mV)")
     miss_axis.set_ylim(1e-16, 1)

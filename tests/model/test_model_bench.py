@@ -41,6 +41,36 @@ def test_transient_step_of_known_levels(tmp_path):
     assert det == pytest.approx(0.016)
 
 
+def bursts(rise_delay, stretch_by_level):
+    """Slicer input (outn - outp) that reads each burst RISE_DELAY late and holds it longer by its stretch."""
+    time = np.arange(0, 20e-6, 2e-9)
+    slicer = np.full(time.size, -0.2)
+    for index, level in enumerate(bench.STRETCH_LEVELS):
+        on = bench.STRETCH_START + index * (bench.STRETCH_BIT + bench.STRETCH_GAP)
+        read = (time > on + rise_delay) & (time < on + bench.STRETCH_BIT + rise_delay + stretch_by_level[index])
+        slicer[read] = 0.4
+    return {"time": time, "v(outp)": 0.8 - slicer / 2, "v(outn)": 0.8 + slicer / 2}
+
+
+def test_stretches_of_known_bursts(tmp_path):
+    write_real_raw(tmp_path / "stretch.raw", "Transient Analysis", bursts(0.3e-6, (0.2e-6, 0.9e-6, 1.7e-6)))
+    assert bench.stretches(tmp_path / "stretch.raw") == pytest.approx([0.2e-6, 0.9e-6, 1.7e-6], abs=3e-9)
+
+
+def test_stretch_past_the_gap_fails(tmp_path):
+    write_real_raw(tmp_path / "stretch.raw", "Transient Analysis", bursts(0.3e-6, (0.2e-6, 4.5e-6, 0.2e-6)))
+    with pytest.raises(bench.measure.MeasureError):
+        bench.stretches(tmp_path / "stretch.raw")
+
+
+def test_bursts_of_carrier():
+    points = [float(value) for value in bench.burst_pwl((0.1, 0.3), 1e-6, 2e-6, 4e-6).split()]
+    pairs = list(zip(points[::2], points[1::2]))
+    assert pairs[2:7] == [pytest.approx((1e-6 + 1e-9, 0.1)), pytest.approx((3e-6, 0.1)), pytest.approx((3e-6 + 1e-9, 0.0)),
+                         pytest.approx((7e-6, 0.0)), pytest.approx((7e-6 + 1e-9, 0.3))]
+    assert pairs[-1] == pytest.approx((13e-6, 0.0))
+
+
 def staircase(temp_c, n, threshold, slew):
     time = np.arange(0, 4.4e-6, 1e-9)
     det = np.full(time.size, 0.30)

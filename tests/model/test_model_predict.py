@@ -83,15 +83,61 @@ def test_wake_level_of_a_chain_with_no_threshold_fails():
         predict.wake_level(chain(threshold=-5e-3))
 
 
-def test_slew_bound():
-    model = chain()
-    level = predict.slew_limited_level(model, 1e6, 0.5e-6)
-    assert model.step(level) == pytest.approx(6.9e-3 + 0.5, rel=1e-6)
+def test_stretch_fit_of_known_line():
+    steps = [0.1, 0.2, 0.4]
+    stretches = [50e-9 + 1.5e-6 * (step - 6.9e-3) for step in steps]
+    fitted, misfit = predict.fit_stretch(steps, stretches, 6.9e-3)
+    assert fitted.base == pytest.approx(50e-9, rel=1e-6)
+    assert fitted.per_volt == pytest.approx(1.5e-6, rel=1e-6)
+    assert misfit < 1e-12
+    assert fitted.of(0.3, 6.9e-3) == pytest.approx(50e-9 + 1.5e-6 * 0.2931, rel=1e-6)
+    assert fitted.of(1e-3, 6.9e-3) == pytest.approx(50e-9)
+
+
+@pytest.mark.parametrize("steps, stretches", [([0.1], [1e-7]), ([0.1, 0.2], [1e-7, float("nan")]), ([1e-3, 2e-3], [1e-7, 2e-7])])
+def test_stretch_fit_needs_two_steps_above_threshold(steps, stretches):
     with pytest.raises(predict.PredictionError):
-        predict.slew_limited_level(model, -1e6, 0.5e-6)
+        predict.fit_stretch(steps, stretches, 6.9e-3)
+
+
+def test_stretch_error_over_the_phase():
+    assert predict.stretch_error(0.0) == 0.0
+    assert predict.stretch_error(1.0e-6) == 0.0
+    assert predict.stretch_error(1.125e-6) == pytest.approx(0.5)
+    assert predict.stretch_error(2.0e-6) == 1.0
+    assert predict.stretch_error(-0.75e-6) == 0.0
+    assert predict.stretch_error(-0.875e-6) == pytest.approx(0.5)
+
+
+def test_stretch_misses_the_frame_once():
+    long = chain(stretch=predict.Stretch(1.125e-6, 0.0))
+    assert predict.miss_given_offset(long, 60e-3, 0.0) == pytest.approx(0.5, abs=1e-6)
+    assert predict.miss_probability(chain(stretch=predict.Stretch(2e-6, 0.0)), 60e-3) == pytest.approx(1.0)
+
+
+def test_stretched_reading_of_the_twin_frames():
+    assert predict.stretched_address(0x88) == 0xCC
+    assert predict.stretched_address(0x94) == 0xDE
+    assert predict.stretched_address(0x00) == 0x80
+    with pytest.raises(predict.PredictionError):
+        predict.false_wake_stretched(chain(), 0.4, 0x89)
+
+
+def test_false_wake_of_a_stretched_twin():
+    assert predict.false_wake_stretched(chain(), 0.4, 0x88) == 0.0
+    assert predict.false_wake_stretched(chain(stretch=predict.Stretch(2.0e-6, 0.0)), 0.4, 0x88) == 1.0
+    assert predict.false_wake_stretched(chain(stretch=predict.Stretch(1.1e-6, 0.0)), 0.4, 0x88) == pytest.approx(0.4)
+    assert predict.false_wake_stretched(chain(stretch=predict.Stretch(3.0e-6, 0.0)), 0.4, 0x88) == 0.0
+
+
+def test_range_level_where_the_stretch_reaches_three_samples():
+    model = chain(stretch=predict.Stretch(0.0, 2e-6))
+    level = predict.range_level(model)
+    assert model.step(level) - 6.9e-3 == pytest.approx(0.375, rel=1e-4)
+    assert predict.range_level(chain()) == 1.0
+    with pytest.raises(predict.PredictionError):
+        predict.range_level(chain(stretch=predict.Stretch(1e-6, 0.0)))
 
 
 def test_loading_scales_the_step():
     assert chain(loading=0.95).step(60e-3) == pytest.approx(0.95 * chain().step(60e-3))
-    level = predict.slew_limited_level(chain(loading=0.5), 1e6, 0.5e-6)
-    assert chain(loading=0.5).step(level) == pytest.approx(6.9e-3 + 0.5, rel=1e-6)

@@ -56,3 +56,26 @@ def test_wrdata_columns_and_garbled_lines(tmp_path):
     write(tmp_path, "1 0.5 1 nope\n", "bad.txt")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_columns(str(tmp_path / "bad.txt"), ["t_mag", "t_phase"])
+
+
+RANGE_RECORD = """Written by scripts/sweep.py input-range
+====  =======  =============  ============  ==============  =============  ==========  ==========  ==========  ==========
+mV    corner   frame          gate_peak_mv  flag_peak_frac  flag_delay_us  lone0_bit2  lone0_bit5  lone1_bit6  verdict
+====  =======  =============  ============  ==============  =============  ==========  ==========  ==========  ==========
+60    tt       0xB4           61.2          1               0.41           8           8           8           woke
+60    tt       0x88 for 0xCC  61.2          0               none           8           1           8           no flag
+600   ss_cold  0xB4           701           0               none           0           0           8           no flag, a miss
+"""
+
+
+def test_range_points_of_matching_frames(tmp_path):
+    path = write(tmp_path, RANGE_RECORD, "input-range.txt")
+    assert datasheet.range_points(str(path)) == [(60, "tt", True), (600, "ss_cold", False)]
+
+
+@pytest.mark.parametrize("text", ["", RANGE_RECORD.replace("woke\n", "\n"), RANGE_RECORD.replace("600   ss_cold", "6x0   ss_cold")])
+def test_garbled_range_record_fails(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.range_points(str(write(tmp_path, text, "input-range.txt")))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.range_points(str(tmp_path / "nothing.txt"))
