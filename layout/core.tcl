@@ -101,12 +101,19 @@ proc det_draw {} {
 
     # detector units
     set ring_y1 [expr {$dn_y1 - 2.5}]
+    set body_y -6.5
     set i 0
     foreach kind $order {
         set x [expr {$xd0 + $i * $pitch}]
         det_place $unit det_unit$i $x 0
-        # body to source
-        det_box li [expr {$x + 0.685}] -3.0 [expr {$x + 1.425}] 3.0
+        if {$kind eq "R"} {
+            # replica island to the body line below the row
+            det_via mcon $x -4.13 0.17 0.17
+            det_box m1 [expr {$x - 0.2}] [expr {$body_y - 0.2}] [expr {$x + 0.2}] -3.945
+        } else {
+            # body to source
+            det_box li [expr {$x + 0.685}] -3.0 [expr {$x + 1.425}] 3.0
+        }
         if {$kind eq "D"} {
             # dummy: drain and gate to its island, island down to the vss ring
             det_box li [expr {$x - 1.425}] -3.0 [expr {$x - 0.685}] 3.0
@@ -128,6 +135,11 @@ proc det_draw {} {
         incr i
     }
 
+    # replica body line, hopping to metal2 over the end dummy's strap
+    set body_hop [expr {$xd0 + 13 * $pitch + 2.3}]
+    det_box m1 [expr {$xd0 + $pitch - 0.2}] [expr {$body_y - 0.2}] $body_hop [expr {$body_y + 0.2}]
+    det_via via1 $body_hop $body_y 0.26 0.26
+
     # deep n-well ring to vdd
     foreach x [list [expr {$dn_x1 - 0.03}] [expr {$dn_x2 + 0.03}]] {
         det_box mcon [expr {$x - 0.085}] -0.6 [expr {$x + 0.085}] 0.6
@@ -135,10 +147,11 @@ proc det_draw {} {
         det_via via1 $x 0 0.4 1.0
     }
 
-    # Sinks in one row about Mbias. The det sinks sit at -5 -3 1 3 4 and the ref
-    # sinks at -4 -2 -1 2 5, so both centroids fall on Mbias.
+    # Sinks in one row. The det sinks sit at -5 -3 1 3 4 and the ref sinks at
+    # -4 -2 -1 0 2 5, so both centroids fall on slot 0. Mbias sits at the end,
+    # where it moves both sides alike.
     set sink_pitch 9.6
-    set sink_order {D d r d r r B d r d d r D}
+    set sink_order {D d r d r r r d r d d r B D}
     set xs0 [expr {-6 * $sink_pitch}]
     set ys [expr {$vgate_y + 4.5}]
     set det_ys [expr {$ys + 0.9}]
@@ -146,7 +159,7 @@ proc det_draw {} {
     set ibias_y [expr {$ys + 2.45}]
     det_box m2 [expr {$xs0 + $sink_pitch - 4.6}] [expr {$det_ys - 0.6}] [expr {$xs0 + 10 * $sink_pitch - 3.6}] [expr {$det_ys + 0.6}]
     det_box m2 [expr {$xs0 + 2 * $sink_pitch - 4.6}] [expr {$ref_ys - 0.6}] [expr {$xs0 + 11 * $sink_pitch - 3.6}] [expr {$ref_ys + 0.6}]
-    det_box m2 $x_port [expr {$ibias_y - 0.45}] [expr {$xs0 + 11 * $sink_pitch + 1.0}] [expr {$ibias_y + 0.45}]
+    det_box m2 $x_port [expr {$ibias_y - 0.45}] [expr {$xs0 + 12 * $sink_pitch + 1.0}] [expr {$ibias_y + 0.45}]
     set i 0
     foreach kind $sink_order {
         set x [expr {$xs0 + $i * $sink_pitch}]
@@ -176,8 +189,8 @@ proc det_draw {} {
     }
 
     # vss rail along the bottom of the sink rings
-    det_box mcon [expr {$xs0 - 4.7}] [expr {$ys - 2.715}] [expr {$xs0 + 12 * $sink_pitch + 4.7}] [expr {$ys - 2.545}]
-    det_box m1 -67.0 [expr {$ys - 2.83}] 67.0 [expr {$ys - 2.43}]
+    det_box mcon [expr {$xs0 - 4.7}] [expr {$ys - 2.715}] [expr {$xs0 + 13 * $sink_pitch + 4.7}] [expr {$ys - 2.545}]
+    det_box m1 -67.0 [expr {$ys - 2.83}] [expr {$xs0 + 13 * $sink_pitch + 4.7}] [expr {$ys - 2.43}]
 
     # hold capacitors, det ref ref det over ref det det ref
     set cap_dx 31.86
@@ -244,7 +257,75 @@ proc det_draw {} {
     det_via via2 $ref_x $ref_ys 1.2 0.7
     det_via via3 $ref_x $ref_yc 1.2 1.2
 
-    det_tap_ring -67.0 $ring_y1 67.0 $ring_y2
+    # Body divider: 90 res_high_po strips in series, a dummy at each end. The
+    # six strips from ref to the body tap sit in the middle between two runs of
+    # 42 from the tap to vgate, so the ratio holds under a gradient. Strips are
+    # joined at alternate ends in metal1, and the two long runs meet on metal3
+    # across the middle.
+    set strip_pitch 0.83
+    set strips 92
+    set xr0 75.0
+    set yr0 -5.2
+    set strip [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 82 nx $strips guard 0]
+    det_place $strip det_divider [expr {$xr0 + 0.175 + ($strips - 1) * $strip_pitch / 2.0}] [expr {$yr0 + 43.08}]
+    set yr1 [expr {$yr0 + 86.16}]
+    set head_low [expr {$yr0 + 0.6}]
+    set head_high [expr {$yr1 - 0.6}]
+    for {set i 0} {$i < $strips} {incr i} {
+        set sx($i) [expr {$xr0 + $i * $strip_pitch + 0.175}]
+    }
+    proc det_join {x1 x2 y} {
+        det_box m1 [expr {$x1 - 0.125}] [expr {$y - 0.2}] [expr {$x2 + 0.125}] [expr {$y + 0.2}]
+    }
+    foreach {first last} {1 42 43 48 49 90} {
+        for {set i $first} {$i < $last} {incr i} {
+            set y [expr {($i - $first) % 2 ? $head_low : $head_high}]
+            det_join $sx($i) $sx([expr {$i + 1}]) $y
+        }
+    }
+
+    # dummies to the ring at both ends
+    foreach i [list 0 [expr {$strips - 1}]] {
+        det_box m1 [expr {$sx($i) - 0.125}] [expr {$ring_y1 + 0.1}] [expr {$sx($i) + 0.125}] [expr {$yr0 + 1.0}]
+        det_box m1 [expr {$sx($i) - 0.125}] [expr {$yr1 - 1.0}] [expr {$sx($i) + 0.125}] [expr {$ring_y2 - 0.1}]
+    }
+
+    # heads that leave the array, metal2 pads at via_low, metal3 at via_high
+    set via_low [expr {$yr0 + 0.6}]
+    set via_high [expr {$yr0 + 1.5}]
+    proc det_head_up {x y1 y2} {
+        det_via via1 $x $y1 0.26 0.26
+        det_box m2 [expr {$x - 0.175}] [expr {$y1 - 0.175}] [expr {$x + 0.175}] [expr {$y2 + 0.2}]
+        det_via via2 $x $y2 0.4 0.4
+    }
+
+    # vgate: metal3 from the end of its gate line down to the first strip
+    set vgate_hop 30.0
+    det_box m2 [expr {$gate_end - 1.0}] [expr {$vgate_y - 0.5}] $vgate_hop [expr {$vgate_y + 0.5}]
+    det_via via2 [expr {$vgate_hop - 0.5}] $vgate_y 0.4 0.4
+    det_box m3 [expr {$vgate_hop - 0.8}] [expr {$vgate_y - 0.3}] [expr {$sx(1) + 0.3}] [expr {$vgate_y + 0.3}]
+    det_box m3 [expr {$sx(1) - 0.3}] [expr {$via_high - 0.3}] [expr {$sx(1) + 0.3}] [expr {$vgate_y + 0.3}]
+    det_head_up $sx(1) $via_low $via_high
+
+    # the two long runs joined across the middle
+    det_head_up $sx(42) $via_low $via_high
+    det_head_up $sx(49) $via_low $via_high
+    det_box m3 [expr {$sx(42) - 0.3}] [expr {$via_high - 0.3}] [expr {$sx(49) + 0.3}] [expr {$via_high + 0.3}]
+
+    # ref: its source band carried on to the middle run
+    det_box m2 [expr {$xd0 + 13 * $pitch + 1.1}] [expr {$ref_y - 0.8}] [expr {$sx(43) + 0.3}] [expr {$ref_y + 0.8}]
+    det_via via1 $sx(43) $via_low 0.26 0.26
+    det_box m2 [expr {$sx(43) - 0.175}] [expr {$via_low - 0.175}] [expr {$sx(43) + 0.175}] $ref_y
+
+    # body tap at both ends of the long runs' far side and of the middle run
+    det_box m2 $body_hop [expr {$body_y - 0.2}] [expr {$sx(90) + 0.2}] [expr {$body_y + 0.2}]
+    foreach i {48 90} {
+        det_box m1 [expr {$sx($i) - 0.125}] [expr {$body_y - 0.2}] [expr {$sx($i) + 0.125}] [expr {$yr0 + 1.0}]
+        det_via via1 $sx($i) $body_y 0.26 0.26
+    }
+
+    set ring_x2 [expr {$xr0 + ($strips - 1) * $strip_pitch + 2.5}]
+    det_tap_ring -67.0 $ring_y1 $ring_x2 $ring_y2
 
     # ports
     det_port vdd m2 $x_port -0.8 [expr {$x_port + 1.0}] 0.8
