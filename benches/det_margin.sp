@@ -41,6 +41,8 @@ if margin_high_mv < margin_low_mv
 end
 echo "step_mv = $&step_mv"
 echo "threshold_mv = $&threshold_mv"
+let theta = threshold_mv / step_mv
+echo "theta = $&theta"
 echo "margin_low_mv = $&margin_low_mv"
 echo "margin_high_mv = $&margin_high_mv"
 echo "margin_mv = $&margin_mv"
