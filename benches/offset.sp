@@ -37,8 +37,8 @@ gqf 0 qf q 0 1m
 rqf qf 0 1k
 cqf qf 0 10p
 
-* designed threshold, nUT ln(7/6), from the nominal detector pair at tt
-bdesign designed 0 v = 6.87e-3 + 17.84e-6 * (temper - 27)
+* designed threshold, from the nominal detector pair alone at tt (det_margin)
+bdesign designed 0 v = 8.11e-3 - 15.2e-6 * (temper - 27)
 
 .control
 set num_threads=1

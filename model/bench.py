@@ -90,9 +90,10 @@ let op_outp = v(outp)
 let op_outn = v(outn)
 let op_cmsense = v(xota.cmsense)
 let op_vdd = v(vdd)
+let op_vgate = v(vgate)
 let r_unit_fb = 0.1 / abs(i(vunit_fb))
 let r_unit_div = 0.1 / abs(i(vunit_div))
-print op_det op_ref op_inp op_inn op_outp op_outn op_cmsense op_vdd r_unit_fb r_unit_div
+print op_det op_ref op_inp op_inn op_outp op_outn op_cmsense op_vdd op_vgate r_unit_fb r_unit_div
 {shows}
 ac dec 20 1k 100meg
 set filetype=ascii
@@ -269,6 +270,7 @@ def run(env, out=sys.stdout):
     rin_units, rf_units, fb_unit = topology.feedback_strings(netlist_text)
     divider_units, divider_unit = topology.divider_string(netlist_text)
     ratio = detector.width_ratio(shapes["main"], shapes["replica"], shapes["main_sinks"], shapes["replica_sinks"])
+    tap_share, tap_low, tap_high, tap_unit = topology.replica_tap(netlist_text)
 
     common = COMMON.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], reference_start=REFERENCE_START)
     log_texts = []
@@ -290,7 +292,7 @@ def run(env, out=sys.stdout):
         queries += [(group, internal_name("xota", device)) for device in ota_parts[group]]
     slicer_unit = slicer_parts["input_pair"][0]
     queries += [("slicer_input", f"m.xunit_slicer.m{slicer_unit.model.lower()}")]
-    shows = "\n".join(f"echo device_row {index}\nshow {name} : gm id vth" for index, (_, name) in enumerate(queries))
+    shows = "\n".join(f"echo device_row {index}\nshow {name} : gm id vth gmbs" for index, (_, name) in enumerate(queries))
     deck = write(folder, "small_signal.sp", SMALL_SIGNAL_DECK.format(
         common=common, shows=shows, unit_fb=unit_line("xunit_fb", "unit_fb", fb_unit),
         unit_div=unit_line("xunit_div", "unit_div", divider_unit),
@@ -304,8 +306,21 @@ def run(env, out=sys.stdout):
                                                                   os.path.join(folder, "noise_total.raw"))
     noise_sigma = amplifier.integrated_noise(noise_frequency, density) / abs(gain)
 
-    # offset budget
+    # replica slope and the body tap
     point = {group: group_point(rows) for group, rows in devices.items()}
+    if any("gmbs" not in row for row in devices["replica"]):
+        raise BenchError("the replica's device tables hold no gmbs")
+    gmbs_over_gm = sum(abs(row["gmbs"]) for row in devices["replica"]) / point["replica"][2]
+    replica_n = detector.replica_slope_factor(point["replica"][0], gmbs_over_gm, tap_share, temp_c)
+    tap_sigma = 0.0
+    if tap_share > 0:
+        # a ratio error of the divider moves Vbs, and ref with it by gmbs/gm
+        vgs = spice_io.printed_values(small_log, ["op_vgate"])["op_vgate"] - op["op_ref"]
+        ratio_sigma = offset.rss(offset.resistor_sigma(tap_unit.model, tap_unit.w, tap_unit.l, tap_low),
+                                 offset.resistor_sigma(tap_unit.model, tap_unit.w, tap_unit.l, tap_high))
+        tap_sigma = gmbs_over_gm * tap_share * vgs * ratio_sigma
+
+    # offset budget
     gm_input = 0.5 * (point["pair_p"][2] + point["pair_n"][2])
     slicer_sigma, slicer_gain = offset.slicer_sigma(shapes["input_pair"], shapes["nmos_cross"], shapes["pmos_cross"],
                                                     devices["slicer_input"][0]["vth"], 0.5 * (op["op_outp"] + op["op_outn"]))
@@ -313,7 +328,7 @@ def run(env, out=sys.stdout):
     parts = {**shapes, "rin_units": rin_units, "rf_units": rf_units, "gm_input": gm_input,
              "gmid_main": point["main"][0], "gmid_replica": point["replica"][0],
              "gmid_main_sink": point["main_sinks"][0], "gmid_replica_sink": point["replica_sinks"][0],
-             "slicer_sigma": slicer_sigma, "closed_loop_gain": abs(gain),
+             "slicer_sigma": slicer_sigma, "tap_sigma": tap_sigma, "closed_loop_gain": abs(gain),
              "rin_sigma": offset.resistor_sigma(*fb_shape, rin_units), "rf_sigma": offset.resistor_sigma(*fb_shape, rf_units),
              "string_sigma": offset.resistor_sigma(*fb_shape, rin_units + rf_units),
              "output_cm": 0.5 * (op["op_outp"] + op["op_outn"]), "input_cm": 0.5 * (op["op_det"] + op["op_ref"]),
@@ -353,8 +368,8 @@ def run(env, out=sys.stdout):
     figures.line("detector_step_300mv_misfit_pct", 100 * (detector.conversion_step(STRONG_LEVEL, n, temp_c) / strong_step - 1),
                  "model against the det_pair transient at 300 mV, outside the fit")
     figures.line("replica_ratio", ratio, "netlist: current density ratio of main detector to replica")
-    figures.line("replica_n", detector.replica_slope_factor(threshold, ratio, temp_c) if ratio > 1 and threshold > 0 else 0.0,
-                 "model: slope factor of the width ratio, threshold over UT ln k")
+    figures.line("replica_tap_share", tap_share, "netlist: share of the replica's Vgs from ref to its body tap")
+    figures.line("replica_n", replica_n, "model: slope factor that the replica's density ratio sees, from its gm/ID, gmbs/gm and tap")
     figures.line("detector_threshold_mv", 1e3 * threshold, "det_pair transient: replica threshold, ref - det with no carrier")
     figures.line("detector_loading", loading, "model: share of a detector step left under fbnet's load, gm Rin / (1 + gm Rin)")
     figures.line("threshold_mv", 1e3 * chain.threshold, "model: the chain's threshold, the replica's step under fbnet's load")

@@ -67,12 +67,14 @@ def width_ratio(main, replica, main_sinks, replica_sinks):
     return (size(replica) / size(replica_sinks)) / (size(main) / size(main_sinks))
 
 
-def replica_slope_factor(threshold, ratio, temp_c):
-    """n that the width ratio sees: threshold = n UT ln k. In moderate inversion it is lower than
-    the carrier's n, because a carrier's peaks reach further into strong inversion."""
-    if ratio <= 1.0 or threshold <= 0:
-        raise FitError(f"no replica slope from a threshold of {threshold * 1e3:.3f} mV at a ratio of {ratio:.4f}")
-    return threshold / (thermal_voltage(temp_c) * math.log(ratio))
+def replica_slope_factor(gm_over_id, gmbs_over_gm, tap_share, temp_c):
+    """n that a change of the replica's current density sees, so that a density ratio k moves the
+    threshold by n UT ln k. At the operating point Vgs moves by ID/gm per neper of density. The
+    replica's body sits on a tap TAP_SHARE of its Vgs above ref, so Vbs grows with Vgs and takes
+    gmbs/gm of it back."""
+    if gm_over_id <= 0 or gmbs_over_gm < 0 or not 0 <= tap_share < 1:
+        raise FitError(f"no replica slope from gm/ID {gm_over_id}, gmbs/gm {gmbs_over_gm} and a tap at {tap_share}")
+    return 1.0 / (gm_over_id * (1.0 + tap_share * gmbs_over_gm) * thermal_voltage(temp_c))
 
 
 def ratio_step(n_replica, temp_c, old_ratio, new_ratio):

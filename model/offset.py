@@ -93,7 +93,8 @@ def chain_budget(parts):
 
     detector = rss(device_sigma(p["main"]), device_sigma(p["replica"]),
                    device_sigma(p["main_sinks"]) * p["gmid_main_sink"] / p["gmid_main"],
-                   device_sigma(p["replica_sinks"]) * p["gmid_replica_sink"] / p["gmid_replica"])
+                   device_sigma(p["replica_sinks"]) * p["gmid_replica_sink"] / p["gmid_replica"],
+                   p["tap_sigma"])
 
     pair = rss(device_sigma(p["pair_p"]), device_sigma(p["pair_n"])) * referral
 

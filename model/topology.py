@@ -12,6 +12,22 @@ def detector_groups(text):
     }
 
 
+def replica_tap(text):
+    """Share of the replica's Vgs that its body sits above ref, with the divider's units from ref to
+    the tap and from the tap to vgate, and one unit; a share of 0 and no units for a body on ref."""
+    devices = cell_devices(text, "det_pair")
+    bodies = {device.nodes[3] for device in mos(devices, "nfet", gate="vgate", touches="ref") if len(device.nodes) > 3}
+    if len(bodies) != 1:
+        raise NetlistError(f"the replica's bodies sit on {sorted(bodies)}, not on one net")
+    body = bodies.pop()
+    if body == "ref":
+        return 0.0, 0, 0, None
+    low = series_units(devices, "ref", body, "sky130_fd_pr__res")
+    high = series_units(devices, body, "vgate", "sky130_fd_pr__res")
+    unit = next(device for device in devices if device.model.lower().startswith("sky130_fd_pr__res") and "ref" in device.nodes[:2])
+    return low / (low + high), low, high, unit
+
+
 def input_pair(devices, kind, cell):
     """The devices gated by inp and by inn."""
     found = mos(devices, kind, gate="inp"), mos(devices, kind, gate="inn")

@@ -73,17 +73,22 @@ def test_width_ratio_counts_the_sink_currents():
 
 
 def test_replica_slope_factor_and_ratio_step():
-    threshold = 1.72 * UT27 * math.log(7 / 6)
-    n = detector.replica_slope_factor(threshold, 7 / 6, 27.0)
-    assert n == pytest.approx(1.72)
-    assert detector.ratio_step(n, 27.0, 7 / 6, 8 / 6) == pytest.approx(1.72 * UT27 * math.log(8 / 7))
-    assert detector.ratio_step(n, 27.0, 8 / 6, 7 / 6) < 0
+    n = detector.replica_slope_factor(1 / (1.6 * UT27), 0.0, 0.0, 27.0)
+    assert n == pytest.approx(1.6)
+    assert detector.ratio_step(n, 27.0, 35 / 36, 40 / 36) == pytest.approx(1.6 * UT27 * math.log(8 / 7))
+    assert detector.ratio_step(n, 27.0, 40 / 36, 35 / 36) < 0
 
 
-@pytest.mark.parametrize("threshold, ratio", [(6.9e-3, 1.0), (-1e-3, 7 / 6)])
-def test_replica_slope_factor_refuses_an_empty_ratio(threshold, ratio):
+def test_body_tap_takes_back_part_of_the_slope():
+    plain = detector.replica_slope_factor(20.0, 0.5, 0.0, 27.0)
+    tapped = detector.replica_slope_factor(20.0, 0.5, 6 / 90, 27.0)
+    assert tapped == pytest.approx(plain / (1 + 0.5 * 6 / 90))
+
+
+@pytest.mark.parametrize("gm_over_id, gmbs_over_gm, share", [(0.0, 0.5, 0.1), (20.0, -0.1, 0.1), (20.0, 0.5, 1.0)])
+def test_replica_slope_factor_refuses_nonsense(gm_over_id, gmbs_over_gm, share):
     with pytest.raises(detector.FitError):
-        detector.replica_slope_factor(threshold, ratio, 27.0)
+        detector.replica_slope_factor(gm_over_id, gmbs_over_gm, share, 27.0)
 
 
 def test_fbnet_loading_of_a_follower():

@@ -32,6 +32,34 @@ XMsink_ref[0] ref ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 mult=1 m=1
     assert shapes["main"][3] == 2 and shapes["replica"][3] == 1
 
 
+TAPPED = """.subckt det_pair vdd vss rf vgate det ref ibias
+XMmain[0] vdd rf det det sky130_fd_pr__nfet_01v8 L=1.25 W=7 nf=1 mult=1 m=1
+X3 ref vgate vdd w_n5351_n869# sky130_fd_pr__nfet_01v8 w=7 l=1.25 m=7 mult=7
+XRb[1] ref rb[1] vss sky130_fd_pr__res_high_po_0p35 L=82 mult=1 m=1
+XRb[2] rb[1] w_n5351_n869# vss sky130_fd_pr__res_high_po_0p35 L=82 mult=1 m=1
+X7 a_1# w_n5351_n869# vss sky130_fd_pr__res_high_po_0p35 l=82
+X8 a_1# a_2# vss sky130_fd_pr__res_high_po_0p35 l=82
+X9 vgate a_2# vss sky130_fd_pr__res_high_po_0p35 l=82
+X10 vss vss vss sky130_fd_pr__res_high_po_0p35 l=82
+.ends det_pair
+"""
+
+
+def test_replica_tap_of_a_divider():
+    share, low, high, unit = topology.replica_tap(TAPPED)
+    assert (low, high) == (2, 3) and share == pytest.approx(0.4)
+    assert unit.w == pytest.approx(0.35) and unit.l == pytest.approx(82)
+
+
+def test_replica_tap_of_a_body_on_ref():
+    assert topology.replica_tap(extracted())[:3] == (0.0, 0, 0)
+
+
+def test_replica_tap_with_a_broken_divider_fails():
+    with pytest.raises(netlist.NetlistError):
+        topology.replica_tap(TAPPED.replace("X8 a_1# a_2#", "X8 a_1# a_3#"))
+
+
 def test_continuation_lines_are_joined():
     device = next(d for d in netlist.cell_devices(extracted(), "det_pair") if d.name == "X4")
     assert device.units == 5 and device.number("ps") == pytest.approx(8.58)

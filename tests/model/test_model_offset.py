@@ -70,7 +70,8 @@ def parts():
     values = {**shapes, "rin_units": 2, "rf_units": 63, "gm_input": 130e-6, "gmid_main": 20.0, "gmid_replica": 20.0,
               "gmid_main_sink": 10.0, "gmid_replica_sink": 10.0, "slicer_sigma": 3.6e-3, "closed_loop_gain": 29.7,
               "rin_sigma": 2.6e-3, "rf_sigma": 0.5e-3, "string_sigma": 0.5e-3, "output_cm": 0.8, "input_cm": 0.3,
-              "fbnet_current": 90e-9, "gm_detector": 110e-6, "divider_sigma": 1.5e-3, "divider_current": 5e-9}
+              "fbnet_current": 90e-9, "gm_detector": 110e-6, "divider_sigma": 1.5e-3, "divider_current": 5e-9,
+              "tap_sigma": 0.02e-3}
     for side in "pn":
         values.update({f"sinks_{side}": ("nfet", 2.5, 18.0, 9), f"loads_{side}": ("pfet", 5.0, 16.0, 5),
                        f"sense_{side}": ("nfet", 20.0, 2.0, 1), f"gmid_sinks_{side}": 7.7, f"id_sinks_{side}": 9e-6,
@@ -87,6 +88,14 @@ def test_chain_budget_groups():
     assert 0.6e-3 < groups["detector pair and step devices"] < 0.8e-3
     assert budget.sigma == pytest.approx(math.sqrt(sum(value ** 2 for value in groups.values())))
     assert sum(budget.shares().values()) == pytest.approx(100.0)
+
+
+def test_chain_budget_counts_the_body_tap():
+    values = parts()
+    values["tap_sigma"] = 0.0
+    without = offset.chain_budget(values).groups["detector pair and step devices"]
+    values["tap_sigma"] = 0.3e-3
+    assert offset.chain_budget(values).groups["detector pair and step devices"] == pytest.approx(math.hypot(without, 0.3e-3))
 
 
 def test_chain_budget_without_a_part_fails():
