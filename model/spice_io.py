@@ -124,9 +124,13 @@ def plot(plots, name):
 def run(deck, folder):
     """Runs one deck in FOLDER with one thread and returns its log, or raises on any ngspice error."""
     log = os.path.join(folder, os.path.basename(deck).replace(".sp", ".log"))
+    # ngspice buffers its standard output but not its notes on standard error, so a shared
+    # file splits the device tables; the notes are kept apart and appended after the run.
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                              stderr=subprocess.PIPE, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    with open(log, "a") as output:
+        output.write(done.stderr)
     text = open(log).read()
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if done.returncode or errors:
