@@ -1,6 +1,7 @@
 """Checks the model's replica law against the offset bench: the nominal offset run at tt, again with
 one replica unit more in a scratch copy of its det_pair netlist, must move by the model's predicted
-step within 5%.
+step within 5%. Both runs take the ramp about six times slower than the bench, since its 0.5 mV
+a slicer clock would leave the move one clock's step uncertain.
 
     python3 -m model.ratio_check [OUT_FOLDER]"""
 import os
@@ -12,6 +13,12 @@ from . import detector, netlist, spice_io, topology
 
 CONFIG = "signoff/coewake.toml"
 TOLERANCE = 0.05
+
+# 6 to 16 mV at the gate over 32 us, 0.08 mV a slicer clock
+SLOW_RAMP = {
+    "vramp lp_ramp vgate dc 0 pwl(0 0 2u 0 10u 16m)": "vramp lp_ramp vgate dc 0 pwl(0 0 2u 0 4u 6m 36u 16m)",
+    "tran 50n 10u 0 50n": "tran 50n 36u 0 50n",
+}
 
 
 class CheckError(RuntimeError):
@@ -41,6 +48,24 @@ def one_more_replica_unit(cells_text):
     return netlist.replace_units(cells_text, "det_pair", groups["replica"][0].name, units + 1), old_ratio, new_ratio
 
 
+def slow_copy(nominal, folder, cells_text=None):
+    """A copy of the nominal run's folder with the ramp slowed, and maybe other cells; its offset_mv."""
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(nominal, folder)
+    with open(os.path.join(folder, "run.sp")) as source:
+        deck = source.read()
+    for old, new in SLOW_RAMP.items():
+        if old not in deck:
+            raise CheckError(f"the offset deck holds no {old!r} to slow")
+        deck = deck.replace(old, new)
+    with open(os.path.join(folder, "run.sp"), "w") as target:
+        target.write(deck)
+    if cells_text is not None:
+        with open(os.path.join(folder, "cells.spice"), "w") as target:
+            target.write(cells_text)
+    return spice_io.printed_values(spice_io.run(os.path.join(folder, "run.sp"), folder), ["offset_mv"])["offset_mv"]
+
+
 def relative_miss(measured, predicted):
     if predicted == 0:
         raise CheckError("the model predicts no move")
@@ -51,17 +76,11 @@ def main(argv):
     out = argv[1] if len(argv) > 1 else "build/ratio-check"
     try:
         nominal = signoff_sim("offset", os.path.join(out, "offset"), "--samples", "0")
-        offset_before = spice_io.printed_values(open(os.path.join(nominal, "run.log")).read(), ["offset_mv"])["offset_mv"]
-
-        scratch = os.path.join(out, "scratch")
-        shutil.rmtree(scratch, ignore_errors=True)
-        shutil.copytree(nominal, scratch)
-        with open(os.path.join(scratch, "cells.spice")) as source:
+        with open(os.path.join(nominal, "cells.spice")) as source:
             changed, old_ratio, new_ratio = one_more_replica_unit(source.read())
-        with open(os.path.join(scratch, "cells.spice"), "w") as target:
-            target.write(changed)
         os.environ["SPICE_USERINIT_DIR"] = os.path.abspath(os.path.join(out, "offset", "spice"))
-        offset_after = spice_io.printed_values(spice_io.run(os.path.join(scratch, "run.sp"), scratch), ["offset_mv"])["offset_mv"]
+        offset_before = slow_copy(nominal, os.path.join(out, "slow"))
+        offset_after = slow_copy(nominal, os.path.join(out, "scratch"), changed)
 
         model_run = signoff_sim("model", os.path.join(out, "model"))
         figures = spice_io.printed_values(open(os.path.join(model_run, "command.log")).read(),
@@ -75,7 +94,8 @@ def main(argv):
     except (OSError, CheckError, netlist.NetlistError, spice_io.SpiceError, detector.FitError) as problem:
         print(f"ratio check: {problem}", file=sys.stderr)
         return 1
-    print(f"replica ratio {old_ratio:.4f} -> {new_ratio:.4f} in a scratch copy of det_pair (extracted), offset bench at tt, nominal")
+    print(f"replica ratio {old_ratio:.4f} -> {new_ratio:.4f} in a scratch copy of det_pair (extracted), "
+          "offset bench at tt, nominal, ramp slowed")
     print(f"offset_mv {offset_before:.3f} -> {offset_after:.3f}, a move of {measured:.3f} mV")
     print(f"model (replica n {figures['replica_n']:.4f}, fbnet loading {figures['detector_loading']:.4f}): "
           f"predicted move {predicted:.3f} mV")

@@ -21,6 +21,14 @@ def test_replica_of_separate_units_is_refused():
         ratio_check.one_more_replica_unit(text)
 
 
+def test_slow_copy_needs_the_bench_ramp(tmp_path):
+    nominal = tmp_path / "nominal"
+    nominal.mkdir()
+    (nominal / "run.sp").write_text("* offset\nvramp lp_ramp vgate dc 0 pwl(0 0 2u 0 12u 16m)\ntran 50n 10u 0 50n\n.end\n")
+    with pytest.raises(ratio_check.CheckError):
+        ratio_check.slow_copy(str(nominal), str(tmp_path / "slow"))
+
+
 def test_relative_miss_in_both_directions():
     assert ratio_check.relative_miss(6.2, 6.0) == pytest.approx(1 / 30)
     assert ratio_check.relative_miss(5.8, 6.0) == pytest.approx(-1 / 30)
