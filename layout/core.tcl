@@ -324,6 +324,19 @@ proc det_draw {} {
         det_via via1 $sx($i) $body_y 0.26 0.26
     }
 
+    # Body bypass: one hold-capacitor unit over the divider, top plate on the body and
+    # bottom plate on ref, so that the drain junctions cannot carry vdd onto the body
+    # through the divider's 0.5 Mohm.
+    set cap_x 95.0
+    set cap_y 40.0
+    det_place $hold det_bypass $cap_x $cap_y
+    det_box m3 [expr {$cap_x - 5.5}] [expr {$ref_y - 0.5}] [expr {$cap_x - 4.5}] [expr {$cap_y - 10.0}]
+    det_via via2 [expr {$cap_x - 5.0}] $ref_y 0.4 0.4
+    det_via via2 [expr {$cap_x + 3.0}] $body_y 0.4 0.4
+    det_box m3 [expr {$cap_x + 2.6}] [expr {$body_y - 0.3}] [expr {$cap_x + 3.4}] [expr {$body_y + 1.4}]
+    det_via via3 [expr {$cap_x + 3.0}] [expr {$body_y + 1.0}] 0.4 0.4
+    det_box m4 [expr {$cap_x + 2.5}] [expr {$body_y + 0.6}] [expr {$cap_x + 3.5}] $cap_y
+
     set ring_x2 [expr {$xr0 + ($strips - 1) * $strip_pitch + 2.5}]
     det_tap_ring -67.0 $ring_y1 $ring_x2 $ring_y2
 

@@ -64,8 +64,10 @@ N 1120 -220 1500 -220 {}
 N 1080 -250 1080 -400 {}
 N 1080 -190 1080 -80 {}
 N 1080 -220 1030 -220 {}
-C {lab_pin.sym} 1030 -220 0 0 {name=l1 lab=body}
-N 800 -80 1180 -80 {}
+N 1030 -220 960 -220 {}
+C {lab_pin.sym} 960 -220 0 0 {name=l1 lab=body}
+N 800 -80 960 -80 {}
+N 960 -80 1180 -80 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 30 0 0 {name=Chold_ref[3:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 T {matched to the main
 hold capacitor} 1310 -10 0 0 0.25 0.25 {}
@@ -108,3 +110,9 @@ The tap holds the replica's p-well
 lowers its threshold by about 9 mV.
 That part falls with Vgs, as the
 step falls with temperature} 1790 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -150 0 0 {name=Cbody model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+N 960 -220 960 -180 {}
+N 960 -120 960 -80 {}
+T {1.3 pF holds the body to ref above
+0.2 MHz, so vdd on the drain
+junctions cannot move it} 935 -195 0 1 0.25 0.25 {}
