@@ -23,37 +23,52 @@ The carrier reaches the main detector's gate ``rf`` through the off-core L-match
 Detector pair
 =============
 
-Each detector is nfet_01v8 with its body tied to its source in an isolated p-well, biased at 5 uA by a sink mirrored from ``ibias``. The main detector is six units of W 7 / L 1.25 um and the replica seven, so the width ratio is 7:6 at equal currents, and ``ref`` sits nUT ln(7/6) above the main detector's idle level. Both carry a 5 pF MIM hold capacitor, which gives a time constant near 44 ns with the follower's gm. Each hold capacitor is four 25 um units, because the kit's MIM generator draws at most 30 um a side and clamps a larger value with only a message. The sinks are repeated W 4 / L 8 units at 1 uA each, in strong inversion, so their mismatch adds little.
+Each detector is nfet_01v8 in an isolated p-well over deep n-well, biased by a sink mirrored from ``ibias``. The main detector is six units of W 7 / L 1.25 um with its body tied to its source, on five 1 uA sink units. The replica is seven of the same units on six sink units, and its body sits on a resistor tap rather than on ``ref``. Both carry a 5 pF MIM hold capacitor, which gives a time constant near 44 ns with the follower's gm. Each hold capacitor is four 25 um units, because the kit's MIM generator draws at most 30 um a side and clamps a larger value with only a message. The sinks are repeated W 4 / L 8 units at 1 uA each, in strong inversion, so their mismatch adds little.
 
-The slope factor of these devices at 5 uA is near 1.7, higher than the textbook weak-inversion value, because the detectors sit in moderate inversion. The gate-to-body capacitance also couples some of the carrier into the source once the body is tied to it, which is why the hold capacitor is large. The replica ratio was chosen from a transient of det_pair alone with an ideal ``vgate`` and 60 mV peak at the gate (the threshold rises with temperature, the step falls). The table below is from that first schematic run. The ``det_margin`` bench now repeats it on the drawn pair (``make margins`` prints every corner).
+The slope factor of these devices at 5 uA is near 1.7, higher than the textbook weak-inversion value, because the detectors sit in moderate inversion. The gate-to-body capacitance also couples some of the carrier into the source once the body is tied to it, which is why the hold capacitor is large.
 
-.. list-table:: Detector threshold and step, det_pair alone, 60 mV peak (mV)
+Threshold over temperature
+--------------------------
+
+The step of a 60 mV carrier falls from 18.3 mV at -40 C to 14.3 mV at 85 C, so the threshold must fall by about 16 uV/K to stay at half of it. A replica that differs from the main detector only in its current density gives nUT ln k, which rises with temperature. The first design used a 7:6 width ratio at equal currents, and its threshold rose from 5.7 to 8.0 mV, 31% of the step when cold and 57% when hot.
+
+The replica's p-well now sits on a tap of a divider across the replica's own gate-source voltage: 6 res_high_po units from ``ref`` to the tap and 84 from the tap to ``vgate`` (0.35 x 82 um each, 8.2 Mohm in all). The well is therefore forward-biased by 6/90 of Vgs, about 36 mV at tt, and the replica's threshold voltage drops by gmbs/gm of that, so ``ref`` rises by about 9 mV. This part follows Vgs, which falls by about 0.8 mV/K. On its own it falls a little slower than the step (a ratio of 1.17 between -40 and 85 C against the step's 1.28), so the replica also runs 36/35 denser than the main detector (seven units on six sinks against six on five), which takes a small PTAT part, nUT ln(36/35), back off. The result holds theta between 0.49 and 0.51 over ss, tt and ff at -40, 27 and 85 C for det_pair alone (operating points of the schematic with ideal ``vgate``).
+
+The threshold depends on a resistor ratio and on Vgs, so neither the resistor corner nor the bias current moves it much. With 0.77, 1 and 1.28 uA into ``ibias`` (the reference's spread over the corners) it moved by at most 0.12 mV at any of the nine corners. The divider takes 58 to 74 nA from ``vgate`` into ``ref``, about 1.1% of the replica's current, and its ratio error moves the threshold by about 0.01 mV (a 0.2% ratio sigma). The body node also carries the replica's drain junction leakage, 0.84 nA at ff_hot, which reached ``ref`` through the tied body before.
+
+The tap is a high-impedance node (0.5 Mohm), and the replica's drain junctions and p-wells couple ``vdd`` onto it, which the body effect passes on to ``ref``. Without a bypass, a ripple on ``vdd`` reached ``det - ref`` at -31 dB near 2 MHz, against -56 dB at worst for the tied body of the first design (AC runs of det_pair alone, extracted, at tt). A 1.3 pF MIM unit from the tap to ``ref`` (Cbody) holds the body to ``ref`` above 0.2 MHz and brings the worst case to -43 dB near 1 MHz and -59 dB at 100 MHz. Tying the deep n-well to ``vgate`` instead of ``vdd`` would remove the p-wells' 34 fF as well and gave -50 dB, but it loads the reference's ``vgate`` with the well's junction, so it was left out.
+
+.. list-table:: Detector threshold and step, det_pair alone extracted, 60 mV peak (``det_margin``, mV)
    :header-rows: 1
 
-   * - Corner and temperature
+   * - Corner
      - Threshold
      - Step
+     - theta
      - Lower margin
      - Upper margin
-   * - ss, -40 C
-     - 5.7
-     - 18.2
-     - 5.7
-     - 12.5
-   * - tt, 27 C
-     - 6.9
-     - 16.0
-     - 6.9
-     - 9.1
-   * - ff, 85 C
-     - 8.0
-     - 14.2
-     - 8.0
-     - 6.2
+   * - ss_cold
+     - 9.33
+     - 18.41
+     - 0.507
+     - 9.33
+     - 9.09
+   * - tt
+     - 8.10
+     - 16.04
+     - 0.505
+     - 8.10
+     - 7.94
+   * - ff_hot
+     - 7.07
+     - 14.15
+     - 0.500
+     - 7.07
+     - 7.08
 
 At 1.62 V, -40 C and ss, with ``vgate`` at the reference's 0.839 V and 0.75 uA into ``ibias``, an operating point of det_pair alone puts ``det`` at 0.236 V. The sinks then have 0.236 V across them against a Vdsat of 0.087 V, a margin of 0.149 V, and the detectors have 1.38 V against 0.039 V.
 
-Both margins must be at least four offset sigmas. With the chain's largest measured sigma of 0.96 mV (drawn core extracted) that is 3.9 mV, so the smallest margin at 60 mV (5.7 mV) holds 6.0 sigma. ``make margins`` prints every corner, with the chain's own threshold. At 50 mV the step shrinks roughly with the square of the amplitude, and ``make margins`` measured 10.0 to 10.2 mV at 85 C against a threshold of 8.2 mV, an upper margin of only 1.8 to 2.1 sigma (Corners). The datasheet states this limit of the stretch level, with the model's chance of a missed wake-up.
+MARGINS_PARAGRAPH
 
 Amplifier
 =========
@@ -738,11 +753,13 @@ A card-by-card comparison of each pair of netlists, with instance names set asid
 Detector pair layout
 --------------------
 
-The detector row is D R M R M R M R M R M R M R D (M main, R replica, D dummy), so both centroids fall on the middle unit. Each unit sits in its own p-well island over the deep n-well, with the body tied to its own source, and the islands are separated by n-well strips. The deep n-well ring is tied to ``vdd`` at both ends, and the dummies are tied to their island, which goes to ``vss``. The sinks form one row about the bias diode, with the ``det`` units at slots -5, -3, 1, 3, 4 and the ``ref`` units at -4, -2, -1, 2, 5, so both centroids fall on the diode (five of each cannot simply alternate). The eight hold-capacitor units form a 2 x 4 array (det ref ref det over ref det det ref), with the bottom plates as one metal-3 sheet on ``vss``.
+The detector row is D R M R M R M R M R M R M R D (M main, R replica, D dummy), so both centroids fall on the middle unit. Each unit sits in its own p-well island over the deep n-well, and the islands are separated by n-well strips. A main unit's island is tied to its own source. A replica unit's island is tied through a contact on its tap ring to the body line, which runs in metal 1 under the row and hops to metal 2 over the end dummy's strap on its way to the divider. The deep n-well ring is tied to ``vdd`` at both ends, and the dummies are tied to their island, which goes to ``vss``. The sinks form one row, with the ``det`` units at slots -5, -3, 1, 3, 4 and the ``ref`` units at -4, -2, -1, 0, 2, 5, so both centroids fall on slot 0. Five and six units with the bias diode cannot share one centre in this row, so the diode sits at slot 6, where it moves both sides alike. The eight hold-capacitor units form a 2 x 4 array (det ref ref det over ref det det ref), with the bottom plates as one metal-3 sheet on ``vss``.
+
+The body divider stands to the right of the pair inside the same tap ring: 92 vertical res_high_po strips at 0.83 um pitch, a dummy at each end tied to ``vss`` at both heads. The six strips from ``ref`` to the tap sit in the middle, between two runs of 42 strips from the tap to ``vgate``, so the ratio's centroids coincide. Strips are joined at alternate heads in metal 1. The two long runs meet on metal 3 across the middle run, ``vgate`` arrives on metal 3 at the left end, ``ref`` on its source band in metal 2, and the body line in metal 2 under the bottom heads. The bypass capacitor Cbody, one hold-capacitor unit, stands over the divider, its bottom plate reached from ``ref``'s band on metal 3 and its top plate from the body line on metal 4.
 
 An island's p-well opening must sit exactly 0.13 um outside its tap ring. When a GDS is read back, p-well grows 0.13 um from the taps, and any gap left to the n-well joins every island into one node, which shorts ``det`` to ``ref``. The units are generated with ``sub_surround 0.13`` for the same reason.
 
-The cell is 137.3 x 93.3 um. Extraction gives 905 fF of wiring capacitance, nearly equal on the two sides: 280 and 291 fF to ``vss``, 38 and 45 fF to ``vdd``, and 7.2 and 8.5 fF to the gate lines for ``det`` and ``ref``, with 23 fF between them. The replica gates reach the farther of the two gate lines, so their gate wires are 1.6 um longer than the main units'.
+The cell is 223.3 x 93.3 um, the divider taking 86 um of its width. Extraction gives 1015 fF of wiring capacitance: 280 and 300 fF to ``vss`` for ``det`` and ``ref``, and 20 fF between them. The replica's body node carries 34 fF to ``vdd`` (its p-wells over the deep n-well), 15 fF to ``vss`` and 7 fF to ``ref``. The replica gates reach the farther of the two gate lines, so their gate wires are 1.6 um longer than the main units'.
 
 OTA layout
 ----------
@@ -763,7 +780,7 @@ The cell is 355.3 x 111.1 um, with 4785 fF of wiring capacitance. The divider st
 Checks and rows
 ---------------
 
-``signoff run signoff/core.toml``, in CI on a fresh clone, passed DRC with no violation in either deck, LVS for both cells (32 and 80 devices, 7 and 8 ports) and extraction, and met both rows at every corner.
+``signoff run signoff/core.toml`` passed DRC with no violation in either deck, LVS for both cells and extraction, and met every row at every corner. netgen merges the divider's series strips and the parallel capacitor units, so det_pair compares as 17 devices on 8 nets. The OTA's figures are from CI's run on a fresh clone, det_pair's from the run on the drawn divider.
 
 .. list-table:: ``signoff/core.toml``, extracted
    :header-rows: 1
@@ -780,9 +797,14 @@ Checks and rows
      - 65.4
    * - ``det_margin``, the smaller margin of det_pair alone at 60 mV
      - at least 3.6 mV
-     - 6.86
-     - 5.72
-     - 6.17
+     - 7.94
+     - 9.09
+     - 7.07
+   * - ``det_theta``, det_pair's threshold as a share of its 60 mV step
+     - 0.45 to 0.55
+     - 0.505
+     - 0.507
+     - 0.500
 
 ``det_margin`` feeds det_pair alone with ``vgate`` at 0.85 V through 1 kohm and 1 nF, and puts the carrier on ``rf`` through 10 ohm, riding on ``vgate``. Its time step is held at 0.1 ns (25 points a cycle). With the truncation-error control alone, a carrier that starts on a whole cycle could be stepped over unseen, and three of the first margin runs at 50 mV read a negative step.
 
