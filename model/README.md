@@ -22,7 +22,11 @@ With its body tied to its source, a detector in weak inversion rectifies a carri
 
 and n is fitted to the four steps from 40 to 80 mV. The closed form fits within 0.3% at all three corners, so no table is needed (the fit fails above 3%). At 300 mV, outside the fit, it is 2.4 to 2.6% high.
 
-The replica's idle step, ref - det with no carrier in the same run, sets the threshold. The width ratio k of the replica to the main detector, read from the netlist with the sink units, gives the replica's own slope factor, ref - det = n_k UT ln k. n_k is 1.70 to 1.81 against 2.00 to 2.13 for the carrier, because the carrier's peaks reach further into strong inversion.
+The replica's idle step, ref - det with no carrier in the same run, sets the threshold. Most of it comes from the replica's body, which sits on a tap of its own Vgs, so the model takes the threshold as measured and uses a law only for a change of the replica's current density by a ratio k (one unit more, in the ratio check):
+
+    d(ref - det) = n_k UT ln k,   n_k UT = (ID / gm) / (1 + s gmbs / gm)
+
+with ID, gm and gmbs of the replica at the operating point and s the tap's share of Vgs (6/90, read from the netlist's divider). The tap follows ref, so Vbs grows with Vgs and takes gmbs/gm of each change back. n_k is 1.72 at tt.
 
 In the chain, Rin ties each detector to the OTA's virtual ground, so both the threshold and the carrier's step are loaded by
 
@@ -40,7 +44,7 @@ Each device's threshold mismatch is Pelgrom's, 4.7 mV um (nfet_01v8) and 8.3 mV 
 
 | Group | Referred as |
 |---|---|
-| detector pair and step devices | main and replica directly; each sink through its gm/ID over the detector's |
+| detector pair and step devices | main and replica directly; each sink through its gm/ID over the detector's; the tap's ratio error as gmbs/gm times its share of Vgs |
 | OTA input pair | both sides, through (1 + Rin/Rf) |
 | folding sinks, cascode loads | current sources on each side |
 | slicer | input pair, with the NMOS and PMOS latch pairs divided by G and G squared, G = 2 Vtn / (Vcm - Vtn); then over the closed-loop gain |
