@@ -859,9 +859,9 @@ The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero sam
 Offset
 ------
 
-The ``offset`` bench is the channel without its correlator: the core, fbnet, the slicer and the reference, with the L-match and no carrier. A source in series with the shunt inductor ramps the main gate's DC through ``rf``, 16 mV from 2 us to 10 us, which is 0.5 mV a slicer clock. The figure is (det - ref) half a clock before the edge on which the slicer trips, less (det - ref) before the ramp, less the designed threshold (a straight line through the nominal detector thresholds of 5.73, 6.87 and 7.96 mV at -40, 27 and 85 C). A drift of ``vgate`` moves both detectors alike and cancels. ``q`` is read through a 10 ns filter in the bench, because the clock edge couples spikes of under a nanosecond into ``q`` that the correlator never samples but a crossing measure would.
+The ``offset`` bench is the channel without its correlator: the core, fbnet, the slicer and the reference, with the L-match and no carrier. A source in series with the shunt inductor ramps the main gate's DC through ``rf``, 16 mV from 2 us to 10 us, which is 0.5 mV a slicer clock. The figure is (det - ref) half a clock before the edge on which the slicer trips, less (det - ref) before the ramp, less the designed threshold (a straight line through det_pair's nominal thresholds of 9.13, 8.10 and 7.24 mV at -40, 27 and 85 C, from ``det_margin`` at tt). A drift of ``vgate`` moves both detectors alike and cancels. ``q`` is read through a 10 ns filter in the bench, because the clock edge couples spikes of under a nanosecond into ``q`` that the correlator never samples but a crossing measure would.
 
-The run starts from the operating point with ``en`` high and a nodeset on the reference's running core. Started from ``en`` low, the amplifier's outputs sit at a rail until about 10 us and its output common mode comes back to ``vcm`` only about 14 us after ``en`` rises, because its bias mirrors charge several picofarads of gate from 0.5 to 1 uA. From the operating point the ramp can start at 2 us. At tt the two starts gave the same figure within 0.3 uV at all three temperatures (nominal runs, schematic). The bench checks before the ramp that the output common mode is within 50 mV of ``vcm`` and that the slicer reads 0, and stops with an error otherwise.
+The run starts from the operating point with ``en`` high and a nodeset on the reference's running core. Started from ``en`` low, the amplifier's outputs sit at a rail until about 10 us and its output common mode comes back to ``vcm`` only about 14 us after ``en`` rises, because its bias mirrors charge several picofarads of gate from 0.5 to 1 uA. From the operating point the ramp can start at 2 us. At tt the two starts gave the same figure within 0.3 uV at all three temperatures (nominal runs, schematic). The bench checks before the ramp that the output common mode has settled (it moves by under 2 mV between 1 to 1.5 us and 1.5 to 2 us) within 0.1 V of ``vcm``, and that the slicer reads 0, and stops with an error otherwise. It once asked for 50 mV of ``vcm``, but once det_pair gained its divider, sample 29 of the fixed seeds drew a CMFB error of -51 mV that held from 0.5 to 10 us, and its figure (-0.86 mV at 27 C) was sound.
 
 The ramp's step of 0.5 mV a clock adds its quantisation, about 0.14 mV rms, to every sample, which moves a 0.9 mV sigma by about 1%. It also biases the figure. With the ramp slowed to 0.125 mV a clock in a scratch copy, the nominal figure at tt is -0.31, -0.32 and -0.28 mV at -40, 27 and 85 C, against 0.16, -0.08 and 0.31 mV from the bench.
 
@@ -902,6 +902,8 @@ Once the old figure's ``vgate`` drift is taken off, the two agree within one ram
 The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 and 85 C on the schematic netlists, and 0.16, -0.08 and 0.31 mV with det_pair and the OTA extracted. With 30 fixed-seed mismatch samples at tt (``signoff sim signoff/coewake.toml offset --corner tt``, drawn core extracted), the sigma was 0.96, 0.92 and 0.93 mV at -40, 27 and 85 C, under the specification's 1.5 mV and its 1.0 mV stretch, and the means were 0.22, 0.15 and 0.27 mV. The samples are seeded, so CI repeats these figures as long as the netlists keep their order. The kit draws each device's mismatch in the order of the netlist's cards, so the hand-drawn fbnet, slicer and reference, whose netlists list the same devices in another order, gave another set of 30 samples: 0.87, 0.89 and 0.83 mV (CI's run on a fresh clone of f91a2da). Both sets are estimates of one sigma from 30 samples, whose own spread is about 13%.
 
 The bench lets the simulator choose its step up to 50 ns, and the slicer decides at the clock edges. With the largest step held to 1 ns and to 0.1 ns in scratch copies, three seeded runs at 27 C gave the same figure within 0.1 uV (``signoff sim signoff/coewake.toml offset --corner tt --samples 3``, extracted).
+
+With the replica's body tap, the nominal figure at tt is 0.03, 0.10 and 0.02 mV at -40, 27 and 85 C (the first design's 0.15, -0.10 and 0.29 mV against its own line). The 30 samples gave sigmas of 0.94, 0.99 and 0.93 mV and means of -0.18, -0.14 and -0.08 mV, against 0.87, 0.89 and 0.83 mV before. The divider adds 91 devices ahead of the OTA in the netlist, so every later device draws another mismatch and the two sets are different samples. With the same draws for every other device, the first design (the new netlist with the replica's body on ``ref``, its divider left open and five replica sinks) gave 0.96, 0.98 and 0.93 mV, so the tap moves the sigma by -0.01, +0.02 and -0.00 mV.
 
 The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
 
