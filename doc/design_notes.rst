@@ -32,9 +32,9 @@ Threshold over temperature
 
 The step of a 60 mV carrier falls from 18.3 mV at -40 C to 14.3 mV at 85 C, so the threshold must fall by about 16 uV/K to stay at half of it. A replica that differs from the main detector only in its current density gives nUT ln k, which rises with temperature. The first design used a 7:6 width ratio at equal currents, and its threshold rose from 5.7 to 8.0 mV, 31% of the step when cold and 57% when hot.
 
-The replica's p-well now sits on a tap of a divider across the replica's own gate-source voltage: 6 res_high_po units from ``ref`` to the tap and 84 from the tap to ``vgate`` (0.35 x 82 um each, 8.2 Mohm in all). The well is therefore forward-biased by 6/90 of Vgs, about 36 mV at tt, and the replica's threshold voltage drops by gmbs/gm of that, so ``ref`` rises by about 9 mV. This part follows Vgs, which falls by about 0.8 mV/K. On its own it falls a little slower than the step (a ratio of 1.17 between -40 and 85 C against the step's 1.28), so the replica also runs 36/35 denser than the main detector (seven units on six sinks against six on five), which takes a small PTAT part, nUT ln(36/35), back off. The result holds theta between 0.49 and 0.51 over ss, tt and ff at -40, 27 and 85 C for det_pair alone (operating points of the schematic with ideal ``vgate``).
+The replica's p-well now sits on a tap of a divider across the replica's own gate-source voltage: 6 res_high_po units from ``ref`` to the tap and 84 from the tap to ``vgate`` (0.35 x 82 um each, 7.4 Mohm in all at tt). The well is therefore forward-biased by 6/90 of Vgs, about 36 mV at tt, and the replica's threshold voltage drops by gmbs/gm of that, so ``ref`` rises by about 9 mV. This part follows Vgs, which falls by about 0.8 mV/K. On its own it falls a little slower than the step (a ratio of 1.17 between -40 and 85 C against the step's 1.28), so the replica also runs 36/35 denser than the main detector (seven units on six sinks against six on five), which takes a small PTAT part, nUT ln(36/35), back off. The result holds theta between 0.49 and 0.51 over ss, tt and ff at -40, 27 and 85 C for det_pair alone (operating points of the schematic with ideal ``vgate``).
 
-The threshold depends on a resistor ratio and on Vgs, so neither the resistor corner nor the bias current moves it much. With 0.77, 1 and 1.28 uA into ``ibias`` (the reference's spread over the corners) it moved by at most 0.12 mV at any of the nine corners. The divider takes 58 to 74 nA from ``vgate`` into ``ref``, about 1.1% of the replica's current, and its ratio error moves the threshold by about 0.01 mV (a 0.2% ratio sigma). The body node also carries the replica's drain junction leakage, 0.84 nA at ff_hot, which reached ``ref`` through the tied body before.
+The threshold depends on a resistor ratio and on Vgs, so neither the resistor corner nor the bias current moves it much. With 0.77, 1 and 1.28 uA into ``ibias`` (the reference's spread over the corners) it moved by at most 0.12 mV at any of the nine corners. The divider takes 70 to 76 nA from ``vgate`` into ``ref`` (ff_hot to ss_cold), about 1.2% of the replica's current, and its ratio error moves the threshold by about 0.01 mV (a 0.2% ratio sigma). The body node also carries the replica's drain junction leakage, 0.84 nA at ff_hot, which reached ``ref`` through the tied body before.
 
 The tap is a high-impedance node (0.5 Mohm), and the replica's drain junctions and p-wells couple ``vdd`` onto it, which the body effect passes on to ``ref``. Without a bypass, a ripple on ``vdd`` reached ``det - ref`` at -31 dB near 2 MHz, against -56 dB at worst for the tied body of the first design (AC runs of det_pair alone, extracted, at tt). A 1.3 pF MIM unit from the tap to ``ref`` (Cbody) holds the body to ``ref`` above 0.2 MHz and brings the worst case to -43 dB near 1 MHz and -59 dB at 100 MHz. Tying the deep n-well to ``vgate`` instead of ``vdd`` would remove the p-wells' 34 fF as well and gave -50 dB, but it loads the reference's ``vgate`` with the well's junction, so it was left out.
 

@@ -91,8 +91,8 @@ C {lab_pin.sym} 1590 -70 0 1 {name=l3 lab=body,ra[1:83]}
 N 1540 -120 1520 -120 {}
 N 1520 -120 1520 60 {}
 T {84 units from vgate to the tap,
-0.35 x 82 um each, 8.2 Mohm
-with Rb, so its 67 nA is 1.1%
+0.35 x 82 um each, 7.4 Mohm
+with Rb, so its 72 nA is 1.2%
 of the replica's current} 1790 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 60 0 0 {name=Rb[1:6] L=82 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1560 30 1560 10 {}
