@@ -76,7 +76,7 @@ Every row of the sign-off is listed below, with its limit and its figures over t
 
 .. include:: datasheet_table.rst
 
-The stretch level of 50 mV wakes the nominal channel at every corner, but with little margin when hot. There the detector's step is only about 2 mV above the threshold: the model gives an upper margin of 1.7 offset sigmas at ff_hot and a missed wake-up on 5% of chips (an estimate, ``model`` in the same CI run), and ``make margins`` measured 2.1 to 2.4 sigmas at 85 C over ss, tt and ff (core extracted). At ss, 85 C and 1.62 V the chain also takes about 600 ns to reach the threshold, so the flag came 0.75 to 0.97 us after the frame over the eight slicer phases (``make phases``, core extracted), inside the specification's 1 us but past the 0.75 us of the latency budget. At 60 mV every corner keeps both margins above 5.5 sigmas.
+The stretch level of 50 mV wakes the nominal channel at every corner, with the least margin when hot. There the detector's step is about 2.9 mV above the threshold: ``make margins`` measured 3.1 to 3.3 offset sigmas at 85 C over ss, tt and ff (core extracted), and the model gives an upper margin of 2.7 sigmas at ff_hot and a missed wake-up on 0.5% of chips (an estimate, ``model`` at ff_hot). At ss, 85 C and 1.62 V the chain took about 600 ns to reach the first design's threshold of 8.05 mV, so the flag came 0.75 to 0.97 us after the frame over the eight slicer phases (``make phases``, core extracted), inside the specification's 1 us but past the 0.75 us of the latency budget. The threshold there is now 7.40 mV. At 60 mV every corner keeps both margins above 7.8 sigmas.
 
 Supply current
 --------------

@@ -991,7 +991,7 @@ Four make targets close the corners outside CI, beside ``make input-range`` (Inp
 
 ``make crossings`` runs each block's shortest bench once at seven corners beyond the locked three: ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss, 85 C, 1.62 V; and the passives against the transistors (ss with resistors and capacitors low, ff with both high, at -40 and 85 C). Every row held at every one (``doc/sweeps/crossings.txt``): the OTA's gain 64.1 to 68.9 dB, the closed loop's phase margin 97.5 to 125.7 degrees, the CMFB loop's 97.1 to 107.3 degrees, the reference settled 1.82 to 2.16 us after the supply ramp and 0.41 to 0.77 us after ``en``, ``vgate`` settled in 8.0 to 11.5 us, and det_pair's smaller margin alone at 60 mV 5.72 to 6.40 mV against 3.6 mV. At every one the three slicers decided all 36 of their inputs right, with a delay of 1.93 to 4.0 ns. The first run read one wrong decision at ff, 1.98 V, -40 C with the passives high, which came from the simulator's time step and not the circuit (Design failures, Slicer decision flipped by long time steps), and the slicer bench now holds its step to 0.1 ns.
 
-``make margins`` takes the detector step and det_pair's own threshold from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the chain's nominal threshold at the gate from the offset deck, with its ramp ten times slower and reltol 1e-4 (fbnet current), over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). Step and threshold are both counted at the gate, before fbnet's load on the detectors. It counts both margins in offset sigmas of 0.89 mV, the largest of the offset row's three in CI's run on 3934cfa (``doc/sweeps/margins.txt``). It was rerun on the detector pair with the body tap: theta is 0.49 to 0.52 at 60 mV at all nine corners, det_pair alone and the chain agree within 0.07 mV, and the smallest margin at 60 mV is 7.8 sigmas, the upper one at ss, 85 C. At 60 mV the smaller margin is at least 6.4 sigmas everywhere, against the plan's rule of 4: the lower margin (the threshold itself) is 6.4 to 6.5 sigmas at -40 C and grows with temperature, and the upper margin (the step less the threshold) falls from 13.9 to 14.3 sigmas at -40 C to 6.7 to 7.1 at 85 C, since the step falls with temperature and the threshold rises. At 50 mV, the stretch level, the upper margin is 4.9 to 5.2 sigmas at 27 C but only 2.4, 2.2 and 2.1 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 8.05 to 8.15 mV. The nominal channel wakes at 50 mV at every locked corner (``wake50``), but a chain with an offset of two sigmas in the wrong direction would not at 85 C. The model puts the chance of a missed wake-up at 50 mV at 5% at ff_hot, and the datasheet states it. The earlier record of this run took the chain's threshold as (det - ref) from the offset deck's own ramp; the loop's lag there about made up for fbnet's load, and its thresholds were within 0.14 mV of these.
+``make margins`` takes the detector step and det_pair's own threshold from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the chain's nominal threshold at the gate from the offset deck, with its ramp ten times slower and reltol 1e-4 (fbnet current), over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). Step and threshold are both counted at the gate, before fbnet's load on the detectors. It counts both margins in offset sigmas of 0.89 mV, the largest of the offset row's three in CI's run on 3934cfa (``doc/sweeps/margins.txt``). It was rerun on the detector pair with the body tap: theta is 0.49 to 0.52 at 60 mV at all nine corners, det_pair alone and the chain agree within 0.07 mV, and the smallest margin at 60 mV is 7.8 sigmas, the upper one at ss, 85 C. At 60 mV the lower margin (the threshold itself) is 10.1 to 10.5 sigmas at -40 C and 7.9 to 8.3 at 85 C, and the upper margin (the step less the threshold) falls from 10.2 to 10.3 sigmas to 7.8 to 8.0, so the two stay within 0.5 sigma of each other at every corner. At 50 mV, the stretch level, the upper margin is 3.6 to 3.8 sigmas at 27 C and 3.1, 3.2 and 3.3 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 7.07 to 7.40 mV. The first design's 7:6 ratio gave 2.4, 2.2 and 2.1 sigmas there. The model puts the chance of a missed wake-up at 50 mV at ff_hot at 0.5%, against 5% for the first design, and the datasheet states it.
 
 ``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
