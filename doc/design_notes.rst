@@ -1060,7 +1060,7 @@ Model
 
 The Python model in ``model/`` carries the chain from the carrier at the gate to the slicer's decision in a few equations, and takes every parameter from block simulations at the corner (``model/README.md`` gives the equations). It is the ``model`` command bench, which runs three short decks through signoff's header and netlists (det_pair alone with the carrier at 40, 50, 60 and 80 mV, the operating point, closed-loop response and ``.noise`` of the chain, and a 60 mV transient of the chain with its clock running), fits the detector's slope factor, and compares its slicer-input step with that transient. The locked row ``model_step`` holds that error within 10%, and the project row ``model_margin`` holds the model's smaller threshold margin at 60 mV at four offset sigmas or more.
 
-.. list-table:: Model at each corner (``model`` bench in CI on a fresh clone of f91a2da, det_pair and OTA extracted, the rest schematic; model figures unless marked)
+.. list-table:: Model at each corner (``model`` bench through ``signoff sim`` on the detector pair with the body tap, det_pair and OTA extracted, the rest schematic; model figures unless marked)
    :header-rows: 1
 
    * - Figure
@@ -1068,21 +1068,21 @@ The Python model in ``model/`` carries the chain from the carrier at the gate to
      - ss_cold
      - ff_hot
    * - slicer-input step at 60 mV, model and transistor transient (mV)
-     - -453, -467
-     - -530, -566
-     - -393, -396
+     - -455, -469
+     - -532, -568
+     - -395, -398
    * - ``step_error_pct``
      - 3.0
      - 6.4
-     - 0.9
+     - 0.8
    * - slope factor n of the detector
      - 2.01
      - 2.14
      - 1.99
    * - threshold (mV) and theta at 60 mV
-     - 6.53, 0.43
-     - 5.32, 0.30
-     - 7.69, 0.58
+     - 7.73, 0.51
+     - 8.91, 0.50
+     - 6.81, 0.51
    * - closed-loop gain and bandwidth (MHz)
      - 29.7, 0.79
      - 29.6, 0.64
@@ -1090,37 +1090,37 @@ The Python model in ``model/`` carries the chain from the carrier at the gate to
    * - offset sigma from the budget (mV)
      - 0.95
      - 0.96
-     - 0.95
+     - 0.94
    * - noise at the detector output, estimate (uV rms)
-     - 90
-     - 75
-     - 104
+     - 91
+     - 76
+     - 105
    * - lower and upper margin at 60 mV (sigmas)
-     - 6.9, 9.2
-     - 5.5, 13.1
-     - 8.1, 5.8
+     - 8.1, 8.0
+     - 9.3, 9.5
+     - 7.2, 6.8
    * - upper margin at 50 mV (sigmas)
-     - 4.5
-     - 7.8
-     - 1.7
+     - 3.3
+     - 4.1
+     - 2.7
    * - missed wake-up at 60 and 50 mV, estimate
-     - 6e-12, 5e-6
-     - 2e-8, 2e-8
-     - 6e-9, 0.05
+     - 2e-15, 7e-4
+     - 2e-20, 2e-5
+     - 1e-11, 5e-3
    * - false wake-up on 0xB5 at 60 mV, and in an idle frame window, estimate
-     - 3e-21, 2e-15
-     - 2e-125, 4e-12
-     - 3e-10, 1e-19
+     - 8e-17, 1e-19
+     - 1e-22, 4e-24
+     - 5e-13, 2e-16
    * - carrier at which a chain 3 sigmas off still wakes (mV)
-     - 47
-     - 40
-     - 54
+     - 50
+     - 48
+     - 52
    * - CPU time of the bench (s)
-     - 69
-     - 69
-     - 63
+     - 84
+     - 79
+     - 74
 
-The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma (0.95 mV at tt) lies between the two 30-sample figures of the ``offset`` row at 27 C, 0.92 mV and 0.89 mV (Offset), each an estimate with a spread of about 13%. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels (2e-8 at ss_cold) is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
+The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma (0.95 mV at tt) lies within the 30-sample figures of the ``offset`` row at 27 C, 0.89 to 0.99 mV over the sets of draws run so far (Offset), each an estimate with a spread of about 13%. The body tap holds theta near 0.5 at every corner, so the 50 mV miss is now set by the hot corner and the cold one alike: 5e-3 at ff_hot and 2e-5 at ss_cold, against 0.05 and 2e-8 with the first design's 7:6 ratio. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
 
 ``make offset-shares`` prints each group's share of the offset at tt from the model's budget: the detector pair and step devices 53.7%, the OTA input pair 41.2%, the folding sinks 2.0%, the slicer 1.7%, fbnet and the CMFB 0.9%, and the cascode loads 0.5% (0.952 mV in all). The OTA input pair gives 0.61 mV rather than the plan's 0.45 mV, since the kit scales the mismatch of its L = 0.5 um devices up. ``make offset-ratio-check`` runs the nominal offset bench at tt with one replica unit added (eight units on six sinks for seven) in a scratch copy of the extracted det_pair, and both runs take the ramp at 0.08 mV a slicer clock. The figure moved by 5.639 mV against the model's 5.680 mV, 0.7% off. At the bench's own 0.5 mV a clock the same pair of runs moved by 5.226 mV, 8% off, because the trip of each run lands anywhere within one ramp step. CI runs the ratio check, which fails beyond 5%, and prints the shares from the sign-off's own model run at tt.
 
