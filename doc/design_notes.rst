@@ -1122,7 +1122,7 @@ The Python model in ``model/`` carries the chain from the carrier at the gate to
 
 The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma (0.95 mV at tt) lies within the 30-sample figures of the ``offset`` row at 27 C, 0.89 to 0.99 mV over the sets of draws run so far (Offset), each an estimate with a spread of about 13%. The body tap holds theta near 0.5 at every corner, so the 50 mV miss is now set by the hot corner and the cold one alike: 5e-3 at ff_hot and 2e-5 at ss_cold, against 0.05 and 2e-8 with the first design's 7:6 ratio. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
 
-``make offset-shares`` prints each group's share of the offset at tt from the model's budget: the detector pair and step devices 53.7%, the OTA input pair 41.2%, the folding sinks 2.0%, the slicer 1.7%, fbnet and the CMFB 0.9%, and the cascode loads 0.5% (0.952 mV in all). The OTA input pair gives 0.61 mV rather than the plan's 0.45 mV, since the kit scales the mismatch of its L = 0.5 um devices up. ``make offset-ratio-check`` runs the nominal offset bench at tt with one replica unit added (eight units on six sinks for seven) in a scratch copy of the extracted det_pair, and both runs take the ramp at 0.08 mV a slicer clock. The figure moved by 5.639 mV against the model's 5.680 mV, 0.7% off. At the bench's own 0.5 mV a clock the same pair of runs moved by 5.226 mV, 8% off, because the trip of each run lands anywhere within one ramp step. CI runs the ratio check, which fails beyond 5%, and prints the shares from the sign-off's own model run at tt.
+``make offset-shares`` prints each group's share of the offset at tt from the model's budget: the detector pair and step devices 53.5% (0.695 mV, of which the body tap's ratio error is about 0.015 mV), the OTA input pair 41.4%, the folding sinks 2.0%, the slicer 1.7%, fbnet and the CMFB 0.9%, and the cascode loads 0.5% (0.950 mV in all). The OTA input pair gives 0.61 mV rather than the plan's 0.45 mV, since the kit scales the mismatch of its L = 0.5 um devices up. ``make offset-ratio-check`` runs the nominal offset bench at tt with one replica unit added (eight units on six sinks for seven) in a scratch copy of the extracted det_pair, and both runs take the ramp at 0.08 mV a slicer clock. The figure moved by 5.639 mV against the model's 5.680 mV, 0.7% off. At the bench's own 0.5 mV a clock the same pair of runs moved by 5.226 mV, 8% off, because the trip of each run lands anywhere within one ramp step. CI runs the ratio check, which fails beyond 5%, and prints the shares from the sign-off's own model run at tt.
 
 The planted fault ``replica_unit_dropped`` drops one replica unit from det_pair's schematic and from the layout script alike, so LVS still matches. The replica then runs 20% denser than the main detector, the threshold falls to 1.25 mV at tt, and ``model_margin`` reads 1.23 sigmas there.
 
