@@ -38,6 +38,8 @@ The threshold depends on a resistor ratio and on Vgs, so neither the resistor co
 
 The tap is a high-impedance node (0.5 Mohm), and the replica's drain junctions and p-wells couple ``vdd`` onto it, which the body effect passes on to ``ref``. Without a bypass, a ripple on ``vdd`` reached ``det - ref`` at -31 dB near 2 MHz, against -56 dB at worst for the tied body of the first design (AC runs of det_pair alone, extracted, at tt). A 1.3 pF MIM unit from the tap to ``ref`` (Cbody) holds the body to ``ref`` above 0.2 MHz and brings the worst case to -43 dB near 1 MHz and -59 dB at 100 MHz. Tying the deep n-well to ``vgate`` instead of ``vdd`` would remove the p-wells' 34 fF as well and gave -50 dB, but it loads the reference's ``vgate`` with the well's junction, so it was left out.
 
+A threshold at half the step costs delay when cold, where the first design's sat at 31%. At ss_cold the chain now takes 391 ns from the carrier's edge to the threshold at 60 mV and 516 ns at 50 mV, and the flag came 0.656 us after the frame in both runs (``wake`` and ``wake50``, core extracted). At ff_hot and 50 mV the chain takes 366 ns. The 391 ns at 60 mV is past the latency budget's 375 ns for the chain, so the flag delay at the worst slicer phase at ss_cold can reach about 0.77 us, inside the specification's 1 us but past the budget's 0.75 us; ``make phases`` has not been rerun on the new pair.
+
 .. list-table:: Detector threshold and step, det_pair alone extracted, 60 mV peak (``det_margin``, mV)
    :header-rows: 1
 
