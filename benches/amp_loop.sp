@@ -39,10 +39,14 @@ ren en_src en 1k
 rclk clk 0 1k
 xslicer vdd 0 clk en outp outn q slicer
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
-save inp inn outp outn det ref vinj_p#branch
 op
+print all > op_check.txt
+op_check_op
+save inp inn outp outn det ref vinj_p#branch
 let out_cm = (v(outp) + v(outn)) / 2
 let out_diff = v(outp) - v(outn)
 let in_diff = v(det) - v(ref)

@@ -13,11 +13,14 @@ xenv env 0 frame_back_to_back tframe={tframe}
 
 .option trtol=0.3
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 let tframe = 59.964u
 save flag vdd
 tran 50n 101.5u 0 50n
+op_check_tran
 let half = 0.5 * vecmax(v(vdd))
 
 * no flag until the second frame has ended

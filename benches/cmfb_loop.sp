@@ -34,10 +34,14 @@ ren en_src en 1k
 rclk clk 0 1k
 xslicer vdd 0 clk en outp outn q slicer
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
-save vcm outp outn xdut.cmsense
 op
+print all > op_check.txt
+op_check_op
+save vcm outp outn xdut.cmsense
 let out_cm = (v(outp) + v(outn)) / 2
 let cm_error_mv = (out_cm - v(vcm)) * 1000
 print out_cm cm_error_mv

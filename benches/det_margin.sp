@@ -24,10 +24,13 @@ xdut vdd 0 rf vgate det ref ibias det_pair
 * truncation-error control alone can step over a carrier that starts at a whole
 * number of cycles and never see it.
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 save det ref
 tran 0.1n 4u 0 0.1n
+op_check_tran
 meas tran det_idle avg v(det) from=1.5u to=2u
 meas tran ref_idle avg v(ref) from=1.5u to=2u
 meas tran det_carrier avg v(det) from=3.5u to=4u

@@ -9,10 +9,13 @@
 .include benches/include/channel.inc
 venv env 0 dc 0
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 save flag vdd vdd#branch
 tran 50n 86.5u 0 50n
+op_check_tran
 meas tran flag_max max v(flag)
 meas tran i_avg avg vdd#branch from=76.5u to=86.5u
 let flag_peak_frac = flag_max / vecmax(v(vdd))

@@ -1,5 +1,6 @@
 * offset: chain offset at the detector output, one mismatch sample a run
 .include spice/core.spice
+.include benches/include/op_check.inc
 
 * Supply, enable and the 4 MHz clock
 * en is high from the start and the run begins at the operating point, with a
@@ -44,6 +45,7 @@ bdesign designed 0 v = 6.87e-3 + 17.84e-6 * (temper - 27)
 set num_threads=1
 save det ref qf vdd designed vgate outp outn vcm lp_ramp
 tran 50n 10u 0 50n
+op_check_tran
 let half = 0.5 * vecmax(v(vdd))
 let diff = v(det) - v(ref)
 

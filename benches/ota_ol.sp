@@ -34,10 +34,14 @@ ren en_src en 1k
 rclk clk 0 1k
 xslicer vdd 0 clk en outp outn q slicer
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
-save outp outn inp inn vcm vdd_ota#branch
 op
+print all > op_check.txt
+op_check_op
+save outp outn inp inn vcm vdd_ota#branch
 let out_cm = (v(outp) + v(outn)) / 2
 let servo_mv = (v(inn) - v(inp)) * 1000
 print out_cm v(vcm) servo_mv
@@ -47,6 +51,7 @@ let gain_db = db(gain[0])
 echo "gain_db = $&gain_db"
 
 tran 10n 2u
+op_check_tran
 meas tran idd_avg avg i(vdd_ota) from=1u to=2u
 let idd_ua = idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

@@ -29,9 +29,13 @@ xl2 vdd2 bd2 bo2 vg2 vcm2 chipload
 xl3 vdd3 bd3 bo3 vg3 vcm3 chipload
 xlr vddr bdr bor vgr vcmr chipload
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 op
+print all > op_check.txt
+op_check_op
 let i_run_ua = @m.xr.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6
 print i_run_ua
 set i_run = "$&i_run_ua"
@@ -39,6 +43,7 @@ set i_run = "$&i_run_ua"
 save @m.x1.xmp2.msky130_fd_pr__pfet_01v8[id] @m.x2.xmp2.msky130_fd_pr__pfet_01v8[id] @m.x3.xmp2.msky130_fd_pr__pfet_01v8[id]
 save v(rdy1) v(rdy2) v(rdy3) v(vdd3)
 tran 100n 1.1m 0 1u
+op_check_tran
 
 * settled: core current within 5% of the running state, held to the end of the run
 let t_ready_min = 1

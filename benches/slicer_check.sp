@@ -34,12 +34,15 @@ x7 vdd 0 k7 vdd p7 n7 q7 slicer
 x8 vdd8 0 k8 vdd8 p8 n8 q8 slicer
 x9 vdd 0 k9 vdd p9 n9 q9 slicer
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 save v(k8) v(q7) v(q8) v(q9) i(vdd8)
 * the latch regenerates in well under a nanosecond, and steps of 0.4 ns across it flipped a
 * 1 mV decision at ff, 1.98 V and -40 C, so the step is held to 0.1 ns
 tran 0.5n 3.1u 0 0.1n
+op_check_tran
 
 * supply current of one slicer over the twelve decisions
 meas tran i8 avg i(vdd8) from=100n to=3.1u

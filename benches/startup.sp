@@ -32,11 +32,15 @@ xla vdda bda boa vga vcma chipload
 xlb vddb bdb bob vgb vcmb chipload
 xlr vddr bdr bor vgr vcmr chipload
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 
 * running state: core PMOS diode current
 op
+print all > op_check.txt
+op_check_op
 let i_run_ua = @m.xr.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6
 print i_run_ua
 set i_run = "$&i_run_ua"
@@ -45,6 +49,7 @@ save @m.xa.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xb.xmp2.msky130_fd_pr__pfet_01v8
 save @m.xa.xmst.msky130_fd_pr__nfet_01v8[id] @m.xb.xmst.msky130_fd_pr__nfet_01v8[id]
 save v(en_b) v(vgb) v(rdyb) v(vga) v(rdya) i(vsr) i(vsb)
 tran 10n 60u 0 20n
+op_check_tran
 
 * settled: core current within 5% of the running state, to the end of the run
 let err_a = abs(@m.xa.xmp2.msky130_fd_pr__pfet_01v8[id]*1e6/$i_run - 1)

@@ -21,6 +21,7 @@ REFERENCE_START = ".nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cu
 
 COMMON = """.include "{header}"
 .include "{netlist}"
+.include "{op_check}"
 vdd vdd 0 {{vdd}}
 xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference
 {reference_start}
@@ -43,6 +44,7 @@ xload ibias_ota ibias_ota 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 mult=4 ad=1.45
 set num_threads=1
 save det ref
 tran 0.1n {stop} 0 0.1n
+op_check_tran
 set filetype=ascii
 write detector.raw v(det) v(ref)
 rusage time
@@ -82,6 +84,8 @@ vunit_div unit_div 0 dc 0.1
 .control
 set num_threads=1
 op
+print all > op_check.txt
+op_check_op
 let op_det = v(det)
 let op_ref = v(ref)
 let op_inp = v(inp)
@@ -120,6 +124,7 @@ xslicer vdd 0 clk en outn outp q slicer
 set num_threads=1
 save det ref outp outn
 tran 0.1n {stop} 0 0.1n
+op_check_tran
 set filetype=ascii
 write transient.raw v(det) v(ref) v(outp) v(outn)
 rusage time
@@ -159,6 +164,14 @@ def level_pwl(steps, start, hold, end_time=None):
 def unit_line(name, node, device):
     params = " ".join(f"{key}={value}" for key, value in device.params.items())
     return f"{name} {node} 0 0 {device.model} {params}"
+
+
+def op_check_include(folder):
+    """The benches' operating-point check, with the project's root written in, since no signoff deck reads it."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "benches", "include", "op_check.inc")) as source:
+        text = source.read().replace("$ROOT", root)
+    return write(folder, "op_check.inc", text)
 
 
 def write(folder, name, text):
@@ -270,7 +283,8 @@ def run(env, out=sys.stdout):
     divider_units, divider_unit = topology.divider_string(netlist_text)
     ratio = detector.width_ratio(shapes["main"], shapes["replica"], shapes["main_sinks"], shapes["replica_sinks"])
 
-    common = COMMON.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], reference_start=REFERENCE_START)
+    common = COMMON.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                           op_check=op_check_include(folder), reference_start=REFERENCE_START)
     log_texts = []
 
     # detector alone: four levels for the fit, one strong level for the slew

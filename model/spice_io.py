@@ -125,7 +125,7 @@ def run(deck, folder):
     """Runs one deck in FOLDER with one thread and returns its log, or raises on any ngspice error."""
     log = os.path.join(folder, os.path.basename(deck).replace(".sp", ".log"))
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=output,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = open(log).read()
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]

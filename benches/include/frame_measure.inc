@@ -1,10 +1,13 @@
 * Frame run and measures shared by the wake, wake50 and near benches
 * The deck sets the frame start on node tfr (vtframe), since a .control block
 * cannot read a .param.
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 save flag rf vgate vdd peak tfr xdut.outp xdut.outn xdut.q
 tran 50n 82u 0 50n
+op_check_tran
 let tframe = v(tfr)[0]
 let half = 0.5 * vecmax(v(vdd))
 
