@@ -18,7 +18,7 @@ xenv env 0 frame_back_to_back tframe={tframe}
 .control
 set num_threads=1
 let tframe = 59.964u
-save flag vdd
+save flag vdd xdut.q xdut.outp xdut.outn
 tran 50n 101.5u 0 50n
 op_check_tran
 let half = 0.5 * vecmax(v(vdd))
@@ -32,5 +32,10 @@ meas tran t_flag when v(flag)=$&half rise=1
 let flag_delay_us = (t_flag - tframe - 40u) * 1e6
 echo "flag_delay_us = $&flag_delay_us"
 rusage time
+
+let slicer_in = v(xdut.outn) - v(xdut.outp)
+let slicer_q = v(xdut.q) / vecmax(v(vdd))
+let slicer_from = 1.25u
 .endc
+.include benches/include/slicer_decisions.inc
 .end

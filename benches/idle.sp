@@ -13,7 +13,7 @@ venv env 0 dc 0
 
 .control
 set num_threads=1
-save flag vdd vdd#branch
+save flag vdd vdd#branch xdut.q xdut.outp xdut.outn
 tran 50n 86.5u 0 50n
 op_check_tran
 meas tran flag_max max v(flag)
@@ -23,5 +23,10 @@ let idd_ua = -i_avg * 1e6
 echo "flag_peak_frac = $&flag_peak_frac"
 echo "idd_ua = $&idd_ua"
 rusage time
+
+let slicer_in = v(xdut.outn) - v(xdut.outp)
+let slicer_q = v(xdut.q) / vecmax(v(vdd))
+let slicer_from = 1.25u
 .endc
+.include benches/include/slicer_decisions.inc
 .end

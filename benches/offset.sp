@@ -86,5 +86,10 @@ let vgate_drift_mv = (vgate_trip - vgate_start) * 1000
 echo "vgate_drift_mv = $&vgate_drift_mv"
 echo "offset_mv = $&offset_mv"
 rusage time
+
+let slicer_in = v(outn) - v(outp)
+let slicer_q = v(qf) / vecmax(v(vdd))
+let slicer_from = 0
 .endc
+.include benches/include/slicer_decisions.inc
 .end

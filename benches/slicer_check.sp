@@ -71,6 +71,14 @@ while k < 12
   let k = k + 1
 end
 print errors
+let decisions_checked = 36
+let decisions_wrong = errors
+echo "decisions_checked = $&decisions_checked"
+echo "decisions_wrong = $&decisions_wrong"
 rusage time
+if errors > 0
+  echo "error: $&errors of 36 slicer decisions disagree with the input"
+  quit 1
+end
 .endc
 .end

@@ -64,6 +64,12 @@ def voltages(table):
     return [(node, volts) for node, volts in table if "#branch" not in node]
 
 
+def extremes(tables):
+    """The lowest node and the highest below the top rail's own node, as (node, volts) each, over every table."""
+    nodes = [(node, volts) for table in tables for node, volts in voltages(table) if node.lower() != RAIL_NODE]
+    return min(nodes, key=lambda item: item[1]), max(nodes, key=lambda item: item[1])
+
+
 def check(tables, tolerance=TOLERANCE_V):
     """(nodes checked, [(node, volts)] beyond the rails) over every table; the top rail is RAIL_NODE's level."""
     if not tables:
@@ -103,8 +109,9 @@ def main(argv=None):
         print(f"error: op_check: {len(beyond)} of {checked} nodes lie more than {TOLERANCE_V} V beyond the rails: "
               f"{listed}", flush=True)
         return 1
-    print(f"op_check: {checked} nodes of {len(tables)} operating point(s) within {TOLERANCE_V} V of the rails",
-          flush=True)
+    (low_node, low), (high_node, high) = extremes(tables)
+    print(f"op_check: {checked} nodes of {len(tables)} operating point(s) within {TOLERANCE_V} V of the rails, "
+          f"lowest {low:.4g} V ({low_node}), highest {high:.4g} V ({high_node})", flush=True)
     return 0
 
 

@@ -8,6 +8,7 @@ set num_threads=1
 save flag rf vgate vdd peak tfr xdut.outp xdut.outn xdut.q
 tran 50n 82u 0 50n
 op_check_tran
+set frame_plot = "$curplot"
 let tframe = v(tfr)[0]
 let half = 0.5 * vecmax(v(vdd))
 
@@ -74,4 +75,10 @@ end
 echo "lone0_bit2 = $&lone0_bit2"
 echo "lone0_bit5 = $&lone0_bit5"
 echo "lone1_bit6 = $&lone1_bit6"
+
+* decisions from the first edge after en rises (1 us)
+setplot $frame_plot
+let slicer_q = v(xdut.q) / vecmax(v(vdd))
+let slicer_from = 1.25u
 .endc
+.include benches/include/slicer_decisions.inc

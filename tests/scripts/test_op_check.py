@@ -41,6 +41,11 @@ def test_tolerance_of_a_tenth_of_a_volt():
     assert op_check.check(op_check.transient_tables(LOG.format(far_end="1.91")))[1] == [("xref.xrg.t2", 1.91)]
 
 
+def test_extremes_leave_out_the_rail_node():
+    tables = op_check.transient_tables(LOG.format(far_end="-0.004"))
+    assert op_check.extremes(tables) == (("xref.xrg.t2", -0.004), ("vdd", 1.8))
+
+
 def test_branch_currents_are_not_nodes():
     text = LOG.format(far_end="0.9").replace("-3.55342e-05", "-5")
     assert op_check.check(op_check.transient_tables(text))[1] == []
@@ -77,5 +82,6 @@ def test_main_prints_an_error_line(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("error: op_check: 1 of 4 nodes")
     log.write_text(LOG.format(far_end="0.9"))
     assert op_check.main(["log", str(log)]) == 0
+    assert "lowest 0.8841 V (xref.net5)" in capsys.readouterr().out
     assert op_check.main(["log", str(tmp_path / "none.log")]) == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("error: op_check:")
