@@ -105,8 +105,9 @@ ppc-check: all
 # sweeps that close the corners, outside CI; each records its figures in doc/sweeps/
 SWEEP_JOBS ?= 2
 SWEEP_NETLIST ?= extracted
-.PHONY: input-range phases back-to-back margins crossings fbnet-current
-input-range phases back-to-back margins crossings fbnet-current: all
+# (offset-seeds: the offset bench on 800 mismatch runs outside CI's draw, SWEEP_JOBS cores for each set)
+.PHONY: input-range phases back-to-back margins crossings fbnet-current offset-seeds
+input-range phases back-to-back margins crossings fbnet-current offset-seeds: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
 
 # datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import os
 import re
+import statistics
 import subprocess
 import sys
 
@@ -32,6 +33,11 @@ WAKE_FIGURES = ["gate_peak_mv", "step_mv", "chain_delay_ns", "flag_delay_us",
 BLOCK_BENCHES = ["ota_ol", "amp_loop", "cmfb_loop", "startup", "slicer_check", "det_margin"]
 FRAME_START_US = 59.972
 SLICER_PERIOD_US = 0.25
+# offset samples of another draw than CI's (its seeds are 1 to 30): corner, temperatures, samples
+OFFSET_DRAW = 1
+OFFSET_SETS = [("tt", (27,), 200), ("ss_cold", (-40, 27, 85), 100), ("ff_hot", (-40, 27, 85), 100)]
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?[0-9.]+)_sample_(?P<sample>\d+)$")
+ERROR_LINE = re.compile(r"^\s*(error:|Error\b|ERROR\b|Fatal\b)|simulation\(s\) aborted|Timestep too small")
 NO_VALUE = ("'none' marks a figure that the run did not print; the frame decks print no flag_delay_us "
             "when the flag never rises above half the supply.")
 
@@ -97,6 +103,55 @@ class Case:
         if not self.substitutions:
             return os.path.splitext(os.path.basename(self.deck))[0]
         return re.sub(r"[^A-Za-z0-9_]", "_", self.label)
+
+
+def sample_outcome(log_text, figure):
+    """(value, None) for a sample that printed FIGURE and no error, else (None, the first error line)."""
+    errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        return None, errors[0]
+    value = read_figures(log_text).get(figure)
+    if value is None:
+        return None, f"no {figure} printed"
+    return value, None
+
+
+def sample_runs(spec_folder, figure):
+    """{(corner, temp): [(sample, value, reason, decisions)]} from the run folders of one signoff sim with
+    samples; decisions is (checked, wrong) as the slicer check printed them, or None."""
+    sets = {}
+    if not os.path.isdir(spec_folder):
+        raise SweepError(f"no runs in {spec_folder}")
+    for bench in sorted(os.listdir(spec_folder)):
+        bench_folder = os.path.join(spec_folder, bench)
+        for run in sorted(os.listdir(bench_folder)) if os.path.isdir(bench_folder) else []:
+            match = SAMPLE_FOLDER.match(run)
+            if not match:
+                continue
+            log = os.path.join(bench_folder, run, "run.log")
+            decisions = None
+            if os.path.isfile(log):
+                with open(log, errors="replace") as source:
+                    text = source.read()
+                value, reason = sample_outcome(text, figure)
+                printed = read_figures(text)
+                if "decisions_checked" in printed and "decisions_wrong" in printed:
+                    decisions = (int(printed["decisions_checked"]), int(printed["decisions_wrong"]))
+            else:
+                value, reason = None, "no run log"
+            key = (match["corner"], float(match["temp"]))
+            sets.setdefault(key, []).append((int(match["sample"]), value, reason, decisions))
+    if not sets:
+        raise SweepError(f"no sample runs in {spec_folder}")
+    return {key: sorted(runs) for key, runs in sets.items()}
+
+
+def sample_statistics(runs):
+    """(mean, sigma, measured) over the samples that gave a value; mean and sigma need two of them."""
+    values = [run[1] for run in runs if run[1] is not None]
+    if len(values) < 2:
+        return None, None, len(values)
+    return statistics.mean(values), statistics.stdev(values), len(values)
 
 
 def substitute(text, substitutions):
@@ -319,6 +374,38 @@ def fbnet_current(jobs):
                     "threshold moves by at most 0.1 mV."), table(header, rows)
 
 
+def offset_seeds(jobs):
+    folder = os.path.join(ROOT, "build", "sweeps", "offset-seeds")
+    rows, failures = [], []
+    for corner, temps, samples in OFFSET_SETS:
+        out = os.path.join(folder, corner)
+        command = ["signoff", "sim", CONFIG, "offset", "--corner", corner, "--samples", str(samples),
+                   "--at", "temp=" + ",".join(str(temp) for temp in temps), "--seed", str(OFFSET_DRAW),
+                   "-j", str(jobs), "--out", os.path.relpath(out, ROOT)]
+        if SCHEMATIC:
+            command.append("--schematic")
+        subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        sets = sample_runs(os.path.join(out, "spec"), "offset_mv")
+        for temp in temps:
+            runs = sets.get((corner, float(temp)), [])
+            mean, sigma, measured = sample_statistics(runs)
+            decided = [run[3] for run in runs if run[3] is not None]
+            rows.append([corner, temp, f"{measured} of {samples}", number(mean), number(sigma),
+                         f"{sum(checked for checked, _ in decided)} in {len(decided)} runs",
+                         sum(wrong for _, wrong in decided)])
+            failures += [[corner, temp, run[0], run[2]] for run in runs if run[1] is None]
+            if len(runs) < samples:
+                failures.append([corner, temp, "-", f"{samples - len(runs)} samples left no run folder"])
+    first = OFFSET_DRAW * 10000 + 1
+    body = table(["corner", "temp C", "measured", "mean mV", "sigma mV", "decisions checked", "wrong"], rows)
+    body += "\n\nSamples that gave no offset:\n\n"
+    body += table(["corner", "temp C", "sample", "reason"], failures) if failures else "none"
+    return os.path.join(ROOT, CONFIG), (f"Offset bench (offset_mv, at the detector output) on mismatch samples {first} and up "
+                    f"(signoff sim --seed {OFFSET_DRAW}), which CI's 30 samples (1 to 30) do not include. "
+                    "A sample is measured when its run printed the offset and no error: the operating-point "
+                    "check and the slicer-decision check void a run."), body
+
+
 def crossings(jobs):
     cases = [Case(bench, f"benches/{bench}.sp", corner) for corner in CROSSINGS for bench in BLOCK_BENCHES]
     results, config = run_cases("crossings", cases, CROSSINGS, jobs)
@@ -340,7 +427,7 @@ def crossings(jobs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings",
-                                          "fbnet-current"])
+                                          "fbnet-current", "offset-seeds"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--sigma-mv", type=float, default=0.89,
                         help="offset sigma that the margins are counted in, by default the largest of the "
@@ -352,7 +439,7 @@ def main(argv=None):
     global SCHEMATIC
     SCHEMATIC = args.netlist == "schematic"
     runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
-               "crossings": crossings, "fbnet-current": fbnet_current}
+               "crossings": crossings, "fbnet-current": fbnet_current, "offset-seeds": offset_seeds}
     if args.sweep == "margins":
         config, title, body = margins(args.jobs, args.sigma_mv)
     else:

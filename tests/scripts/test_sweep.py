@@ -71,3 +71,41 @@ def test_offset_deck_takes_the_slow_ramp_and_fbnet_sensing():
     removed = sweep.substitute(deck, {**sweep.SLOW_OFFSET, **sweep.FBNET_SENSED, **sweep.FBNET_REMOVED})
     assert "xfb det_fb ref_fb" in removed and "bfb_det det 0 i = -i(vfb_det)" in removed
     assert 'echo "sink_na = $&sink_na"' in removed and "gate_threshold_mv" in removed
+
+
+def write_sample(spec, run, text):
+    folder = spec / "offset" / run
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "run.log").write_text(text)
+
+
+def test_sample_outcome_takes_the_figure_or_the_first_error():
+    assert sweep.sample_outcome("offset_mv = -0.25\ndecisions_wrong = 0\n", "offset_mv") == (-0.25, None)
+    assert sweep.sample_outcome("offset_mv = 1.2\nerror: 1 of 37 slicer decisions disagree\n", "offset_mv") == \
+        (None, "error: 1 of 37 slicer decisions disagree")
+    assert sweep.sample_outcome("threshold_mv = 6.8\n", "offset_mv") == (None, "no offset_mv printed")
+    assert sweep.sample_outcome("", "offset_mv") == (None, "no offset_mv printed")
+
+
+def test_sample_runs_group_by_corner_and_temperature(tmp_path):
+    spec = tmp_path / "spec"
+    write_sample(spec, "ss_cold_temp_-40.0_sample_10001", "offset_mv = 1.0\ndecisions_checked = 37\ndecisions_wrong = 0\n")
+    write_sample(spec, "ss_cold_temp_-40.0_sample_10002", "offset_mv = -1.0\n")
+    write_sample(spec, "ss_cold_temp_85.0_sample_10001", "error: op_check: 2 of 384 nodes lie beyond the rails\n")
+    write_sample(spec, "ss_cold_temp_85.0_sample_10002", None)
+    write_sample(spec, "not_a_sample", "offset_mv = 9\n")
+    sets = sweep.sample_runs(str(spec), "offset_mv")
+    assert sets[("ss_cold", -40.0)] == [(10001, 1.0, None, (37, 0)), (10002, -1.0, None, None)]
+    assert sets[("ss_cold", 85.0)] == [(10001, None, "error: op_check: 2 of 384 nodes lie beyond the rails", None),
+                                       (10002, None, "no run log", None)]
+    assert sweep.sample_statistics(sets[("ss_cold", -40.0)]) == (0.0, pytest.approx(2 ** 0.5), 2)
+    assert sweep.sample_statistics(sets[("ss_cold", 85.0)]) == (None, None, 0)
+
+
+def test_sample_runs_fail_without_runs(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.sample_runs(str(tmp_path / "spec"), "offset_mv")
+    (tmp_path / "spec" / "offset").mkdir(parents=True)
+    with pytest.raises(sweep.SweepError):
+        sweep.sample_runs(str(tmp_path / "spec"), "offset_mv")

@@ -74,6 +74,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 | `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
 | `make fbnet-current` | fbnet's DC current into the detectors as a share of their current, and the threshold with that current and with it drawn off again, over ss, tt and ff at -40, 27 and 85 C |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at the passives' corners against the transistors' |
+| `make offset-seeds` | the offset bench on mismatch samples that CI's 30 do not include: 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C, with every failed sample and its reason |
 
 `make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`. `make datasheet` reruns the simulations behind the datasheet's curves and redraws them, `make datasheet-table RUN="..."` writes its table from the sign-off in `build/signoff`, `make model-curves` prints the model's miss probability against carrier level, and `make flow` runs the correlator's flow into `build/flow`.
 
