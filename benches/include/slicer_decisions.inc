@@ -10,12 +10,15 @@
 * q on that side 150 ns later. The run prints decisions_checked and
 * decisions_wrong, and fails on a wrong decision.
 
-* Breakpoints every 0.25 ns for 5 ns after each rising clock edge. ngspice
-* lands on each one and cuts the step after it, so the latch regenerates in
-* steps of 0.25 ns or less. Left alone, the step doubled from 0.2 ns after the
-* edge to 1.56 ns during regeneration, and a StrongARM then took the wrong side
-* with 191 mV at its input.
-vslicer_steps slicer_steps 0 pwl(0 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 250n 0) r=0
+* Breakpoints every 0.5 ns from 0.25 ns to 5.75 ns after each rising clock
+* edge. ngspice lands on each one and takes a tenth of the gap as its next step,
+* so the latch regenerates in steps of 0.3 ns or less. Left alone, the step grew
+* to 1.56 ns during regeneration, and a StrongARM then took the wrong side with
+* 191 mV at its input. The corners come from pulse sources, 0.25 ns off the
+* clock's own, because a repeated PWL lost its corners in some periods.
+vslicer_steps1 slicer_steps1 0 pulse(0 1 0.25n 0.5n 0.5n 0.5n 250n)
+vslicer_steps2 slicer_steps2 0 pulse(0 1 2.25n 0.5n 0.5n 0.5n 250n)
+vslicer_steps3 slicer_steps3 0 pulse(0 1 4.25n 0.5n 0.5n 0.5n 250n)
 
 .control
 let slicer_clock = @vclk[pulse]
