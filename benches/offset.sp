@@ -1,5 +1,6 @@
 * offset: chain offset at the detector output, one mismatch sample a run
 .include spice/core.spice
+.include benches/include/op_check.inc
 
 * Supply, enable and the 4 MHz clock
 * en is high from the start and the run begins at the operating point, with a
@@ -44,6 +45,7 @@ bdesign designed 0 v = 8.11e-3 - 15.2e-6 * (temper - 27)
 set num_threads=1
 save det ref qf vdd designed vgate outp outn vcm lp_ramp
 tran 50n 10u 0 50n
+op_check_tran
 let half = 0.5 * vecmax(v(vdd))
 let diff = v(det) - v(ref)
 
@@ -94,5 +96,10 @@ let vgate_drift_mv = (vgate_trip - vgate_start) * 1000
 echo "vgate_drift_mv = $&vgate_drift_mv"
 echo "offset_mv = $&offset_mv"
 rusage time
+
+let slicer_in = v(outn) - v(outp)
+let slicer_q = v(qf) / vecmax(v(vdd))
+let slicer_from = 0
 .endc
+.include benches/include/slicer_decisions.inc
 .end

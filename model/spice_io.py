@@ -124,10 +124,11 @@ def plot(plots, name):
 def run(deck, folder):
     """Runs one deck in FOLDER with one thread and returns its log, or raises on any ngspice error."""
     log = os.path.join(folder, os.path.basename(deck).replace(".sp", ".log"))
-    # ngspice buffers its standard output but not its notes on standard error, so a shared
-    # file splits the device tables; the notes are kept apart and appended after the run.
+    # ngspice's notes on standard error would split the device tables in a shared file, so they
+    # are kept apart and appended after the run. Standard output is line-buffered, because the
+    # operating-point check reads the log while the run goes on.
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=output,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=output,
                               stderr=subprocess.PIPE, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     with open(log, "a") as output:
         output.write(done.stderr)

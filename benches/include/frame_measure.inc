@@ -1,10 +1,14 @@
 * Frame run and measures shared by the wake, wake50, near and false_wake benches
 * The deck sets the frame start on node tfr (vtframe), since a .control block
 * cannot read a .param.
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 save flag rf vgate vdd peak tfr xdut.outp xdut.outn xdut.q
 tran 50n 82u 0 50n
+op_check_tran
+set frame_plot = "$curplot"
 let tframe = v(tfr)[0]
 let half = 0.5 * vecmax(v(vdd))
 
@@ -40,4 +44,9 @@ if flag_max > half
   echo "flag_delay_us = $&flag_delay_us"
 end
 rusage time
+
+* decisions from the first edge after en rises (1 us)
+let slicer_q = v(xdut.q) / vecmax(v(vdd))
+let slicer_from = 1.25u
 .endc
+.include benches/include/slicer_decisions.inc

@@ -1,6 +1,7 @@
 * Samples of the lone bits of frames 0xB4 and 0xB5 (0s in bits 2 and 5, a 1 in bit 6) as the
 * correlator reads them, after benches/include/frame_measure.inc has run the frame
 .control
+setplot $frame_plot
 * q only changes just after a rising clock edge, so the linearized points
 * 150 ns after each edge hold what the falling edge registers. Sample 0 is the
 * first 1 of the frame, and bit k spans samples 8k to 8k + 7.
