@@ -2,11 +2,12 @@
 
 vdd vdd 0 {vdd}
 
-* 1 uA bias currents through PMOS mirrors, as the reference delivers them
+* 1 uA bias currents, 0.5 uA for fbnet, through PMOS mirrors as the reference delivers them
 iref bias_diode 0 2u
 xbias_diode bias_diode bias_diode vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbias_ota ibias_ota bias_diode vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_det ibias_det bias_diode vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_fb ibias_fb bias_diode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm from a divider with a 100 kohm source resistance, 0.8 V at 1.8 V
 rcm_top vdd vcm 225k
@@ -23,7 +24,7 @@ cdec vgate 0 1n
 vsig rf vgate dc 0 ac 0
 
 xdet vdd 0 rf vgate det ref ibias_det det_pair
-xfb det ref fb_p fb_n outp outn 0 fbnet
+xfb det ref fb_p fb_n outp outn 0 vdd ibias_fb fbnet
 
 * loop break at both OTA inputs, driven in antiphase (Tian's double injection)
 vinj_p inp fb_p dc 0 ac 1

@@ -26,9 +26,9 @@ cdec vgate 0 100p
 
 * the channel without its correlator
 xcore vdd 0 rf vgate det ref inp inn outp outn vcm ibias_det ibias_ota core
-xfb det ref inp inn outp outn 0 fbnet
+xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet
 xslicer vdd 0 clk en outn outp q slicer
-xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference
+xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
 
 * q through 10 ns, since the clock edge couples sub-nanosecond spikes into q

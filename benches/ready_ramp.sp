@@ -4,13 +4,13 @@
 vs1 vdd1 0 pwl(0 0 2u {vdd})
 vs2 vdd2 0 pwl(0 0 200u {vdd})
 vs3 vdd3 0 pwl(0 0 1m {vdd})
-x1 vdd1 0 vdd1 bd1 bo1 vg1 vcm1 rdy1 reference
-x2 vdd2 0 vdd2 bd2 bo2 vg2 vcm2 rdy2 reference
-x3 vdd3 0 vdd3 bd3 bo3 vg3 vcm3 rdy3 reference
+x1 vdd1 0 vdd1 bd1 bo1 vg1 vcm1 rdy1 bf1 reference
+x2 vdd2 0 vdd2 bd2 bo2 vg2 vcm2 rdy2 bf2 reference
+x3 vdd3 0 vdd3 bd3 bo3 vg3 vcm3 rdy3 bf3 reference
 
 * running state for the .op, nodeset on the running core
 vsr vddr 0 dc {vdd}
-xr vddr 0 vddr bdr bor vgr vcmr rdyr reference
+xr vddr 0 vddr bdr bor vgr vcmr rdyr bfr reference
 .nodeset v(xr.n1)=0.55 v(xr.p1)=0.8 v(vcmr)=0.85 v(xr.cur)=0
 
 * loads: receiving NMOS diodes, Cdec, inductor to the detector gate and the match, CMFB gate

@@ -2,19 +2,19 @@
 
 * a: 2 us supply ramp from 0, en tied to the supply
 vsa vdda 0 pwl(0 0 2u {vdd})
-xa vdda 0 vdda bda boa vga vcma rdya reference
+xa vdda 0 vdda bda boa vga vcma rdya bfa reference
 
 * b: full supply, en rises at 10 us through 1 kohm with 2 ns edges
 vsb vddb 0 dc {vdd}
 ven en_src 0 pwl(0 0 10u 0 10.002u {vdd})
 ren en_src en_b 1k
-xb vddb 0 en_b bdb bob vgb vcmb rdyb reference
+xb vddb 0 en_b bdb bob vgb vcmb rdyb bfb reference
 
 * r: running state for the .op, nodeset on the running core
 * The start-up device carries femtoamps once the core runs, so this .op gives the running current
 * as if the start-up branch were removed.
 vsr vddr 0 dc {vdd}
-xr vddr 0 vddr bdr bor vgr vcmr rdyr reference
+xr vddr 0 vddr bdr bor vgr vcmr rdyr bfr reference
 .nodeset v(xr.n1)=0.55 v(xr.p1)=0.8 v(vcmr)=0.85 v(xr.cur)=0
 
 * loads: receiving NMOS diodes, Cdec, inductor to the detector gate and the match, CMFB gate

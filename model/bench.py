@@ -22,7 +22,7 @@ REFERENCE_START = ".nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cu
 COMMON = """.include "{header}"
 .include "{netlist}"
 vdd vdd 0 {{vdd}}
-xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference
+xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 {reference_start}
 cdec vgate 0 100p
 """
@@ -63,7 +63,7 @@ vsig lp_drive vgate dc 0 ac 1
 cpad rf 0 0.6p
 
 xdet vdd 0 rf vgate det ref ibias_det det_pair
-xfb det ref inp inn outp outn 0 fbnet
+xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet
 xota vdd 0 inp inn outp outn vcm ibias_ota ota
 xslicer vdd 0 clk en outn outp q slicer
 
@@ -113,7 +113,7 @@ ren en_src en 1k
 vclk clk_src 0 dc 0 pulse(0 {{vdd}} 0 2n 2n 123n 250n)
 rclk clk_src clk 1k
 {carrier}xdet vdd 0 rf vgate det ref ibias_det det_pair
-xfb det ref inp inn outp outn 0 fbnet
+xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet
 xota vdd 0 inp inn outp outn vcm ibias_ota ota
 xslicer vdd 0 clk en outn outp q slicer
 .control

@@ -128,6 +128,11 @@ def one_geometry(devices, what):
 
 def series_units(devices, start, end, model_prefix):
     """Number of equal resistor units in the unbranched string from net START to net END."""
+    return sum(device.units for device in series_string(devices, start, end, model_prefix))
+
+
+def series_string(devices, start, end, model_prefix):
+    """The resistors of the unbranched string from net START to net END, in order."""
     resistors = [device for device in devices if device.model.lower().startswith(model_prefix)]
 
     def touching(net):
@@ -138,16 +143,16 @@ def series_units(devices, start, end, model_prefix):
 
     found = []
     for first in touching(start):
-        count, device, net = first.units, first, far_end(first, start)
+        string, device, net = [first], first, far_end(first, start)
         while net != end:
             onward = [other for other in touching(net) if other is not device]
             if len(onward) != 1:
                 break
             device = onward[0]
-            count += device.units
+            string.append(device)
             net = far_end(device, net)
         if net == end:
-            found.append(count)
+            found.append(string)
     if len(found) != 1:
         raise NetlistError(f"{len(found)} resistor strings lead from {start} to {end}, not one")
     return found[0]

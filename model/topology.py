@@ -1,5 +1,5 @@
 """The device groups of the budget, found by their connections so that schematic and extraction both serve."""
-from .netlist import NetlistError, cell_devices, mos, one_geometry, other_end, series_units
+from .netlist import NetlistError, cell_devices, mos, one_geometry, other_end, series_string, series_units
 
 
 def detector_groups(text):
@@ -67,15 +67,14 @@ def slicer_groups(text):
 def feedback_strings(text):
     """Units of Rin and Rf in each half, and one resistor unit to copy."""
     devices = cell_devices(text, "fbnet")
-    counts = {
-        "rin_n": series_units(devices, "det", "inn", "sky130_fd_pr__res"),
-        "rf_n": series_units(devices, "inn", "outp", "sky130_fd_pr__res"),
-        "rin_p": series_units(devices, "ref", "inp", "sky130_fd_pr__res"),
-        "rf_p": series_units(devices, "inp", "outn", "sky130_fd_pr__res"),
-    }
+    ends = {"rin_n": ("det", "inn"), "rf_n": ("inn", "outp"), "rin_p": ("ref", "inp"), "rf_p": ("inp", "outn")}
+    strings = {name: series_string(devices, start, end, "sky130_fd_pr__res") for name, (start, end) in ends.items()}
+    counts = {name: sum(device.units for device in string) for name, string in strings.items()}
     if counts["rin_n"] != counts["rin_p"] or counts["rf_n"] != counts["rf_p"]:
         raise NetlistError(f"fbnet's halves differ: {counts}")
-    resistors = [device for device in devices if device.model.lower().startswith("sky130_fd_pr__res")]
+
+    # only the four strings set the ratio; the limiter's and fall sink's own devices are left out
+    resistors = [device for string in strings.values() for device in string]
     shapes = {(device.model, device.w, device.l) for device in resistors}
     if len(shapes) != 1:
         raise NetlistError(f"fbnet mixes resistor units {sorted(shapes)}")

@@ -16,6 +16,7 @@ C {iopin.sym} 0 -1000 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -200 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 -630 0 1 {name=p3 lab=en}
 N 0 -1000 2300 -1000 {}
+N 2300 -1000 2500 -1000 {}
 N 0 -200 2300 -200 {}
 N 0 -630 160 -630 {}
 N 160 -720 160 -540 {}
@@ -483,7 +484,7 @@ drain-induced barrier lowering of the L = 1 units
 otherwise moved the current by 11% per volt of supply
 (ff, 85 C), and ready could not tell a settled core
 from a rising supply. MPB (0.5 uA) and MNB (L 8,
-strong inversion) put nc a Vov above n1.} 2340 -960 0 0 0.25 0.25 {}
+strong inversion) put nc a Vov above n1.} 2560 -960 0 0 0.25 0.25 {}
 T {MD[1:0], MO[1:0]: two mirror units each, 1 uA
 into an NMOS diode in det_pair and in the OTA} 100 560 0 0 0.25 0.25 {}
 T {MR2 replicates the detector at
@@ -521,3 +522,14 @@ which holds ready off for 1 to 3 us and filters the start-up
 races. MQ8 pulls r0 down at once when en falls, MX6 keeps
 vok off mid-rail, and MQ13 (W 0.84) drives the correlator
 reset through CW11. The other gates are minimum.} 2080 1060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -860 0 0 {name=ML L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2420 -890 2420 -1000 {}
+N 2380 -860 2360 -860 {}
+C {lab_pin.sym} 2360 -860 0 0 {name=l78 lab=p1}
+N 2420 -860 2480 -860 {}
+N 2480 -860 2480 -1000 {}
+N 2420 -830 2420 -700 {}
+C {iopin.sym} 2420 -700 1 0 {name=p9 lab=ibias_fb}
+T {ML: one mirror unit, 0.5 uA
+into the limiter and fall-sink
+bias of fbnet} 2440 -780 0 0 0.25 0.25 {}

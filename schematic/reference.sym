@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -100 -10 100 180 {}
+B 4 -100 -10 100 200 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 L 4 -120 10 -100 10 {}
 T {vdd} -95 4 0 0 0.15 0.15 {}
@@ -31,4 +31,7 @@ T {vcm} -95 124 0 0 0.15 0.15 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=ready dir=inout}
 L 4 -120 150 -100 150 {}
 T {ready} -95 144 0 0 0.15 0.15 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=ibias_fb dir=inout}
+L 4 -120 170 -100 170 {}
+T {ibias_fb} -95 164 0 0 0.15 0.15 {}
 T {@symname} -50 -30 0 0 0.25 0.25 {}

@@ -49,10 +49,10 @@ SLOW_OFFSET = {
 # fbnet's DC current into each detector through a 0 V source in its det or ref lead, and the
 # detectors' sink current as five times det_pair's bias input (its mirror ratio), before the ramp
 FBNET_SENSED = {
-    "xfb det ref inp inn outp outn 0 fbnet":
-        "xfb det_fb ref_fb inp inn outp outn 0 fbnet\nvfb_det det det_fb 0\nvfb_ref ref ref_fb 0",
-    "xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference":
-        "vbias_det ibias_det_ref ibias_det 0\nxref vdd 0 en ibias_det_ref ibias_ota vgate vcm ready reference",
+    "xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet":
+        "xfb det_fb ref_fb inp inn outp outn 0 vdd ibias_fb fbnet\nvfb_det det det_fb 0\nvfb_ref ref ref_fb 0",
+    "xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference":
+        "vbias_det ibias_det_ref ibias_det 0\nxref vdd 0 en ibias_det_ref ibias_ota vgate vcm ready ibias_fb reference",
     "save det ref qf vdd designed vgate outp outn vcm lp_ramp":
         "save det ref qf vdd designed vgate outp outn vcm lp_ramp i(vfb_det) i(vfb_ref) i(vbias_det)",
     'echo "gate_threshold_mv = $&gate_threshold_mv"\n':

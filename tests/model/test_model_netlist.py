@@ -56,6 +56,15 @@ def test_series_strings_from_a_shared_node():
         netlist.series_units(devices, "det", "outn", "sky130_fd_pr__res")
 
 
+def test_feedback_strings_beside_a_limiter_and_fall_sink():
+    # taps, MOS devices on inn and det and a resistor of another length must not disturb the strings
+    text = open(os.path.join(CASES, "fbnet_limiter.spice")).read()
+    rin, rf, unit = topology.feedback_strings(text)
+    assert (rin, rf) == (2, 3) and unit.l == pytest.approx(89.4)
+    with pytest.raises(netlist.NetlistError):
+        topology.feedback_strings(text.replace("XRf_p_3 outn rf_p_2", "XRf_p_3 outn rf_p_1"))
+
+
 def test_fixed_width_from_the_model_name():
     device = netlist.Device("X28", "sky130_fd_pr__res_xhigh_po_0p35", ("a", "outn", "vss"), {"l": "340"})
     assert device.w == pytest.approx(0.35) and device.l == 340

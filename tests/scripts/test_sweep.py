@@ -69,5 +69,6 @@ def test_offset_deck_takes_the_slow_ramp_and_fbnet_sensing():
     assert "pwl(0 0 2u 0 4u 4m 36u 10m)" in slow and "tran 50n 36u" in slow
     assert slow.index(".options reltol=1e-4") < slow.index(".control")
     removed = sweep.substitute(deck, {**sweep.SLOW_OFFSET, **sweep.FBNET_SENSED, **sweep.FBNET_REMOVED})
-    assert "xfb det_fb ref_fb" in removed and "bfb_det det 0 i = -i(vfb_det)" in removed
+    assert "xfb det_fb ref_fb inp inn outp outn 0 vdd ibias_fb fbnet" in removed
+    assert "bfb_det det 0 i = -i(vfb_det)" in removed
     assert 'echo "sink_na = $&sink_na"' in removed and "gate_threshold_mv" in removed
