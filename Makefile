@@ -105,8 +105,8 @@ ppc-check: all
 # sweeps that close the corners, outside CI; each records its figures in doc/sweeps/
 SWEEP_JOBS ?= 2
 SWEEP_NETLIST ?= extracted
-.PHONY: input-range phases back-to-back margins crossings fbnet-current
-input-range phases back-to-back margins crossings fbnet-current: all
+.PHONY: input-range phases back-to-back margins crossings fbnet-current limiter-sweep
+input-range phases back-to-back margins crossings fbnet-current limiter-sweep: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
 
 # datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in

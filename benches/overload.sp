@@ -91,6 +91,13 @@ let in_bit = (time gt 5.5u) * (time lt 6.5u)
 let points_per_cycle = mean(in_bit) * length(in_bit) / 400
 echo "points_per_cycle = $&points_per_cycle"
 
+* slicer-input step over the second half of the first 1
+let slicer_in = v(outn) - v(outp)
+meas tran idle_in avg slicer_in from=4u to=4.9u
+meas tran carrier_in avg slicer_in from=6u to=6.9u
+let step_mv = (carrier_in - idle_in) * 1000
+echo "step_mv = $&step_mv"
+
 * det back within 5 mV of its level before the bits, after the first 1
 meas tran det_rest avg v(det) from=4u to=4.9u
 meas tran ref_rest avg v(ref) from=4u to=4.9u
@@ -114,7 +121,6 @@ let in_diff_mv = in_diff_max * 1000
 echo "in_diff_mv = $&in_diff_mv"
 echo "outp_min = $&outp_min"
 echo "outn_max = $&outn_max"
-let slicer_in = v(outn) - v(outp)
 meas tran t_out_back when slicer_in=0 fall=1 from=7u
 let out_return_us = (t_out_back - t_first_end) * 1e6
 echo "out_return_us = $&out_return_us"

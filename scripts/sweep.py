@@ -174,7 +174,8 @@ def run_case(config, folder, case):
         return {"figures": {}, "verdicts": verdicts, "status": result.returncode,
                 "error": (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no run log"]}
     with open(logs[0], errors="replace") as source:
-        return {"figures": read_figures(source.read()), "verdicts": verdicts, "status": result.returncode}
+        return {"figures": read_figures(source.read()), "verdicts": verdicts, "status": result.returncode,
+                "log": logs[0]}
 
 
 def run_cases(name, cases, corners, jobs):
@@ -319,6 +320,91 @@ def fbnet_current(jobs):
                     "threshold moves by at most 0.1 mV."), table(header, rows)
 
 
+SHOW_PARAMETERS = ("vds", "vdsat", "id")
+LIMITER_CORNERS = ("ss_cold", "ff_hot")
+
+
+def show_tables(log_text, start, end):
+    """MOS parameters from ngspice's show between two marker lines, one dict per device."""
+    lines = log_text.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.strip() == start)
+        last = next(index for index, line in enumerate(lines) if index > first and line.strip() == end)
+    except StopIteration:
+        raise SweepError(f"the log holds no device table between '{start}' and '{end}'")
+    devices, block = [], []
+    for line in lines[first + 1:last]:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            block = [{"name": name} for name in words[1:]]
+            devices.extend(block)
+        elif words[0] in SHOW_PARAMETERS and block:
+            values = words[1:]
+            if len(values) != len(block):
+                raise SweepError(f"show printed {len(values)} values of {words[0]} for {len(block)} devices")
+            for device, value in zip(block, values):
+                try:
+                    device[words[0]] = float(value)
+                except ValueError:
+                    raise SweepError(f"show printed {value!r} for {words[0]} of {device['name']}")
+    missing = [device["name"] for device in devices if any(name not in device for name in SHOW_PARAMETERS)]
+    if not devices or missing:
+        raise SweepError(f"incomplete device table between '{start}' and '{end}': {missing or 'no devices'}")
+    return devices
+
+
+def current_of(devices, prefix):
+    """Summed drain current of the devices whose ngspice name starts with PREFIX."""
+    found = [device["id"] for device in devices if device["name"].startswith(prefix)]
+    if not found:
+        raise SweepError(f"no device named {prefix}* in the table")
+    return sum(found)
+
+
+def smallest_saturation_margin(devices, prefix):
+    """(|Vds| - |Vdsat|, name) of the device under PREFIX with the least margin; devices with
+    drain and source on one net (dummies, |Vds| under 5 mV) are left out."""
+    margins = [(abs(device["vds"]) - abs(device["vdsat"]), device["name"]) for device in devices
+               if device["name"].startswith(prefix) and abs(device["vds"]) >= 5e-3]
+    if not margins:
+        raise SweepError(f"no working device named {prefix}* in the table")
+    return min(margins)
+
+
+def limiter_sweep(jobs):
+    cases = [Case("limiter_dc", "benches/limiter_dc.sp", corner) for corner in LIMITER_CORNERS]
+    results, config = run_cases("limiter-sweep", cases, {}, jobs)
+    rows, points = [], []
+    for case in cases:
+        result = results[case.label + "@" + case.corner]
+        if "error" in result or "log" not in result:
+            raise SweepError(f"limiter_dc at {case.corner} failed: {' '.join(result.get('error', []))}")
+        with open(result["log"], errors="replace") as source:
+            text = source.read()
+        low = show_tables(text, "devices at 20 mV", "devices at 550 mV")
+        high = show_tables(text, "devices at 550 mV", "end of devices")
+        margin, name = smallest_saturation_margin(high, "m.xota.")
+        rows.append([case.corner, f"{1e9 * current_of(low, 'm.xfb.xmlo'):.3f}",
+                     f"{1e9 * current_of(low, 'm.xfb.xmfo'):.3f}", f"{1e6 * current_of(high, 'm.xfb.xmlo'):.2f}",
+                     f"{1e6 * current_of(high, 'm.xfb.xmfo'):.2f}", f"{1e3 * margin:.0f}", name])
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) == 5 and words[0] == "point":
+                points.append([case.corner] + [f"{float(word):.1f}" for word in words[1:]])
+    if not points:
+        raise SweepError("the DC sweep printed no points")
+    header = ["corner", "limiter nA at 20 mV", "fall sink nA at 20 mV", "limiter uA at 0.55 V",
+              "fall sink uA at 0.55 V", "least Vds-Vdsat mV", "OTA device"]
+    body = table(header, rows) + "\n\n" + table(["corner", "det-ref mV", "outn-outp mV", "inn-inp mV",
+                                                 "input cm mV"], points)
+    return config, ("DC sweep of det - ref from -20 mV to 0.55 V through fbnet and the OTA, ref from the "
+                    "replica at its idle level (limiter_dc deck). The limiter's and fall sink's output "
+                    "currents at 20 mV and at 0.55 V, and the OTA device with the least Vds - Vdsat at "
+                    "0.55 V (devices with drain and source on one net left out)."), body
+
+
 def crossings(jobs):
     cases = [Case(bench, f"benches/{bench}.sp", corner) for corner in CROSSINGS for bench in BLOCK_BENCHES]
     results, config = run_cases("crossings", cases, CROSSINGS, jobs)
@@ -340,7 +426,7 @@ def crossings(jobs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings",
-                                          "fbnet-current"])
+                                          "fbnet-current", "limiter-sweep"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--sigma-mv", type=float, default=0.89,
                         help="offset sigma that the margins are counted in, by default the largest of the "
@@ -352,7 +438,7 @@ def main(argv=None):
     global SCHEMATIC
     SCHEMATIC = args.netlist == "schematic"
     runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
-               "crossings": crossings, "fbnet-current": fbnet_current}
+               "crossings": crossings, "fbnet-current": fbnet_current, "limiter-sweep": limiter_sweep}
     if args.sweep == "margins":
         config, title, body = margins(args.jobs, args.sigma_mv)
     else:

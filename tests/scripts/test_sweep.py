@@ -72,3 +72,51 @@ def test_offset_deck_takes_the_slow_ramp_and_fbnet_sensing():
     assert "xfb det_fb ref_fb inp inn outp outn 0 vdd ibias_fb fbnet" in removed
     assert "bfb_det det 0 i = -i(vfb_det)" in removed
     assert 'echo "sink_na = $&sink_na"' in removed and "gate_threshold_mv" in removed
+
+
+SHOW_LOG = """devices at 20 mV
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xfb.xmlo[1].msky13 m.xfb.xmlo[0].msky13 m.xota.x4.msky130_fd
+      model xfb.xmlo[1]:nshort_ xfb.xmlo[0]:nshort_ xota.x4:pshort_mode
+        vds              0.31              0.31             -0.42
+      vdsat             0.049             0.049            -0.061
+         id           2.0e-12           3.0e-12          -7.0e-06
+     device m.xota.x14.msky130_f m.xfb.xmfo[0].msky13
+      model xota.x14:pshort_mo xfb.xmfo[0]:nshort_
+        vds                 0              0.30
+      vdsat            -0.055             0.049
+         id                 0           4.0e-12
+devices at 550 mV
+     device m.xota.x4.msky130_fd m.xota.x31.msky130_f m.xota.x14.msky130_f m.xfb.xmlo[0].msky13 m.xfb.xmfo[0].msky13
+        vds             -0.30              0.12                 0              0.25              0.20
+      vdsat            -0.061              0.07            -0.055              0.08              0.09
+         id          -7.0e-06           4.5e-06                 0           1.5e-06           5.0e-06
+end of devices
+"""
+
+
+def test_show_tables_give_currents_and_the_least_saturation_margin():
+    low = sweep.show_tables(SHOW_LOG, "devices at 20 mV", "devices at 550 mV")
+    high = sweep.show_tables(SHOW_LOG, "devices at 550 mV", "end of devices")
+    assert len(low) == 5 and len(high) == 5
+    assert sweep.current_of(low, "m.xfb.xmlo") == pytest.approx(5e-12)
+    assert sweep.current_of(low, "m.xfb.xmfo") == pytest.approx(4e-12)
+    # x14 is a dummy with no Vds, so x31 at 50 mV is the least margin, not x14
+    margin, name = sweep.smallest_saturation_margin(high, "m.xota.")
+    assert margin == pytest.approx(0.05) and name.startswith("m.xota.x31")
+
+
+def test_show_tables_fail_on_missing_or_garbled_tables():
+    with pytest.raises(sweep.SweepError):
+        sweep.show_tables(SHOW_LOG, "devices at 20 mV", "no such marker")
+    with pytest.raises(sweep.SweepError):
+        sweep.show_tables("devices at 20 mV\ndevices at 550 mV\n", "devices at 20 mV", "devices at 550 mV")
+    with pytest.raises(sweep.SweepError):
+        sweep.show_tables(SHOW_LOG.replace("0.31              0.31", "0.31              nan?"),
+                          "devices at 20 mV", "devices at 550 mV")
+    with pytest.raises(sweep.SweepError):
+        sweep.show_tables(SHOW_LOG.replace("         id           2.0e-12           3.0e-12          -7.0e-06\n", ""),
+                          "devices at 20 mV", "devices at 550 mV")
+    high = sweep.show_tables(SHOW_LOG, "devices at 550 mV", "end of devices")
+    with pytest.raises(sweep.SweepError):
+        sweep.current_of(high, "m.xfb.xmzz")
