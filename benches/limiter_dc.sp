@@ -32,7 +32,11 @@ while k < length(out_diff)
   let k = k + 5
 end
 
-* device tables at 20 mV and at 0.55 V, read by scripts/sweep.py
+* device tables at -20 mV, 20 mV and 0.55 V, read by scripts/sweep.py
+alter vstep dc = -20m
+op
+echo "devices at -20 mV"
+show m : vds vdsat id
 alter vstep dc = 20m
 op
 echo "devices at 20 mV"

@@ -141,7 +141,7 @@ N 760 960 940 960 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1020 0 0 {name=MLA L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 760 960 760 990 {}
 N 720 1020 700 1020 {}
-C {lab_pin.sym} 700 1020 0 0 {name=l11 lab=rf_n[36]}
+C {lab_pin.sym} 700 1020 0 0 {name=l11 lab=rf_n[44]}
 N 760 1020 790 1020 {}
 N 790 1020 790 960 {}
 N 760 1050 760 1170 {}
@@ -193,14 +193,15 @@ N 1190 1200 1190 1230 {}
 N 1190 1230 1160 1230 {}
 N 1160 1230 1160 1260 {}
 C {lab_pin.sym} 1160 1260 0 0 {name=l21 lab=vss}
-T {Limiter. MLA on rf_n[36] against MLD on rf_p[8]: the taps
-weigh outp against outn so that MLA's gate falls to MLD's
-at outn - outp near 0.7 V, with no current spent on an
-offset. lvt for headroom at 1.62 V. MTL[1:0], 1 uA tail.
-MLK (0.5 uA) takes MLA's current until it passes half
-the tail, so the 60 mV swing leaves MLX and MLO off.
-MLO[5:0] sinks six times the excess from inn, up to
-3 uA. MLM[5:0], held off, gives inp the same load.} 560 1300 0 0 0.25 0.25 {}
+T {Limiter. MLA on rf_n[44] against MLD on rf_p[8]: the taps
+weigh outp against outn, so MLA's gate falls to MLD's at
+outn - outp = 1.38 (vcm - inp), 0.73 V at tt, 0.68 V at ff,
+85 C, with no current spent on an offset. lvt for headroom
+at 1.62 V. MTL[1:0], 1 uA tail. MLK (0.5 uA) takes MLA's
+current until it passes half the tail, so the 60 mV swing
+leaves MLX and MLO off. MLO[5:0] sinks six times the excess
+from inn, up to 3 uA, and so holds the input common mode.
+MLM[5:0], held off, gives inp the same leakage and load.} 560 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 880 0 0 {name=MTF[3:0] L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1460 850 1460 760 {}
 N 1460 880 1500 880 {}

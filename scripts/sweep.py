@@ -363,11 +363,18 @@ def current_of(devices, prefix):
     return sum(found)
 
 
-def smallest_saturation_margin(devices, prefix):
-    """(|Vds| - |Vdsat|, name) of the device under PREFIX with the least margin; devices with
-    drain and source on one net (dummies, |Vds| under 5 mV) are left out."""
-    margins = [(abs(device["vds"]) - abs(device["vdsat"]), device["name"]) for device in devices
-               if device["name"].startswith(prefix) and abs(device["vds"]) >= 5e-3]
+def saturation_margin(device):
+    return abs(device["vds"]) - abs(device["vdsat"])
+
+
+def smallest_saturation_margin(devices, prefix, rest):
+    """(|Vds| - |Vdsat|, name) of the device under PREFIX with the least margin, among those
+    saturated in REST, the same devices at rest in the same order. Devices that work in triode
+    by design (the lower device of a stacked diode, dummies) are left out that way."""
+    if [device["name"] for device in devices] != [device["name"] for device in rest]:
+        raise SweepError("the device tables list different devices")
+    margins = [(saturation_margin(device), device["name"]) for device, idle in zip(devices, rest)
+               if device["name"].startswith(prefix) and saturation_margin(idle) > 0]
     if not margins:
         raise SweepError(f"no working device named {prefix}* in the table")
     return min(margins)
@@ -383,10 +390,12 @@ def limiter_sweep(jobs):
             raise SweepError(f"limiter_dc at {case.corner} failed: {' '.join(result.get('error', []))}")
         with open(result["log"], errors="replace") as source:
             text = source.read()
+        rest = show_tables(text, "devices at -20 mV", "devices at 20 mV")
         low = show_tables(text, "devices at 20 mV", "devices at 550 mV")
         high = show_tables(text, "devices at 550 mV", "end of devices")
-        margin, name = smallest_saturation_margin(high, "m.xota.")
-        rows.append([case.corner, f"{1e9 * current_of(low, 'm.xfb.xmlo'):.3f}",
+        margin, name = smallest_saturation_margin(high, "m.xota.", rest)
+        limiter, dummy = current_of(low, "m.xfb.xmlo"), current_of(low, "m.xfb.xmlm")
+        rows.append([case.corner, f"{1e9 * limiter:.3f}", f"{1e9 * (limiter - dummy):+.3f}",
                      f"{1e9 * current_of(low, 'm.xfb.xmfo'):.3f}", f"{1e6 * current_of(high, 'm.xfb.xmlo'):.2f}",
                      f"{1e6 * current_of(high, 'm.xfb.xmfo'):.2f}", f"{1e3 * margin:.0f}", name])
         for line in text.splitlines():
@@ -395,14 +404,15 @@ def limiter_sweep(jobs):
                 points.append([case.corner] + [f"{float(word):.1f}" for word in words[1:]])
     if not points:
         raise SweepError("the DC sweep printed no points")
-    header = ["corner", "limiter nA at 20 mV", "fall sink nA at 20 mV", "limiter uA at 0.55 V",
+    header = ["corner", "limiter nA at 20 mV", "less inp's dummy nA", "fall sink nA at 20 mV", "limiter uA at 0.55 V",
               "fall sink uA at 0.55 V", "least Vds-Vdsat mV", "OTA device"]
     body = table(header, rows) + "\n\n" + table(["corner", "det-ref mV", "outn-outp mV", "inn-inp mV",
                                                  "input cm mV"], points)
     return config, ("DC sweep of det - ref from -20 mV to 0.55 V through fbnet and the OTA, ref from the "
                     "replica at its idle level (limiter_dc deck). The limiter's and fall sink's output "
-                    "currents at 20 mV and at 0.55 V, and the OTA device with the least Vds - Vdsat at "
-                    "0.55 V (devices with drain and source on one net left out)."), body
+                    "currents at 20 mV and at 0.55 V, the limiter's leakage into inn less that of its "
+                    "dummy on inp at 20 mV, and the OTA device with the least Vds - Vdsat at "
+                    "0.55 V among those saturated at -20 mV."), body
 
 
 def crossings(jobs):

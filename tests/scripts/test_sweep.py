@@ -81,11 +81,11 @@ SHOW_LOG = """devices at 20 mV
         vds              0.31              0.31             -0.42
       vdsat             0.049             0.049            -0.061
          id           2.0e-12           3.0e-12          -7.0e-06
-     device m.xota.x14.msky130_f m.xfb.xmfo[0].msky13
-      model xota.x14:pshort_mo xfb.xmfo[0]:nshort_
-        vds                 0              0.30
-      vdsat            -0.055             0.049
-         id                 0           4.0e-12
+     device m.xota.x14.msky130_f m.xfb.xmfo[0].msky13 m.xfb.xmlm[0].msky13
+      model xota.x14:pshort_mo xfb.xmfo[0]:nshort_ xfb.xmlm[0]:nshort_
+        vds                 0              0.30              0.31
+      vdsat            -0.055             0.049             0.049
+         id                 0           4.0e-12           1.0e-12
 devices at 550 mV
      device m.xota.x4.msky130_fd m.xota.x31.msky130_f m.xota.x14.msky130_f m.xfb.xmlo[0].msky13 m.xfb.xmfo[0].msky13
         vds             -0.30              0.12                 0              0.25              0.20
@@ -98,12 +98,20 @@ end of devices
 def test_show_tables_give_currents_and_the_least_saturation_margin():
     low = sweep.show_tables(SHOW_LOG, "devices at 20 mV", "devices at 550 mV")
     high = sweep.show_tables(SHOW_LOG, "devices at 550 mV", "end of devices")
-    assert len(low) == 5 and len(high) == 5
+    assert len(low) == 6 and len(high) == 5
     assert sweep.current_of(low, "m.xfb.xmlo") == pytest.approx(5e-12)
     assert sweep.current_of(low, "m.xfb.xmfo") == pytest.approx(4e-12)
-    # x14 is a dummy with no Vds, so x31 at 50 mV is the least margin, not x14
-    margin, name = sweep.smallest_saturation_margin(high, "m.xota.")
+    assert sweep.current_of(low, "m.xfb.xmlm") == pytest.approx(1e-12)
+    # x14 has no Vds and x4 is taken as triode by design, so x31 at 50 mV is the least margin
+    rest = [dict(device) for device in high]
+    rest[0]["vds"] = -0.01
+    margin, name = sweep.smallest_saturation_margin(high, "m.xota.", rest)
     assert margin == pytest.approx(0.05) and name.startswith("m.xota.x31")
+    margin, name = sweep.smallest_saturation_margin(high, "m.xota.", high)
+    assert margin == pytest.approx(0.05) and name.startswith("m.xota.x31")
+    high[1]["vds"] = 0.0
+    with pytest.raises(sweep.SweepError):
+        sweep.smallest_saturation_margin(high, "m.xota.", rest[:2])
 
 
 def test_show_tables_fail_on_missing_or_garbled_tables():
