@@ -273,7 +273,8 @@ T {Fall sink. MFA on ref against MFD on det, 2 uA of tail
 (MTF[3:0]). MFB[1:0] draws 1 uA through RO (90 kohm),
 so MFA's source sits 90 mV under MFD's, and MFA
 reaches MFK's 0.5 uA near det - ref = 0.13 V. At rest
-MFA carries under a fifth of that at ff, 85 C, so MFX
+MFA carries under a third of that at ff, 85 C, so MFX
 and MFO stay off. MFO[19:0] sinks twenty times the
-excess from det, up to 10 uA, twice the detector's own
-sink. lvt and W 4 / L 1 for headroom at 1.62 V.} 1200 1300 0 0 0.25 0.25 {}
+excess from det, 7 to 14 uA over the corners, about
+twice the detector's own sink. lvt and W 4 / L 1 for
+headroom at 1.62 V.} 1200 1300 0 0 0.25 0.25 {}
