@@ -36,7 +36,7 @@ xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
 
 * The maximum step of 0.5 ns keeps the solver's first step after a clock edge
-* inside the 2 ns edge, and trtol=0.3 gives the carrier about 25 points a cycle.
+* inside the 2 ns edge, and trtol=0.3 gives the carrier 31 to 32 points a cycle.
 .option trtol=0.3
 
 .control

@@ -182,6 +182,83 @@ therefore flat at low frequency and rises above 1 MHz, which only adds phase mar
 junctions between resistor units are short jumpers and carry no wire load of their own, because
 the model already gives each unit about 3 fF to substrate.
 
+Limiter and fall sink
+---------------------
+
+A strong carrier used to break the channel in two ways, and fbnet now holds a cure for each. Both parts are biased by one 0.5 uA mirror unit of the reference (``ibias_fb``), take 4.0 uA at tt together with that unit (limiter_dc deck), and stay off in normal reception, so the drawn OTA and det_pair are unchanged.
+
+The limiter keeps the OTA from steering its whole tail. A PMOS pair compares two taps of the feedback strings, ``rf_n[44]`` (44 units from ``inn`` towards ``outp``) against ``rf_p[8]``. Because the taps sit at different fractions of the strings, the pair balances at outn - outp = 1.38 (vcm - inp), about 0.73 V at tt and 0.68 V at ff_hot, and no current is spent on an offset. A 0.5 uA sink takes the active device's current until it passes half the 1 uA tail, so the 60 mV swing (about 0.5 V) leaves the output mirror off, and beyond the knee six output units sink up to 3 uA from ``inn``. Sinking from ``inn`` alone opposes the step on ``det`` and leaves the input common mode where it was. Six dummy units on ``inp``, held off, match its leakage and load.
+
+The fall sink adds current on ``det`` alone while det - ref is above about 0.13 V. A second PMOS pair compares ``ref`` with ``det``, with its active source 90 mV under the other (1 uA through one 90 kohm unit), and the same dead zone as the limiter. Twenty output units then sink 7 to 14 uA from ``det`` over the corners, about twice the detector's own sink. Clamping ``det`` against ``ref`` would not help, because the clamp's follower lifts ``ref`` and both fall together.
+
+The overload deck sends 1, 0, 1 at 600 mV peak at the gate after a calibration burst at the same level, with the chain started at its operating point and no correlator. It counts the slicer decisions of the lone 0 and the lone 1 as the correlator samples them, and checks every decision against the sign of the slicer input. ``det`` counts as back once it is within 5 mV of its level before the bits.
+
+.. list-table:: Overload deck at 600 mV, core extracted, before and after the cure
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - Lone 0 samples (at least 5)
+     - 1
+     - 8
+     - 0
+     - 7
+     - 3
+     - 8
+   * - Lone 1 samples (at least 6)
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+   * - det above ref at its peak
+     - 478 mV
+     - 438 mV
+     - 491 mV
+     - 461 mV
+     - 467 mV
+     - 420 mV
+   * - det back after the 1
+     - 0.67 us
+     - 0.37 us
+     - 0.96 us
+     - 0.50 us
+     - 0.50 us
+     - 0.27 us
+   * - Slicer input back below 0
+     - 1.75 us
+     - 0.22 us
+     - 2.27 us (a)
+     - 0.29 us
+     - 1.38 us
+     - 0.20 us
+   * - Peak of ref above its rest
+     - 15.5 mV
+     - 9.4 mV
+     - 10.5 mV
+     - 9.2 mV
+     - 15.7 mV
+     - 8.6 mV
+   * - OTA inputs apart at most
+     - 389 mV
+     - 129 mV
+     - 403 mV
+     - 167 mV
+     - 373 mV
+     - 109 mV
+
+(a) At ss_cold before the cure the slicer input stayed high into the next 1, so this figure comes from the same deck with the second 1 left out.
+
+Before the cure the stretch had two parts of about equal size at tt: ``det`` came back 0.67 us after the 1 ended, and the outputs, at 0.08 and 1.78 V with the inputs 389 mV apart, crossed back 1.1 us later. With the cure the outputs still touch the rails for a moment as the carrier starts, but the inputs stay within 110 to 170 mV and the slicer input is back 0.2 to 0.3 us after the carrier stops.
+
+Neither part moves the small-signal chain. At tt the slicer-input step of the same deck at 60 mV is 458.20 mV without and 460.93 mV with the cure (+0.6%), and at 50 mV 323.33 and 322.44 mV (-0.3%). At 60 mV it is 559.10 and 561.37 mV at ss_cold (+0.4%), and 384.88 and 383.83 mV at ff_hot (-0.3%). The offset deck's sigma over 30 samples at tt and 27 C is 0.885 mV without and 0.877 mV with the cure. The new devices take mismatch draws of their own, so a sample's draws on the other devices are not the same in the two runs, and single samples moved by up to 0.5 mV. ``make limiter-sweep`` sweeps det - ref through fbnet and the OTA in DC (``doc/sweeps/limiter-sweep.txt``). At 20 mV, above any small-signal level, the limiter leaks 0.255 nA into ``inn`` at ff_hot against its dummy's 0.009 nA on ``inp``, and the fall sink 0.079 nA into ``det``. Nothing is added on ``ref`` but a gate. The OTA's tail keeps 192 mV of Vds - Vdsat at 0.55 V at ss_cold, with the input common mode at its highest. The sweep also shows the limiter's limit: at 0.55 V in DC its 2.0 to 3.0 uA do not match the 3 uA that Rin carries, so the outputs reach the rails and the output cascodes leave saturation. In the transient the fall sink takes ``det`` down as soon as the carrier stops, and that is why the lone bits read right. ota_ol, amp_loop and cmfb_loop are unchanged to within 0.5 degrees and 0.01 dB with the limiter in place.
+
 CMFB values
 -----------
 
@@ -202,7 +279,7 @@ Benches
 -------
 
 All three benches load the OTA outputs with the ``slicer`` cell, its clock held low. A PMOS
-mirror in the bench delivers the 1 uA bias currents, and ``vcm`` comes from a 225 k / 180 k
+mirror in the bench delivers the 1 uA bias currents and fbnet's 0.5 uA, and ``vcm`` comes from a 225 k / 180 k
 divider of ``vdd`` (0.8 V at 1.8 V, 100 kohm source resistance).
 
 ``ota_ol`` biases the inputs at 0.32 V. A 1 GH choke from a servo closes the loop at DC only,
@@ -958,7 +1035,7 @@ A strong carrier lifts ``det`` by far more than the threshold, and the chain mus
      - 0 and 0
      - 8
 
-With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 166 mV (ss_cold) and 222 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 230 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 222 mV and 3 at 230 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail), so they wait until the specification stands. The datasheet gives the measured range in its operating conditions.
+With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 166 mV (ss_cold) and 222 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 230 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 222 mV and 3 at 230 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail). fbnet's limiter and fall sink now cure both parts within 4.0 uA (Limiter and fall sink), and the ``overload`` rows hold the lone bits at 600 mV at every corner. The table above was taken before the cure.
 
 Corners
 -------
