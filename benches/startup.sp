@@ -18,9 +18,10 @@ xr vddr 0 vddr bdr bor vgr vcmr rdyr bfr reference
 .nodeset v(xr.n1)=0.55 v(xr.p1)=0.8 v(vcmr)=0.85 v(xr.cur)=0
 
 * loads: receiving NMOS diodes, Cdec, inductor to the detector gate and the match, CMFB gate
-.subckt chipload vdd ibias_det ibias_ota vgate vcm
+.subckt chipload vdd ibias_det ibias_ota ibias_fb vgate vcm
 xd ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xo ibias_ota ibias_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xf ibias_fb ibias_fb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 cdec vgate 0 1n
 lm vgate rf 150n
 xg 0 rf 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1.25 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
@@ -28,9 +29,9 @@ cm rf ant 1p
 rant ant 0 50
 xc vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 .ends chipload
-xla vdda bda boa vga vcma chipload
-xlb vddb bdb bob vgb vcmb chipload
-xlr vddr bdr bor vgr vcmr chipload
+xla vdda bda boa bfa vga vcma chipload
+xlb vddb bdb bob bfb vgb vcmb chipload
+xlr vddr bdr bor bfr vgr vcmr chipload
 
 .control
 set num_threads=1

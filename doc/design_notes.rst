@@ -484,6 +484,9 @@ multiplier, and ``ready`` tells the correlator when the biases are up.
    * - ``ibias_det``, ``ibias_ota``
      - out
      - 1 uA each, sourced by PMOS mirrors into an NMOS diode in the receiving block
+   * - ``ibias_fb``
+     - out
+     - 0.5 uA, one mirror unit (ML) into the NMOS diode of fbnet's limiter and fall sink
    * - ``vgate``
      - out
      - detector gate bias, to the pad, the inductor's cold end and Cdec (100 pF to 1 nF)
@@ -680,7 +683,7 @@ Supply current
    * - total (``i_supply_ua``)
      - 6.91
 
-The total is 5.33 uA at ss_cold and 8.94 uA at ff_hot (``startup``, schematic). The other parts were measured before the cascodes and the headroom replica were added, when the total was 5.50 uA at tt, and the core's branches then carried 1.03 uA.
+The total is 5.33 uA at ss_cold and 8.94 uA at ff_hot (``startup``, schematic). ML, the 0.5 uA unit for fbnet's limiter and fall sink, was added after this table and raises the total to 7.41 uA at tt. The other parts were measured before the cascodes and the headroom replica were added, when the total was 5.50 uA at tt, and the core's branches then carried 1.03 uA.
 
 Start-up bench
 --------------
