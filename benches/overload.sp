@@ -36,8 +36,10 @@ xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
 
 * The maximum step of 0.5 ns keeps the solver's first step after a clock edge
-* inside the 2 ns edge, and trtol=0.3 gives the carrier 31 to 32 points a cycle.
-.option trtol=0.3
+* inside the 2 ns edge. trtol=0.5 gives the carrier 25.6 to 26.8 points a cycle;
+* at 0.3 (31 to 32 points) every figure agreed within 1 mV and 2 ns, and the run
+* took a fifth longer.
+.option trtol=0.5
 
 .control
 set num_threads=1
