@@ -109,8 +109,8 @@ ppc-check: all
 SWEEP_JOBS ?= 2
 SWEEP_NETLIST ?= extracted
 # (offset-seeds: the offset bench on 800 mismatch runs outside CI's draw, SWEEP_JOBS cores for each set)
-.PHONY: input-range phases back-to-back margins crossings fbnet-current offset-seeds
-input-range phases back-to-back margins crossings fbnet-current offset-seeds: all
+.PHONY: input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep
+input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
 
 # datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in

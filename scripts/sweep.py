@@ -30,7 +30,7 @@ MARGIN_CORNERS = {
 
 WAKE_FIGURES = ["gate_peak_mv", "step_mv", "chain_delay_ns", "flag_delay_us",
                 "lone0_bit2", "lone0_bit5", "lone1_bit6"]
-BLOCK_BENCHES = ["ota_ol", "amp_loop", "cmfb_loop", "startup", "slicer_check", "det_margin"]
+BLOCK_BENCHES = ["ota_ol", "amp_loop", "cmfb_loop", "startup", "slicer_check", "det_margin", "overload"]
 FRAME_START_US = 59.972
 SLICER_PERIOD_US = 0.25
 # offset samples of another draw than CI's (its seeds are 1 to 30): corner, temperatures, samples
@@ -55,10 +55,10 @@ SLOW_OFFSET = {
 # fbnet's DC current into each detector through a 0 V source in its det or ref lead, and the
 # detectors' sink current as five times det_pair's bias input (its mirror ratio), before the ramp
 FBNET_SENSED = {
-    "xfb det ref inp inn outp outn 0 fbnet":
-        "xfb det_fb ref_fb inp inn outp outn 0 fbnet\nvfb_det det det_fb 0\nvfb_ref ref ref_fb 0",
-    "xref vdd 0 en ibias_det ibias_ota vgate vcm ready reference":
-        "vbias_det ibias_det_ref ibias_det 0\nxref vdd 0 en ibias_det_ref ibias_ota vgate vcm ready reference",
+    "xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet":
+        "xfb det_fb ref_fb inp inn outp outn 0 vdd ibias_fb fbnet\nvfb_det det det_fb 0\nvfb_ref ref ref_fb 0",
+    "xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference":
+        "vbias_det ibias_det_ref ibias_det 0\nxref vdd 0 en ibias_det_ref ibias_ota vgate vcm ready ibias_fb reference",
     "save det ref qf vdd designed vgate outp outn vcm lp_ramp":
         "save det ref qf vdd designed vgate outp outn vcm lp_ramp i(vfb_det) i(vfb_ref) i(vbias_det)",
     'echo "gate_threshold_mv = $&gate_threshold_mv"\n':
@@ -229,7 +229,8 @@ def run_case(config, folder, case):
         return {"figures": {}, "verdicts": verdicts, "status": result.returncode,
                 "error": (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no run log"]}
     with open(logs[0], errors="replace") as source:
-        return {"figures": read_figures(source.read()), "verdicts": verdicts, "status": result.returncode}
+        return {"figures": read_figures(source.read()), "verdicts": verdicts, "status": result.returncode,
+                "log": logs[0]}
 
 
 def run_cases(name, cases, corners, jobs):
@@ -456,6 +457,101 @@ def offset_seeds(jobs):
                     "check and the slicer-decision check void a run."), body
 
 
+SHOW_PARAMETERS = ("vds", "vdsat", "id")
+LIMITER_CORNERS = ("ss_cold", "ff_hot")
+
+
+def show_tables(log_text, start, end):
+    """MOS parameters from ngspice's show between two marker lines, one dict per device."""
+    lines = log_text.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.strip() == start)
+        last = next(index for index, line in enumerate(lines) if index > first and line.strip() == end)
+    except StopIteration:
+        raise SweepError(f"the log holds no device table between '{start}' and '{end}'")
+    devices, block = [], []
+    for line in lines[first + 1:last]:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            block = [{"name": name} for name in words[1:]]
+            devices.extend(block)
+        elif words[0] in SHOW_PARAMETERS and block:
+            values = words[1:]
+            if len(values) != len(block):
+                raise SweepError(f"show printed {len(values)} values of {words[0]} for {len(block)} devices")
+            for device, value in zip(block, values):
+                try:
+                    device[words[0]] = float(value)
+                except ValueError:
+                    raise SweepError(f"show printed {value!r} for {words[0]} of {device['name']}")
+    missing = [device["name"] for device in devices if any(name not in device for name in SHOW_PARAMETERS)]
+    if not devices or missing:
+        raise SweepError(f"incomplete device table between '{start}' and '{end}': {missing or 'no devices'}")
+    return devices
+
+
+def current_of(devices, prefix):
+    """Summed drain current of the devices whose ngspice name starts with PREFIX."""
+    found = [device["id"] for device in devices if device["name"].startswith(prefix)]
+    if not found:
+        raise SweepError(f"no device named {prefix}* in the table")
+    return sum(found)
+
+
+def saturation_margin(device):
+    return abs(device["vds"]) - abs(device["vdsat"])
+
+
+def smallest_saturation_margin(devices, prefix, rest):
+    """(|Vds| - |Vdsat|, name) of the device under PREFIX with the least margin, among those
+    saturated in REST, the same devices at rest in the same order. Devices that work in triode
+    by design (the lower device of a stacked diode, dummies) are left out that way."""
+    if [device["name"] for device in devices] != [device["name"] for device in rest]:
+        raise SweepError("the device tables list different devices")
+    margins = [(saturation_margin(device), device["name"]) for device, idle in zip(devices, rest)
+               if device["name"].startswith(prefix) and saturation_margin(idle) > 0]
+    if not margins:
+        raise SweepError(f"no working device named {prefix}* in the table")
+    return min(margins)
+
+
+def limiter_sweep(jobs):
+    cases = [Case("limiter_dc", "benches/limiter_dc.sp", corner) for corner in LIMITER_CORNERS]
+    results, config = run_cases("limiter-sweep", cases, {}, jobs)
+    rows, points = [], []
+    for case in cases:
+        result = results[case.label + "@" + case.corner]
+        if "error" in result or "log" not in result:
+            raise SweepError(f"limiter_dc at {case.corner} failed: {' '.join(result.get('error', []))}")
+        with open(result["log"], errors="replace") as source:
+            text = source.read()
+        rest = show_tables(text, "devices at -20 mV", "devices at 20 mV")
+        low = show_tables(text, "devices at 20 mV", "devices at 550 mV")
+        high = show_tables(text, "devices at 550 mV", "end of devices")
+        margin, name = smallest_saturation_margin(high, "m.xota.", rest)
+        limiter, dummy = current_of(low, "m.xfb.xmlo"), current_of(low, "m.xfb.xmlm")
+        rows.append([case.corner, f"{1e9 * limiter:.3f}", f"{1e9 * (limiter - dummy):+.3f}",
+                     f"{1e9 * current_of(low, 'm.xfb.xmfo'):.3f}", f"{1e6 * current_of(high, 'm.xfb.xmlo'):.2f}",
+                     f"{1e6 * current_of(high, 'm.xfb.xmfo'):.2f}", f"{1e3 * margin:.0f}", name])
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) == 5 and words[0] == "point":
+                points.append([case.corner] + [f"{float(word):.1f}" for word in words[1:]])
+    if not points:
+        raise SweepError("the DC sweep printed no points")
+    header = ["corner", "limiter nA at 20 mV", "less inp's dummy nA", "fall sink nA at 20 mV", "limiter uA at 0.55 V",
+              "fall sink uA at 0.55 V", "least Vds-Vdsat mV", "OTA device"]
+    body = table(header, rows) + "\n\n" + table(["corner", "det-ref mV", "outn-outp mV", "inn-inp mV",
+                                                 "input cm mV"], points)
+    return config, ("DC sweep of det - ref from -20 mV to 0.55 V through fbnet and the OTA, ref from the "
+                    "replica at its idle level (limiter_dc deck). The limiter's and fall sink's output "
+                    "currents at 20 mV and at 0.55 V, the limiter's leakage into inn less that of its "
+                    "dummy on inp at 20 mV, and the OTA device with the least Vds - Vdsat at "
+                    "0.55 V among those saturated at -20 mV."), body
+
+
 def crossings(jobs):
     cases = [Case(bench, f"benches/{bench}.sp", corner) for corner in CROSSINGS for bench in BLOCK_BENCHES]
     results, config = run_cases("crossings", cases, CROSSINGS, jobs)
@@ -477,7 +573,8 @@ def crossings(jobs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings",
-                                          "fbnet-current", "offset-seeds"])
+                                          "fbnet-current", "offset-seeds",
+                                          "limiter-sweep"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--sigma-mv", type=float, default=0.89,
                         help="offset sigma that the margins are counted in, by default the largest of the "
@@ -489,7 +586,8 @@ def main(argv=None):
     global SCHEMATIC
     SCHEMATIC = args.netlist == "schematic"
     runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
-               "crossings": crossings, "fbnet-current": fbnet_current, "offset-seeds": offset_seeds}
+               "crossings": crossings, "fbnet-current": fbnet_current, "offset-seeds": offset_seeds,
+               "limiter-sweep": limiter_sweep}
     if args.sweep == "margins":
         config, title, body = margins(args.jobs, args.sigma_mv)
     else:
