@@ -160,3 +160,78 @@ The first cut, with every transistor row met on the schematic at three corners, 
      - minor
      - Swept over the slicer period in eight steps: the flag came 0.749 to 0.968 us after the frame at this corner (extracted), inside the specification's 1 us but past the budget of 0.75 us, with the threshold only about 2 mV under the step. The datasheet states it for the stretch level, with the small upper margin at 50 mV and 85 C; the 1 us of the specification holds.
      - ``make phases`` (results in the design notes), and the datasheet's figures for the stretch level.
+
+Review after the specification stood
+------------------------------------
+
+With every row of the specification signed off, the design was read once more as a designer would read it, and cases that CI did not hold were run on a copy with det_pair and the OTA extracted (marked "run"). The revised plan for the input range and the threshold was then read by one more reviewer (D1 to D5). F5 and D4 belong to the second address bank and duty-cycled listening, and come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Node 0xCC raised ``flag`` on frame 0x88 at 200 and 400 mV at ss_cold (run), because each 1 was read one bit long and 1 10001000 0 read as 1 11001100 0.
+     - fatal
+     - A fall sink on ``det`` and an output limiter in fbnet, so that a lone 0 reads at least 5 samples and a lone 1 at least 6 up to 600 mV.
+     - The ``false_wake`` bench (0x88 for node 0xCC at 400 mV) and its row ``reject_false_wake`` at ss_cold in CI. It raised the flag 0.41 us after the frame on the circuit before the cure (f0b720e). ``make input-range`` runs the same pair at 60 to 600 mV at three corners, and 0x94 for node 0xDE once at two more cases.
+   * - F2
+     - The chain woke only up to 105 mV at ss_cold and 160 mV at tt. At 400 mV ``det`` took 0.75 us to fall back and the saturated amplifier about 1 us more (run).
+     - serious
+     - As F1. The fall sink draws 7 to 14 uA from ``det`` above det - ref of about 0.13 V, and the limiter sinks up to 3 uA from ``inn`` beyond outn - outp of about 0.7 V (design notes, Overload).
+     - The ``overload`` bench and its rows ``overload_lone0`` and ``overload_lone1`` at every corner, the planted fault ``limiter_on_inp``, and ``make input-range``.
+   * - F3
+     - The threshold sat at 31% of the 60 mV step at -40 C and 57% at 85 C, so at 50 mV and 85 C the upper margin was 2.1 sigmas and a flag came 0.968 us after the frame at one slicer phase.
+     - serious
+     - The replica's p-well on a tap of a divider across its own Vgs, and a sixth replica sink, so the threshold falls with temperature as the step does (theta 0.49 to 0.52 at nine corners).
+     - Row ``det_theta`` on det_pair alone in ``signoff/core.toml``, ``make margins`` and ``make phases``.
+   * - F4
+     - The model's miss probability stopped at 100 mV and fell to 1e-8 where the circuit missed every frame.
+     - minor
+     - The model carries the stretch of a 1 against the carrier level, fitted to a chain transient at 150, 300 and 600 mV, in its miss and false-wake probabilities and its upper range level.
+     - The ``model`` bench prints its stretch at 600 mV beside the transient's, and the datasheet's curve runs to 600 mV with the transistor frames of ``make input-range`` on it.
+   * - F5
+     - The correlator's clock is not gated by ``en``, so its clock tree switches while the channel is off.
+     - minor
+     - A clock gate on ``en``, and in duty mode on the window.
+     - Comes with the second address bank and duty-cycled listening (the flow's power with ``en`` low). Not built yet.
+   * - F6
+     - The offset bench failed on 2 of 200 samples of another seed at 85 C (run): the operating point put a node inside RG's res_xhigh_po model at -670 V and ``vgate`` at 0 V.
+     - serious
+     - RG in res_high_po. Every bench that starts at an operating point fails when a node lies more than 0.1 V beyond the rails.
+     - ``benches/include/op_check.inc`` in every deck, and ``make offset-seeds`` (200 samples of another seed at tt, every sample measured).
+   * - F7
+     - In 100-sample runs of another seed, one sample in each of three sets came out 5 to 8 sigmas off (run): the solver's first step after a clock edge spanned the 2 ns edge and the StrongARM took the wrong side with 191 mV at its input.
+     - serious
+     - Breakpoints every 0.5 ns over the first 6 ns after each rising clock edge, and a check that every decision agrees with the sign of the slicer input wherever that exceeds 20 mV.
+     - ``benches/include/slicer_decisions.inc`` in every bench that reads ``q`` (each prints ``decisions_checked`` and fails on a wrong one), and ``make offset-seeds`` (100 samples at ss_cold and ff_hot at -40, 27 and 85 C).
+   * - D1
+     - A clamp across each Rf cannot limit the outputs: each Rf carries 0.45 to 0.65 V at rest, so a device that conducts early enough at ss_cold leaks microamps at ff_hot.
+     - fatal
+     - A biased limiter that senses the outputs on taps of Rf and sinks a capped current from ``inn``, silent below about 0.7 V.
+     - ``make limiter-sweep``: det - ref from -20 mV to 0.55 V at ss_cold and ff_hot, the limiter's current at 20 mV and the smallest Vds - Vdsat of the OTA at 0.55 V.
+   * - D2
+     - Limiting ``det`` against ``ref`` does not speed the fall, because the clamped follower lifts ``ref`` and both fall together.
+     - serious
+     - Extra sink current on ``det`` alone while det - ref exceeds about 0.13 V.
+     - The ``overload`` bench prints the time ``det`` takes to return to its rest level and the peak of ``ref``.
+   * - D3
+     - With theta at 45% to 55%, the upper margin at 50 mV and 85 C is 2.5 to 3.3 sigmas, so a 4-sigma rule at 50 mV can never pass.
+     - serious
+     - Four sigmas at 60 mV only. The 50 mV margins are printed as stretch figures.
+     - ``make margins`` and the model's ``margin_min_50_sigma``.
+   * - D4
+     - In duty mode a preamble of 1.1 ms is cut by the 1 ms listening limit, and a gap of 100 us times out before the start bit.
+     - serious
+     - A preamble of at most 0.98 ms and a gap of 18 to 78 us.
+     - Comes with duty-cycled listening. Not built yet.
+   * - D5
+     - A current into ``inp`` or ``inn`` moves the threshold by I Rin, so 1 nA there gives 0.16 mV.
+     - minor
+     - The limiter's six output units on ``inn`` are matched by six idle dummies on ``inp``, and its active side sits on tap 44 of Rf.
+     - ``make limiter-sweep`` prints the leakage into ``inn`` less that of the dummy on ``inp`` at 20 mV (0.25 nA at ff_hot against 0.3 nA).

@@ -109,3 +109,64 @@ Three attempts at the share itself, each a scratch copy of the offset deck at th
 3. Rin and Rf 1.5 times (3 and 95 units of res_high_po) with Cf two thirds: 1.19 to 1.90%, within 2% everywhere. The closed loop's bandwidth fell from 0.68 to 0.96 MHz to 0.58 to 0.86 MHz and its phase margin from 102 to 118 degrees to 75 to 100, and Rf Cf no longer equals Rin C_in as the plan asks. With Cf kept, so that the feedback factor stays flat, the bandwidth fell to 0.47 to 0.70 MHz. Not kept.
 
 The share is the gap between the amplifier's outputs and inputs over Rf, against the sink current. Rin is set by the input pair's capacitance and the bandwidth, Rf by the gain, the sink by the detectors' budget and the gap by the amplifier's headroom, so each cure spends one of the plan's other figures, for a shift that is already under 0.05 mV. The budget stays on the pending list with its figure as built, 2.83% at ss, -40 C.
+
+A strong carrier read as another node's address
+-----------------------------------------------
+
+A strong carrier stretched every 1 by about a bit, and the channel woke on another node's frame. On the circuit before the limiter and the fall sink, the ``false_wake`` bench (frame 0x88 for node 0xCC at 400 mV, ss_cold, core extracted, run on f0b720e) raised the flag 0.41 us after the frame, because 1 10001000 0 was read as 1 11001100 0. The ``overload`` bench (1, 0, 1 at 600 mV) read the lone 0 as 1, 0 and 3 of its 8 samples at tt, ss_cold and ff_hot. Two nodes held the stretch about equally. ``det`` rose 0.47 to 0.49 V above ``ref`` and took 0.67 us (tt) and 0.96 us (ss_cold) to come back, falling at its sink's I/C. The amplifier's outputs sat at the rails with its inputs up to 0.40 V apart, and needed about 1.1 us (1.3 us at ss_cold) more, since its folding sinks carry less than its tail and a cut-off cascode recovers slowly.
+
+The fix is a fall sink on ``det`` and an output limiter, both in fbnet (design notes, Overload). After it the lone 0 reads 8, 7 and 8 samples, the slicer's input is back below zero 0.20 to 0.29 us after the carrier stops, and ``false_wake`` keeps the flag low.
+
+Limiter that oscillated
+-----------------------
+
+The first limiter acted in both directions through an output mirror of 8. At tt it oscillated at rest after the calibration burst, swinging the outputs from rail to rail about every 1.6 us, so the slicer read a carrier before any bit was sent. Its loop closes through Cf (55 fF) and crossed over near 26 MHz, far above the amplifier's own loop near 1 MHz. The limiter now acts in one direction only, with a mirror of 6, and is silent at rest.
+
+A limiter that sensed the OTA's input difference instead of its outputs gave a lone 0 of only 4 samples at tt and was dropped.
+
+Fall sink starved at ss_cold
+----------------------------
+
+The first fall sink used standard-threshold devices. At ss_cold on 1.62 V its tail sat at 1.535 V, so it never turned on, and ``det`` still took 0.72 us to come back after 600 mV. Low-threshold devices (W 4 / L 1) turn it on above det - ref of about 0.13 V at every corner and bring the return to 0.27 to 0.50 us.
+
+Limiter leakage at ff_hot
+-------------------------
+
+With its active side on tap ``rf_n[36]`` of Rf, the limiter leaked 1.34 nA into ``inn`` at det - ref of 20 mV at ff_hot (``make limiter-sweep``), because its turn-on point falls to 0.62 V there. The plan allows 0.3 nA between the two halves, since a current at ``inn`` moves the threshold by I Rin. Taps 50 and ``outp`` leaked 0.14 and 0.06 nA but slowed the recovery, to a lone 0 of 6 samples at tt and outputs back only 0.5 to 0.73 us after the carrier. Tap 44 is the compromise, with 0.25 nA against the 0.009 nA of the idle dummy on ``inp``. Doubling the limiter's output units did not keep the outputs off the rails in DC at 0.53 V either, raised the leakage to 0.50 nA and cut the lone bits to 7, so it was not kept.
+
+A calibration burst 50 times below the level
+--------------------------------------------
+
+The overload bench first took the L-match's gain from the fixture's usual calibration burst at 12 mV, which put 656 mV at the gate instead of 600 mV: the gate's capacitance changes with the level. The bench now calibrates at the 600 mV level itself.
+
+Threshold that rose with temperature
+------------------------------------
+
+The 7:6 width ratio set the threshold at nUT ln(7/6), 5.7 mV at -40 C rising to 8.1 mV at 85 C, while the 60 mV step falls from 18.4 to 14.3 mV, so theta ran from 31% to 57% (80% at 50 mV and 85 C). The replica's p-well now sits on a tap of a resistor divider across its own Vgs, which forward-biases it by 6/90 of a Vgs that falls with temperature (design notes, Detector pair). On its own, with equal current densities, the tap gave theta of 0.42 to 0.46: it fell by a ratio of 1.17 from -40 to 85 C where the step falls by 1.28. A longer replica channel did not help, because the length's shift of the threshold voltage is almost flat in temperature. A sixth replica sink, which makes the replica 36/35 denser than the main detector, adds the small part that rises with temperature, and theta is then 0.49 to 0.52 in the chain at all nine margin corners.
+
+The tap first had no bypass, and vdd reached ``det - ref`` at -31 dB near 2 MHz through the drain junctions and the high-impedance tap (AC run of det_pair alone at tt, against -56 dB before). A 1.3 pF MIM capacitor from the tap to ``ref`` brings it to -43 dB.
+
+Model bench stopped by a note inside a table
+--------------------------------------------
+
+Once the model asked ngspice for each detector's gmbs, ngspice's notes on standard error landed in the middle of a device table in the shared log, and the bench failed with "no gm in its table". The notes are now kept apart and appended after the run.
+
+Ratio check missed by 8%
+------------------------
+
+After the new detector pair, ``make offset-ratio-check`` missed the model's predicted move by -8%. The offset deck's ramp moves 0.5 mV a slicer clock, so the trip of each run could land 0.4 mV apart by the clock's quantisation alone. The check now runs both decks with the ramp slowed to 0.08 mV a clock, and misses by -0.71%.
+
+Offset sample lost to the settling check
+----------------------------------------
+
+With the new detector pair, sample 29 of the offset row at tt had a steady CMFB error of -51 mV from 0.5 to 10 us, and the bench's "within 50 mV of vcm" test voided it, although its reading (-0.86 mV) was sound, and the locked row would have counted it as not measured. The bench now asks that the common mode has stopped moving (under 2 mV between 1 to 1.5 us and 1.5 to 2 us) and sits within 0.1 V of ``vcm``.
+
+Burst profile that ramped between levels
+----------------------------------------
+
+The model's first stretch deck gave each burst a start and an end point but none at the end of the silence after it, so ngspice's PWL ramped the carrier up over the whole gap, and the run at tt failed to find the fall of the first burst. Each gap now ends with a point at zero. The same run took 269 CPU s, so the bursts became 1.5 us long at trtol=1 (67 CPU s, the three stretches within 5 ns of trtol=0.3).
+
+False operating point of the vgate driver's resistor
+----------------------------------------------------
+
+In 200 mismatch samples of another seed at 85 C, the offset bench failed on 2: its operating point put the reference's vgate driver in a false state, with a node inside the model of its compensation resistor RG (then res_xhigh_po, W 0.35 / L 55 um) at -670 V and another at 3.5 V, so ``vgate`` sat at 0 V and the slicer either never tripped or read a carrier before the ramp. The same samples start correctly from a supply ramp or from ``en`` rising, so only benches that begin at an operating point with ``en`` high were hit, and the locked 30 samples missed such a case by chance. RG is now res_high_po (W 0.35 / L 397 um, the same 0.4 Mohm), and the ``startup`` rows gave the same figures within 0.12 us at the three corners. Every bench that starts at an operating point now fails when any node, inner nodes of the resistor models included, lies more than 0.1 V beyond the rails (``benches/include/op_check.inc``).
