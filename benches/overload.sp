@@ -41,26 +41,17 @@ xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 * took a fifth longer.
 .option trtol=0.5
 
+.include benches/include/op_check.inc
+
 .control
 set num_threads=1
 save det ref inp inn outp outn q vdd rf vgate vcm
 tran 50n 12u 0 0.5n
+op_check_tran
+set overload_plot = "$curplot"
 let half = 0.5 * vecmax(v(vdd))
 let t_bits = 5u
 let t_first_end = t_bits + 2u
-
-* every node inside the rails, so that no false operating point passes
-let top = vecmax(v(vdd)) + 0.1
-foreach node det ref inp inn outp outn vgate vcm
-  if vecmin(v($node)) < -0.1
-    echo "error: $node lies below vss"
-    quit 1
-  end
-  if vecmax(v($node)) > top
-    echo "error: $node lies above vdd"
-    quit 1
-  end
-end
 
 * settled before the bits: outputs at vcm, slicer low
 let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
@@ -126,25 +117,26 @@ echo "outn_max = $&outn_max"
 meas tran t_out_back when slicer_in=0 fall=1 from=7u
 let out_return_us = (t_out_back - t_first_end) * 1e6
 echo "out_return_us = $&out_return_us"
+
+* how much longer the first 1 lasts at the slicer input than on air, as the model counts it
+meas tran t_out_rise when slicer_in=0 rise=1 from=5u
+let stretch_ns = ((t_out_back - t_first_end) - (t_out_rise - t_bits)) * 1e9
+echo "stretch_ns = $&stretch_ns"
 rusage time
 
 * samples of the lone 0 and the lone 1 as the correlator reads them
 * q only changes just after a rising clock edge, so the linearized points
 * 150 ns after each edge hold what the falling edge registers. Sample 0 is the
 * first 1, and the lone 0 and the lone 1 span samples 8 to 15 and 16 to 23.
-* Each decision must agree with the sign of the slicer input 5 ns before its
-* edge wherever that lies 20 mV or more from zero.
 meas tran t_q1 when v(q)=$&half rise=1 from=5u
 let first = floor((floor(t_q1 / 250n) * 250n + 150n) / 50n + 0.5)
 set first = "$&first"
 set half = "$&half"
-linearize q outn outp
+linearize q
 let qlin = v(q)
-let slin = v(outn) - v(outp)
 let first = $first
 let lone0_samples = 0
 let lone1_samples = 0
-let wrong_decisions = 0
 let n = 0
 while n < 24
   let k = first + n * 5
@@ -159,25 +151,15 @@ while n < 24
       end
     end
   end
-  let before = slin[k - 3]
-  if before > 0.02
-    if qlin[k] < $half
-      let wrong_decisions = wrong_decisions + 1
-    end
-  end
-  if before < -0.02
-    if qlin[k] > $half
-      let wrong_decisions = wrong_decisions + 1
-    end
-  end
   let n = n + 1
 end
 echo "lone0_samples = $&lone0_samples"
 echo "lone1_samples = $&lone1_samples"
-echo "wrong_decisions = $&wrong_decisions"
-if wrong_decisions > 0
-  echo "error: a slicer decision disagrees with the sign of its input"
-  quit 1
-end
+
+* decisions from the first edge after the calibration burst
+setplot $overload_plot
+let slicer_q = v(q) / vecmax(v(vdd))
+let slicer_from = 1u
 .endc
+.include benches/include/slicer_decisions.inc
 .end

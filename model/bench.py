@@ -139,10 +139,12 @@ TRANSIENT_IDLE = (0.5e-6, 1.0e-6)
 TRANSIENT_ON = (2.0e-6, 3.0e-6)
 
 # Stretch of a 1: a burst of carrier at each level, with time for the chain to come back between
-# them. The fit takes all three, and the 600 mV point is printed against the fitted line. The
-# bursts are 1.5 us, shorter than a bit, to save time. The run steps by truncation error with trtol=1 (28,000 points in all, against
-# 42,000 at trtol=0.3): at tt it gave the three stretches within 5 ns of trtol=0.3 in two thirds of the time.
-STRETCH_LEVELS = (150e-3, 300e-3, 600e-3)
+# them. The bursts are 1.5 us, shorter than a bit, to save time. The run steps by truncation error
+# with trtol=1 (28,000 points in all for three bursts, against 42,000 at trtol=0.3): at tt it gave
+# the stretches within 5 ns of trtol=0.3 in two thirds of the time. The stretch depends on the
+# burst's length: bursts of 1 us gave -55 ns at 100 mV at tt where 1.5 us gave 357 ns, so the
+# overload bench's whole bit at 600 mV checks the last point.
+STRETCH_LEVELS = (100e-3, 200e-3, 600e-3)
 STRETCH_START = 1.0e-6
 STRETCH_BIT = 1.5e-6
 STRETCH_GAP = 3.0e-6
@@ -407,8 +409,7 @@ def run(env, out=sys.stdout):
     # model
     loading = detector.fbnet_loading(0.5 * (point["main"][2] + point["replica"][2]), rin_units * op["r_unit_fb"])
     chain = predict.Chain(n, temp_c, loading * threshold, abs(gain), budget.sigma, noise_sigma, loading)
-    stretch, stretch_misfit = predict.fit_stretch([chain.step(level) for level in STRETCH_LEVELS], measured_stretches,
-                                                  chain.threshold)
+    stretch = predict.stretch_points([chain.step(level) for level in STRETCH_LEVELS], measured_stretches, chain.threshold)
     chain = dataclasses.replace(chain, stretch=stretch)
     model_step = gain * chain.step(60e-3)
     step_error = 100.0 * abs(model_step - transistor_step) / abs(transistor_step)
@@ -465,13 +466,13 @@ def run(env, out=sys.stdout):
     figures.line("p_false_idle", predict.false_wake_idle(chain), "model: a frame window with no carrier read as 0xB4")
     figures.line("wake_level_3sigma_mv", 1e3 * predict.wake_level(chain),
                  "model: carrier that wakes a chain 3 offset sigmas off with at most 0.1% of frames missed")
-    for level, measured in zip(STRETCH_LEVELS, measured_stretches):
-        figures.line(f"stretch_{round(level * 1e3)}mv_ns", 1e9 * measured,
+    for level, step, measured in zip(STRETCH_LEVELS, stretch.steps, stretch.stretches):
+        tag = f"{round(level * 1e3)}mv"
+        figures.line(f"stretch_{tag}_ns", 1e9 * measured,
                      "chain transient: how much longer a 1 of this level lasts at the slicer input than on air")
-    figures.line("stretch_base_ns", 1e9 * stretch.base, "model: stretch of a 1 at the threshold, fitted")
-    figures.line("stretch_ns_per_mv", 1e6 * stretch.per_volt, "model: stretch per mV of detector step above the threshold, fitted")
-    figures.line("stretch_fit_misfit_ns", 1e9 * stretch_misfit, "model: worst misfit of the stretch line over its three levels")
-    figures.line("stretch_600mv_model_ns", 1e9 * chain.stretch_of(0.6), "model: stretch of a 1 at 600 mV, from the fitted line")
+        figures.line(f"stretch_step_{tag}_mv", 1e3 * step, "model: detector step of that level, where the stretch is taken")
+    figures.line("stretch_600mv_model_ns", 1e9 * chain.stretch_of(0.6),
+                 "model: stretch of a 1 at 600 mV, against the overload bench's stretch_ns")
     figures.line("range_level_mv", 1e3 * predict.range_level(chain),
                  "model: largest carrier after which a lone 0 reads five samples at every phase (1000 when beyond 1 V)")
     for level in (0.1, 0.2, 0.4, 0.6):

@@ -20,13 +20,17 @@ class PredictionError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Stretch:
-    """How much longer a 1 lasts at the slicer input than on air: base + per_volt * (step - threshold).
-    The second term is the time the chain takes to bring a large detector step back to the threshold."""
-    base: float
-    per_volt: float
+    """How much longer a 1 lasts at the slicer input than on air, against the detector step. It is
+    measured at a few steps and taken as linear between them, from zero at the threshold, and held
+    beyond the largest. It need not grow with the step, because the fall sink and the limiter act
+    only on large steps."""
+    steps: tuple = ()
+    stretches: tuple = ()
 
     def of(self, step, threshold):
-        return self.base + self.per_volt * max(step - threshold, 0.0)
+        if not self.steps:
+            return 0.0
+        return float(np.interp(step, (threshold, *self.steps), (0.0, *self.stretches)))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -40,7 +44,7 @@ class Chain:
     offset_sigma: float
     noise_sigma: float
     loading: float = 1.0
-    stretch: Stretch = Stretch(0.0, 0.0)
+    stretch: Stretch = Stretch()
 
     def step(self, amplitude):
         return self.loading * float(detector.conversion_step(amplitude, self.n, self.temp_c))
@@ -96,18 +100,14 @@ def _averaged(function, chain):
     return float(np.trapezoid(function(offsets) * weights, offsets))
 
 
-def fit_stretch(steps, stretches, threshold):
-    """Stretch parameters from measured stretches at detector STEPS, by least squares, and the worst misfit."""
+def stretch_points(steps, stretches, threshold):
+    """The stretch measured at detector STEPS, which must rise and lie above the threshold."""
     steps, stretches = np.asarray(steps, dtype=float), np.asarray(stretches, dtype=float)
-    if steps.size < 2 or steps.shape != stretches.shape or not np.all(np.isfinite(stretches)):
-        raise PredictionError("the stretch fit needs two or more steps, each with its stretch")
-    excess = np.maximum(steps - threshold, 0.0)
-    if np.ptp(excess) <= 0:
-        raise PredictionError("the stretch fit needs steps of different size above the threshold")
-    per_volt, base = np.polyfit(excess, stretches, 1)
-    fitted = Stretch(float(base), float(per_volt))
-    misfit = max(abs(fitted.of(step, threshold) - measured) for step, measured in zip(steps, stretches))
-    return fitted, misfit
+    if steps.size < 1 or steps.shape != stretches.shape or not np.all(np.isfinite(stretches)):
+        raise PredictionError("the stretch needs one or more steps, each with its stretch")
+    if steps[0] <= threshold or np.any(np.diff(steps) <= 0):
+        raise PredictionError(f"stretch steps {steps} must rise from above the threshold {threshold:.4g}")
+    return Stretch(tuple(float(step) for step in steps), tuple(float(value) for value in stretches))
 
 
 def stretch_error(stretch, period=SAMPLE_PERIOD):
@@ -208,13 +208,16 @@ def stretched_address(frame_address):
 
 
 def range_level(chain, top=1.0, period=SAMPLE_PERIOD):
-    """Largest carrier after which a lone 0 still reads five of its eight samples at every phase, that is
-    a stretch of at most 3 periods. TOP if even that carrier stays within it."""
+    """Smallest carrier after which a lone 0 no longer reads five of its eight samples at every phase,
+    that is a stretch beyond 3 periods. TOP if no carrier up to it stretches that far. The stretch need
+    not grow with the level, so the first crossing is bracketed on a grid before it is refined."""
     def excess(amplitude):
         return chain.stretch_of(amplitude) - 3 * period
 
-    if excess(top) <= 0:
+    levels = np.geomspace(1e-3, top, 400)
+    over = [index for index, level in enumerate(levels) if excess(level) > 0]
+    if not over:
         return top
-    if excess(1e-3) > 0:
+    if over[0] == 0:
         raise PredictionError("even 1 mV stretches a 1 past three samples")
-    return brentq(excess, 1e-3, top, xtol=1e-6)
+    return brentq(excess, levels[over[0] - 1], levels[over[0]], xtol=1e-6)

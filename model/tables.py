@@ -11,14 +11,19 @@ import numpy as np
 from . import offset, predict, spice_io
 
 CHAIN_FIGURES = ("temperature_c", "detector_n", "threshold_mv", "closed_loop_gain", "offset_sigma_mv", "noise_uv",
-                 "detector_loading", "stretch_base_ns", "stretch_ns_per_mv")
+                 "detector_loading")
+STRETCH_TAGS = ("100mv", "200mv", "600mv")
 MISS_LEVELS_MV = np.concatenate((np.arange(30.0, 100.0, 2.5), np.arange(100.0, 600.01, 25.0)))
 RANGE_LEVELS_MV = (60, 100, 150, 200, 300, 400, 600)
 
 
 def chain_from(text):
     values = spice_io.printed_values(text, CHAIN_FIGURES)
-    stretch = predict.Stretch(values["stretch_base_ns"] * 1e-9, values["stretch_ns_per_mv"] * 1e-6)
+    names = [f"stretch_step_{tag}_mv" for tag in STRETCH_TAGS] + [f"stretch_{tag}_ns" for tag in STRETCH_TAGS]
+    points = spice_io.printed_values(text, names)
+    stretch = predict.stretch_points([points[f"stretch_step_{tag}_mv"] * 1e-3 for tag in STRETCH_TAGS],
+                                     [points[f"stretch_{tag}_ns"] * 1e-9 for tag in STRETCH_TAGS],
+                                     values["threshold_mv"] * 1e-3)
     return predict.Chain(values["detector_n"], values["temperature_c"], values["threshold_mv"] * 1e-3,
                          values["closed_loop_gain"], values["offset_sigma_mv"] * 1e-3, values["noise_uv"] * 1e-6,
                          values["detector_loading"], stretch)

@@ -58,7 +58,7 @@ def test_stretches_of_known_bursts(tmp_path):
 
 
 def test_stretch_past_the_gap_fails(tmp_path):
-    write_real_raw(tmp_path / "stretch.raw", "Transient Analysis", bursts(0.3e-6, (0.2e-6, 4.5e-6, 0.2e-6)))
+    write_real_raw(tmp_path / "stretch.raw", "Transient Analysis", bursts(0.3e-6, (0.2e-6, 3.5e-6, 0.2e-6)))
     with pytest.raises(bench.measure.MeasureError):
         bench.stretches(tmp_path / "stretch.raw")
 

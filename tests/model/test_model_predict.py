@@ -6,6 +6,11 @@ from scipy.stats import norm
 from model import detector, predict
 
 
+def flat(stretch):
+    """A stretch that is the same at every step above the threshold."""
+    return predict.Stretch((7.0e-3, 10.0), (stretch, stretch))
+
+
 def chain(**changes):
     values = dict(n=2.0, temp_c=27.0, threshold=6.9e-3, closed_loop_gain=29.8, offset_sigma=0.95e-3, noise_sigma=0.09e-3)
     values.update(changes)
@@ -83,21 +88,21 @@ def test_wake_level_of_a_chain_with_no_threshold_fails():
         predict.wake_level(chain(threshold=-5e-3))
 
 
-def test_stretch_fit_of_known_line():
-    steps = [0.1, 0.2, 0.4]
-    stretches = [50e-9 + 1.5e-6 * (step - 6.9e-3) for step in steps]
-    fitted, misfit = predict.fit_stretch(steps, stretches, 6.9e-3)
-    assert fitted.base == pytest.approx(50e-9, rel=1e-6)
-    assert fitted.per_volt == pytest.approx(1.5e-6, rel=1e-6)
-    assert misfit < 1e-12
-    assert fitted.of(0.3, 6.9e-3) == pytest.approx(50e-9 + 1.5e-6 * 0.2931, rel=1e-6)
-    assert fitted.of(1e-3, 6.9e-3) == pytest.approx(50e-9)
+def test_stretch_between_measured_steps():
+    stretch = predict.stretch_points([0.05, 0.2, 0.4], [400e-9, 150e-9, 100e-9], 0.01)
+    assert stretch.of(0.05, 0.01) == pytest.approx(400e-9)
+    assert stretch.of(0.03, 0.01) == pytest.approx(200e-9)
+    assert stretch.of(0.3, 0.01) == pytest.approx(125e-9)
+    assert stretch.of(0.9, 0.01) == pytest.approx(100e-9)
+    assert stretch.of(0.005, 0.01) == 0.0
+    assert predict.Stretch().of(0.3, 0.01) == 0.0
 
 
-@pytest.mark.parametrize("steps, stretches", [([0.1], [1e-7]), ([0.1, 0.2], [1e-7, float("nan")]), ([1e-3, 2e-3], [1e-7, 2e-7])])
-def test_stretch_fit_needs_two_steps_above_threshold(steps, stretches):
+@pytest.mark.parametrize("steps, stretches", [([], []), ([0.1, 0.2], [1e-7, float("nan")]), ([0.2, 0.1], [1e-7, 2e-7]),
+                                              ([5e-3, 0.1], [1e-7, 2e-7]), ([0.1], [1e-7, 2e-7])])
+def test_stretch_needs_rising_steps_above_threshold(steps, stretches):
     with pytest.raises(predict.PredictionError):
-        predict.fit_stretch(steps, stretches, 6.9e-3)
+        predict.stretch_points(steps, stretches, 6.9e-3)
 
 
 def test_stretch_error_over_the_phase():
@@ -110,9 +115,9 @@ def test_stretch_error_over_the_phase():
 
 
 def test_stretch_misses_the_frame_once():
-    long = chain(stretch=predict.Stretch(1.125e-6, 0.0))
+    long = chain(stretch=flat(1.125e-6))
     assert predict.miss_given_offset(long, 60e-3, 0.0) == pytest.approx(0.5, abs=1e-6)
-    assert predict.miss_probability(chain(stretch=predict.Stretch(2e-6, 0.0)), 60e-3) == pytest.approx(1.0)
+    assert predict.miss_probability(chain(stretch=flat(2e-6)), 60e-3) == pytest.approx(1.0)
 
 
 def test_stretched_reading_of_the_twin_frames():
@@ -125,18 +130,19 @@ def test_stretched_reading_of_the_twin_frames():
 
 def test_false_wake_of_a_stretched_twin():
     assert predict.false_wake_stretched(chain(), 0.4, 0x88) == 0.0
-    assert predict.false_wake_stretched(chain(stretch=predict.Stretch(2.0e-6, 0.0)), 0.4, 0x88) == 1.0
-    assert predict.false_wake_stretched(chain(stretch=predict.Stretch(1.1e-6, 0.0)), 0.4, 0x88) == pytest.approx(0.4)
-    assert predict.false_wake_stretched(chain(stretch=predict.Stretch(3.0e-6, 0.0)), 0.4, 0x88) == 0.0
+    assert predict.false_wake_stretched(chain(stretch=flat(2.0e-6)), 0.4, 0x88) == 1.0
+    assert predict.false_wake_stretched(chain(stretch=flat(1.1e-6)), 0.4, 0x88) == pytest.approx(0.4)
+    assert predict.false_wake_stretched(chain(stretch=flat(3.0e-6)), 0.4, 0x88) == 0.0
 
 
 def test_range_level_where_the_stretch_reaches_three_samples():
-    model = chain(stretch=predict.Stretch(0.0, 2e-6))
+    model = chain(stretch=predict.Stretch((0.1069, 0.5069), (0.0, 1.5e-6)))
     level = predict.range_level(model)
-    assert model.step(level) - 6.9e-3 == pytest.approx(0.375, rel=1e-4)
+    assert model.step(level) == pytest.approx(0.1069 + 0.2, rel=1e-4)
     assert predict.range_level(chain()) == 1.0
-    with pytest.raises(predict.PredictionError):
-        predict.range_level(chain(stretch=predict.Stretch(1e-6, 0.0)))
+    hump = chain(stretch=predict.Stretch((0.1069, 0.3069, 0.5069), (1.0e-6, 0.2e-6, 1.5e-6)))
+    assert hump.step(predict.range_level(hump)) < 0.1069
+    assert hump.stretch_of(predict.range_level(hump)) == pytest.approx(0.75e-6, rel=1e-4)
 
 
 def test_loading_scales_the_step():

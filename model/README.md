@@ -11,7 +11,7 @@ The bench writes four ngspice decks into its run folder, each with one thread.
 | detector.sp | det_pair biased by the reference, carrier on the gate at 40, 50, 60, 80 and 300 mV in turn | the steps for the fit, the replica threshold, the fall of `det` after a strong carrier |
 | small_signal.sp | det_pair, fbnet, OTA, slicer (clock held low) and reference, L-match without a carrier | the operating point of every device in the budget, the closed-loop response, `.noise` |
 | transient.sp | the same chain with its clock running, 60 mV from 1 us | the slicer-input step that the model is held to |
-| stretch.sp | the same chain, bursts of 1.5 us at 150, 300 and 600 mV with 3 us between them | how much longer each burst lasts at the slicer input than on air |
+| stretch.sp | the same chain, bursts of 1.5 us at 100, 200 and 600 mV with 3 us between them | how much longer each burst lasts at the slicer input than on air |
 
 The carrier rides on `vgate` through 10 ohm, so the gate sees the nominal level, and the time step is held to 0.1 ns. The `.noise` run asks for the sparse solver, because KLU breaks `.noise`, and the bench fails if fbnet's poly resistors do not appear among the noise sources.
 
@@ -59,11 +59,9 @@ The output noise density of `.noise` is integrated from 1 kHz to 100 MHz, where 
 
 Each slicer sample of a bit is wrong with probability Q(distance / noise), where the distance from the threshold is moved by the chip's offset x. A bit is the majority of samples 3 to 5, so it is wrong when two or three are. A frame is the start bit, 0xB4 and the stop bit. A missed wake-up is any bit wrong, a false wake-up on idle is every 1 of the frame read from silence, and on the neighbour 0xB5 it is its last address bit misread with the rest right. Each is averaged over x drawn from the offset distribution. The samples are taken as independent and settled, so the figures are estimates too. The 3-sigma wake level is the carrier at which a chain whose offset sits 3 sigmas against the carrier misses at most 0.1% of its frames.
 
-A strong carrier stretches every 1: `det` takes time to fall back from a large step, and the amplifier takes time to leave its rails. The stretch s is the time a burst stays above the threshold at the slicer input after it ends, less the chain's delay when it starts. We fit it as a line in the detector step above the threshold,
+A strong carrier stretches every 1: `det` takes time to fall back from a large step, and the amplifier takes time to leave its rails. The stretch s is the time a burst stays above the threshold at the slicer input after it ends, less the chain's delay when it starts. stretch.sp measures it at 100, 200 and 600 mV, and the model takes it as linear in the detector step between those points, from zero at the threshold, and holds it beyond 600 mV. It need not grow with the level, because the fall sink and the limiter act only on large steps, so no single line fits it. The bench prints its stretch at 600 mV, which the overload bench's `stretch_ns` (a whole bit at 600 mV) checks.
 
-    s(A) = s0 + k (step(A) - threshold)
-
-to the three bursts of stretch.sp, and print the worst misfit and the line's value at 600 mV beside the transient's. The slicer's phase against the frame is uniform over a clock period T, and it is the same for every bit, so a stretch misreads the frame once, not bit by bit. A 0 after a 1 is voted wrong once its samples 3 and 4 still read 1, which happens with probability clip((s - 4T) / T, 0, 1), and a shortened lone 1 likewise once s < -3T. This term joins the miss probability. The same phase event makes a frame whose stretched reading is the node's address wake it (frame 0x88 for node 0xCC). The upper end of the input range is the carrier whose stretch reaches 3T, where a lone 0 still reads five samples at every phase.
+The slicer's phase against the frame is uniform over a clock period T, and it is the same for every bit, so a stretch misreads the frame once, not bit by bit. A 0 after a 1 is voted wrong once its samples 3 and 4 still read 1, which happens with probability clip((s - 4T) / T, 0, 1), and a shortened lone 1 likewise once s < -3T. This term joins the miss probability. The same phase event makes a frame whose stretched reading is the node's address wake it (frame 0x88 for node 0xCC). The upper end of the input range is the first carrier whose stretch passes 3T, where a lone 0 no longer reads five samples at every phase.
 
 ## Results
 
