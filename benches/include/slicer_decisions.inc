@@ -20,6 +20,12 @@ vslicer_steps1 slicer_steps1 0 pulse(0 1 0.25n 0.5n 0.5n 0.5n 250n)
 vslicer_steps2 slicer_steps2 0 pulse(0 1 2.25n 0.5n 0.5n 0.5n 250n)
 vslicer_steps3 slicer_steps3 0 pulse(0 1 4.25n 0.5n 0.5n 0.5n 250n)
 
+* The same from 125.25 ns to 128.75 ns, after the falling edge. There the latch
+* resets and the NOR latch behind it must hold q. At ff_hot a step of 0.6 ns
+* across this edge flipped q with 200 mV at the slicer's input.
+vslicer_steps4 slicer_steps4 0 pulse(0 1 125.25n 0.5n 0.5n 0.5n 250n)
+vslicer_steps5 slicer_steps5 0 pulse(0 1 127.25n 0.5n 0.5n 0.5n 250n)
+
 .control
 let slicer_clock = @vclk[pulse]
 if (length(slicer_clock) < 7)
