@@ -881,6 +881,8 @@ The nominal run gives the systematic part: 0.16, -0.08 and 0.31 mV at -40, 27 an
 
 The bench lets the simulator choose its step up to 50 ns, and the slicer decides at the clock edges. With the largest step held to 1 ns and to 0.1 ns in scratch copies, three seeded runs at 27 C gave the same figure within 0.1 uV (``signoff sim signoff/coewake.toml offset --corner tt --samples 3``, extracted).
 
+``make offset-seeds`` runs the bench on samples that CI's 30 do not include (``doc/sweeps/offset-seeds.txt``, samples 10001 and up, drawn core extracted): 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C. The sigma was 0.832 mV at tt, 0.837, 0.835 and 0.801 mV at ss_cold and 0.848, 0.843 and 0.801 mV at ff_hot, with no sample more than 3.1 sigma from its mean. One sample, 10012, gave no offset at any corner: its amplifier's output common mode sits 66 to 68 mV below ``vcm`` from the operating point to the end of the run, beyond the bench's 50 mV, and the bench stops. The record was run before the falling clock edge had its breakpoints, and it keeps the eight runs at ff_hot that the slicer check voided then (Operating point and slicer decisions).
+
 The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
 
 fbnet current
@@ -979,6 +981,17 @@ Carrier time steps
 ------------------
 
 The time step is set by the truncation-error tolerance. With ``.option trtol=0.3`` the whole-channel benches take about 27 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``. With the drawn core extracted it gave 27.5 points a cycle and a slicer-input step of 452.95 mV, against 39.7 points a cycle and 452.89 mV, an error of +0.014%, within the 1% allowed, and a flag delay of 0.663 us in both runs. The finer run took 557 CPU s against 385. On the schematic netlists the same check had given 27.4 and 39.9 points a cycle and an error of +0.23%.
+
+Operating point and slicer decisions
+------------------------------------
+
+Every bench that starts at an operating point includes ``benches/include/op_check.inc`` and fails when a node lies more than 0.1 V below ``vss`` or above ``vdd``. The kit's res_xhigh_po model can settle at a false operating point of hundreds of volts inside its subcircuit, and ngspice then runs on from it without an error. One such sample of the offset bench held ``vgate`` at 0 V for the whole run. After a transient the check reads the node table that ngspice prints in batch mode before its first step. The table holds the inner nodes of our subcircuits and of the kit's resistor models, so nothing has to be saved, and it is the transient's own first point. The whole-channel benches need this, since an op before their transient stops the correlator's co-simulation. After an op, the deck prints every node to ``op_check.txt`` and the check reads that file, which also holds the MOSFET models' internal body nodes. A tenth of a volt is far above the solver's tolerances and well short of a junction's forward drop, so a node that far out is never a state of the circuit. The model's three decks run the same check.
+
+Every bench that reads ``q`` with the channel's clock (``offset``, ``wake``, ``wake50``, ``near``, ``idle`` and ``back_to_back``) includes ``benches/include/slicer_decisions.inc`` after its own ``.control``. Its first lines say what it needs. It places breakpoints every 0.5 ns from 0.25 to 5.75 ns after each rising clock edge, and from 125.25 to 128.75 ns, after the falling edge, where the latch resets and the NOR latch behind it must hold ``q``. They come from five pulse sources. ngspice lands on each one and takes a tenth of the gap as its next step, so the latch regenerates in steps of 0.3 ns or less. A first version took the corners from one repeated PWL source, which lost them in some periods: at ss_cold and -40 C one sample took a first step of 1.57 ns across the edge at 2 us and decided wrongly with 160 mV at its input. With the rising edges alone, eight of the 300 offset runs at ff_hot in ``make offset-seeds`` lost ``q`` at a falling edge, with up to 215 mV at the slicer's input, after a step of 0.6 ns across it. All eight decided right once the falling edge had its breakpoints too. Left to the truncation-error control, the step grew to 1.56 ns during regeneration, and a StrongARM took the wrong side with 191 mV at its input (Design failures, Slicer decision flipped by long time steps). The include then checks every decision from the first edge after ``en`` rises: where the slicer input is more than 20 mV from zero at the edge, ``q`` must be on its side 150 ns later. The bench prints ``decisions_checked`` and ``decisions_wrong`` and fails on a wrong one. ``slicer_check`` keeps its own step of 0.1 ns and fails when one of its 36 decisions at 1 mV is wrong.
+
+The bounded steps add time points only near the clock edges, and most of all where the bench is otherwise quiet. ``wake`` at tt took 186,510 points and 475 CPU s against 166,701 and 422 s before, and its figures moved by less than the carrier-step check's 1%: a slicer-input step of 451.09 against 451.03 mV, a chain delay of 294.95 against 295.28 ns and the same flag delay of 0.656 us (``signoff sim``, drawn core extracted). The offset bench's quiet ramp otherwise takes few points, so a run now takes 10.8 CPU s against 5.0 s, and CI's 90 runs at tt about 970 s against 465 s, with the same sigma of 0.885 mV at 27 C. Together with ``wake50``, ``near`` and ``idle`` at three corners, this adds roughly 19 CPU minutes to CI's run.
+
+A scratch copy with the former RG (res_xhigh_po, W 0.35, L 55) and an ``.ic`` of -0.5 V on its far inner node failed ``offset`` and ``wake`` at ff_hot with the check's error, which named ``xref.xrg.t2`` and ``xref.net7``, and a node held at -0.3 V in a scratch ``ota_ol`` failed its op. The real circuits passed at tt, ss_cold and ff_hot with every node between 0 V and the supply.
 
 Simulation time
 ---------------
