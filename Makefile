@@ -108,10 +108,11 @@ ppc-check: all
 # sweeps that close the corners, outside CI; each records its figures in doc/sweeps/
 SWEEP_JOBS ?= 2
 SWEEP_NETLIST ?= extracted
+PHASE_LEVELS ?= 60,50
 # (offset-seeds: the offset bench on 800 mismatch runs outside CI's draw, SWEEP_JOBS cores for each set)
 .PHONY: input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep
 input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep: all
-	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST)
+	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST) $(if $(filter phases,$@),--phase-levels $(PHASE_LEVELS))
 
 # datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in
 # build/signoff (make datasheet-table RUN="what made it")

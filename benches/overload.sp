@@ -35,10 +35,9 @@ xslicer vdd 0 clk en outn outp q slicer
 xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
 
-* The maximum step of 0.5 ns keeps the solver's first step after a clock edge
-* inside the 2 ns edge. trtol=0.5 gives the carrier 25.6 to 26.8 points a cycle;
-* at 0.3 (31 to 32 points) every figure agreed within 1 mV and 2 ns, and the run
-* took a fifth longer.
+* trtol=0.5 gives the carrier 25.6 to 26.8 points a cycle; at 0.3 (31 to 32
+* points) every figure agreed within 1 mV and 2 ns, and the run took a fifth
+* longer. The step at each clock edge is bounded by the slicer-decision include.
 .option trtol=0.5
 
 .include benches/include/op_check.inc
@@ -46,7 +45,7 @@ xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .control
 set num_threads=1
 save det ref inp inn outp outn q vdd rf vgate vcm
-tran 50n 12u 0 0.5n
+tran 50n 12u 0 50n
 op_check_tran
 set overload_plot = "$curplot"
 let half = 0.5 * vecmax(v(vdd))

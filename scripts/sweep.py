@@ -343,10 +343,15 @@ def input_range(jobs):
         table(["mV", "corner", "frame"] + names + ["verdict"], rows)
 
 
-def phases(jobs):
+PHASE_SETS = (("benches/wake.sp", 60, "ss_cold"), ("benches/wake.sp", 60, "ff_hot"),
+              ("benches/wake50.sp", 50, "ss_hot_low"))
+
+
+def phases(jobs, levels=(60, 50)):
     cases = []
-    for deck, level, corner in (("benches/wake.sp", 60, "ss_cold"), ("benches/wake.sp", 60, "ff_hot"),
-                                ("benches/wake50.sp", 50, "ss_hot_low")):
+    for deck, level, corner in PHASE_SETS:
+        if level not in levels:
+            continue
         for step in range(8):
             start = f"{FRAME_START_US + step * SLICER_PERIOD_US / 8:.5f}u"
             cases.append(Case(f"phase{step}_{level}mv", deck, corner,
@@ -354,8 +359,11 @@ def phases(jobs):
     corners = {"ss_hot_low": CROSSINGS["ss_hot_low"]}
     results, config = run_cases("phases", cases, corners, jobs)
     names = ["chain_delay_ns", "flag_delay_us", "lone0_bit2", "lone0_bit5", "lone1_bit6"]
+    sets = {60: "60 mV at ss_cold and ff_hot", 50: "50 mV at ss, 85 C, 1.62 V"}
+    skipped = [sets[level] for level in sets if level not in levels]
     return config, (f"Frame start stepped over one slicer period in eighths (31.25 ns) from {FRAME_START_US} us, "
-                    "60 mV at ss_cold and ff_hot, 50 mV at ss, 85 C, 1.62 V. "
+                    + " and ".join(sets[level] for level in sets if level in levels) + ". "
+                    + (f"Not run this time: {' and '.join(skipped)}. " if skipped else "")
                     + NO_VALUE), \
         table(["case", "corner"] + names, figure_rows(cases, results, names))
 
@@ -580,6 +588,8 @@ def main(argv=None):
                         help="offset sigma that the margins are counted in, by default the largest of the "
                              "offset row's three at tt in CI's run on 3934cfa (0.89 mV at 27 C, drawn core "
                              "extracted)")
+    parser.add_argument("--phase-levels", default="60,50",
+                        help="the carrier levels (mV) whose phase sets make phases runs: 60 (ss_cold and ff_hot), 50")
     parser.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted",
                         help="simulate the drawn cells extracted, or every cell from its schematic")
     args = parser.parse_args(argv)
@@ -590,6 +600,8 @@ def main(argv=None):
                "limiter-sweep": limiter_sweep}
     if args.sweep == "margins":
         config, title, body = margins(args.jobs, args.sigma_mv)
+    elif args.sweep == "phases":
+        config, title, body = phases(args.jobs, tuple(int(level) for level in args.phase_levels.split(",")))
     else:
         config, title, body = runners[args.sweep](args.jobs)
     os.makedirs(os.path.join(ROOT, "doc", "sweeps"), exist_ok=True)
