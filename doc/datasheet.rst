@@ -6,9 +6,9 @@ coewake is an always-on OOK wake-up receiver channel for a sub-GHz radio SoC on 
 .. code-block:: text
 
                     off-core L-match                        core (drawn)
-    50 ohm --Cs--+--------------- rf ------> det_pair: main det  --det--> fbnet (Rin, Rf||Cf) --> ota (folded cascode,
-    source       |                                     replica   --ref-->                          PMOS input, CMFB)
-                 Lp (Q 20)                                ^ vgate                                      | outp/outn
+    50 ohm --Cs--+--------------- rf ------> det_pair: main det  --det--> fbnet (Rin, Rf||Cf, --> ota (folded cascode,
+    source       |                                     replica   --ref-->        limiter,          PMOS input, CMFB)
+                 Lp (Q 20)                                ^ vgate                fall sink)            | outp/outn
                  |                                        |                                            v
                vgate pin --Cdec-- vss              reference: beta multiplier,          slicer: StrongARM + SR latch --q-->
                                                    start-up, enable, ready              correlator (RTL) --> flag

@@ -4,6 +4,7 @@
     python3 -m model.tables curves COMMAND_LOG
 
 COMMAND_LOG is the command.log that signoff keeps for the model bench at that corner."""
+import dataclasses
 import sys
 
 import numpy as np
@@ -17,16 +18,20 @@ MISS_LEVELS_MV = np.concatenate((np.arange(30.0, 100.0, 2.5), np.arange(100.0, 6
 RANGE_LEVELS_MV = (60, 100, 150, 200, 300, 400, 600)
 
 
-def chain_from(text):
+def chain_from(text, stretch=True):
+    """The chain that a model run printed. Without STRETCH the chain has none, for a use below the
+    levels where a 1 is stretched."""
     values = spice_io.printed_values(text, CHAIN_FIGURES)
+    chain = predict.Chain(values["detector_n"], values["temperature_c"], values["threshold_mv"] * 1e-3,
+                          values["closed_loop_gain"], values["offset_sigma_mv"] * 1e-3, values["noise_uv"] * 1e-6,
+                          values["detector_loading"])
+    if not stretch:
+        return chain
     names = [f"stretch_step_{tag}_mv" for tag in STRETCH_TAGS] + [f"stretch_{tag}_ns" for tag in STRETCH_TAGS]
     points = spice_io.printed_values(text, names)
-    stretch = predict.stretch_points([points[f"stretch_step_{tag}_mv"] * 1e-3 for tag in STRETCH_TAGS],
-                                     [points[f"stretch_{tag}_ns"] * 1e-9 for tag in STRETCH_TAGS],
-                                     values["threshold_mv"] * 1e-3)
-    return predict.Chain(values["detector_n"], values["temperature_c"], values["threshold_mv"] * 1e-3,
-                         values["closed_loop_gain"], values["offset_sigma_mv"] * 1e-3, values["noise_uv"] * 1e-6,
-                         values["detector_loading"], stretch)
+    measured = predict.stretch_points([points[f"stretch_step_{tag}_mv"] * 1e-3 for tag in STRETCH_TAGS],
+                                      [points[f"stretch_{tag}_ns"] * 1e-9 for tag in STRETCH_TAGS], chain.threshold)
+    return dataclasses.replace(chain, stretch=measured)
 
 
 def shares(text, out):

@@ -55,3 +55,33 @@ def test_shares_table_lists_every_group():
 def test_shares_table_without_a_group_fails():
     with pytest.raises(spice_io.SpiceError):
         tables.shares(model_log(offset_slicer_mv=True), io.StringIO())
+
+
+CHAIN_LOG = """detector_n = 2.01
+temperature_c = 27
+threshold_mv = 7.73
+closed_loop_gain = 29.7
+offset_sigma_mv = 0.95
+noise_uv = 91
+detector_loading = 0.955
+"""
+STRETCH_LOG = """stretch_step_100mv_mv = 38.2
+stretch_step_200mv_mv = 113.7
+stretch_step_600mv_mv = 466.9
+stretch_100mv_ns = 356.7
+stretch_200mv_ns = 180.8
+stretch_600mv_ns = 149.7
+"""
+
+
+def test_chain_from_a_model_log_with_its_stretch():
+    chain = tables.chain_from(CHAIN_LOG + STRETCH_LOG)
+    assert chain.threshold == pytest.approx(7.73e-3)
+    assert chain.stretch.steps == pytest.approx((38.2e-3, 113.7e-3, 466.9e-3))
+    assert chain.stretch.of(0.1137, chain.threshold) == pytest.approx(180.8e-9)
+
+
+def test_chain_without_its_stretch_only_when_asked():
+    assert tables.chain_from(CHAIN_LOG, stretch=False).stretch.steps == ()
+    with pytest.raises(spice_io.SpiceError):
+        tables.chain_from(CHAIN_LOG)

@@ -226,7 +226,7 @@ def cases():
 
     # Frames as the chain's model gives them at the carrier levels where a chain 3 sigma off
     # misreads 2, 10 and 30% of its 1 samples, against the model alone
-    chain = tables.chain_from(open(CHAIN).read())
+    chain = tables.chain_from(open(CHAIN).read(), stretch=False)
     offset = CHANNEL_OFFSET_SIGMA * chain.offset_sigma
     for share in CHANNEL_ONE_WRONG:
         amplitude = brentq(lambda level: stream.level_flips(chain, level, offset)[0] - share, 0.02, 0.1)
