@@ -404,13 +404,21 @@ def run(env, out=sys.stdout):
         title="stretch of a 1 after a strong carrier", common=common, carrier=carrier, options=".option trtol=1\n",
         stop=f"{stretch_stop:.6g}", max_step="50n", raw="stretch.raw"))
     log_texts.append(spice_io.run(deck, folder))
-    measured_stretches = stretches(os.path.join(folder, "stretch.raw"))
+    # A chain whose slicer reads 1 with no carrier, or never lets go of a burst, has no stretch to
+    # measure. The bench then says so in stretch_measured, which a row holds at 1, and still gives
+    # the small-signal figures.
+    try:
+        measured_stretches, stretch_problem = stretches(os.path.join(folder, "stretch.raw")), ""
+    except measure.MeasureError as problem:
+        measured_stretches, stretch_problem = None, str(problem)
 
     # model
     loading = detector.fbnet_loading(0.5 * (point["main"][2] + point["replica"][2]), rin_units * op["r_unit_fb"])
     chain = predict.Chain(n, temp_c, loading * threshold, abs(gain), budget.sigma, noise_sigma, loading)
-    stretch = predict.stretch_points([chain.step(level) for level in STRETCH_LEVELS], measured_stretches, chain.threshold)
-    chain = dataclasses.replace(chain, stretch=stretch)
+    if measured_stretches is not None:
+        stretch = predict.stretch_points([chain.step(level) for level in STRETCH_LEVELS], measured_stretches,
+                                         chain.threshold)
+        chain = dataclasses.replace(chain, stretch=stretch)
     model_step = gain * chain.step(60e-3)
     step_error = 100.0 * abs(model_step - transistor_step) / abs(transistor_step)
     figures = Figures(out)
@@ -466,20 +474,25 @@ def run(env, out=sys.stdout):
     figures.line("p_false_idle", predict.false_wake_idle(chain), "model: a frame window with no carrier read as 0xB4")
     figures.line("wake_level_3sigma_mv", 1e3 * predict.wake_level(chain),
                  "model: carrier that wakes a chain 3 offset sigmas off with at most 0.1% of frames missed")
-    for level, step, measured in zip(STRETCH_LEVELS, stretch.steps, stretch.stretches):
-        tag = f"{round(level * 1e3)}mv"
-        figures.line(f"stretch_{tag}_ns", 1e9 * measured,
-                     "chain transient: how much longer a 1 of this level lasts at the slicer input than on air")
-        figures.line(f"stretch_step_{tag}_mv", 1e3 * step, "model: detector step of that level, where the stretch is taken")
-    figures.line("stretch_600mv_model_ns", 1e9 * chain.stretch_of(0.6),
-                 "model: stretch of a 1 at 600 mV, against the overload bench's stretch_ns")
-    figures.line("range_level_mv", 1e3 * predict.range_level(chain),
-                 "model: largest carrier after which a lone 0 reads five samples at every phase (1000 when beyond 1 V)")
-    for level in (0.1, 0.2, 0.4, 0.6):
-        tag = f"{round(level * 1e3)}"
-        figures.line(f"p_miss_{tag}", predict.miss_probability(chain, level), f"model: missed wake-up on a matching frame at {tag} mV")
-    figures.line("p_false_stretch_400", predict.false_wake_stretched(chain, 0.4, 0x88),
-                 "model: frame 0x88 read as 0xCC at 400 mV, a 1 stretched into the next bit")
+    figures.line("stretch_measured", 0.0 if measured_stretches is None else 1.0,
+                 "chain transient: 1 when every burst's stretch was measured")
+    if measured_stretches is None:
+        print(f"note: no stretch figures, because {stretch_problem}", file=out, flush=True)
+    else:
+        for level, step, measured in zip(STRETCH_LEVELS, stretch.steps, stretch.stretches):
+            tag = f"{round(level * 1e3)}mv"
+            figures.line(f"stretch_{tag}_ns", 1e9 * measured,
+                         "chain transient: how much longer a 1 of this level lasts at the slicer input than on air")
+            figures.line(f"stretch_step_{tag}_mv", 1e3 * step, "model: detector step of that level, where the stretch is taken")
+        figures.line("stretch_600mv_model_ns", 1e9 * chain.stretch_of(0.6),
+                     "model: stretch of a 1 at 600 mV, against the overload bench's stretch_ns")
+        figures.line("range_level_mv", 1e3 * predict.range_level(chain),
+                     "model: smallest carrier after which a lone 0 no longer reads five samples at every phase (1000 when none up to 1 V)")
+        for level in (0.1, 0.2, 0.4, 0.6):
+            tag = f"{round(level * 1e3)}"
+            figures.line(f"p_miss_{tag}", predict.miss_probability(chain, level), f"model: missed wake-up on a matching frame at {tag} mV")
+        figures.line("p_false_stretch_400", predict.false_wake_stretched(chain, 0.4, 0x88),
+                     "model: frame 0x88 read as 0xCC at 400 mV, a 1 stretched into the next bit")
 
     analysis = sum(spice_io.analysis_seconds(text) for text in log_texts)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
