@@ -116,8 +116,7 @@ rusage time
 TRANSIENT_DECK = """* model: {title}, transistor transient of the chain
 {common}ven en_src 0 dc {{vdd}}
 ren en_src en 1k
-vclk clk_src 0 dc 0 pulse(0 {{vdd}} 0 2n 2n 123n 250n)
-rclk clk_src clk 1k
+{clock}rclk clk_src clk 1k
 {carrier}xdet vdd 0 rf vgate det ref ibias_det det_pair
 xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet
 xota vdd 0 inp inn outp outn vcm ibias_ota ota
@@ -141,9 +140,12 @@ TRANSIENT_ON = (2.0e-6, 3.0e-6)
 # Stretch of a 1: a burst of carrier at each level, with time for the chain to come back between
 # them. The bursts are 1.5 us, shorter than a bit, to save time. The run steps by truncation error
 # with trtol=1 (28,000 points in all for three bursts, against 42,000 at trtol=0.3): at tt it gave
-# the stretches within 5 ns of trtol=0.3 in two thirds of the time. The stretch depends on the
+# the stretches within 5 ns of trtol=0.3 in two thirds of the time. The slicer's clock is held low,
+# since its edges force short steps all through the run and the stretch is read at its input. The stretch depends on the
 # burst's length: bursts of 1 us gave -55 ns at 100 mV at tt where 1.5 us gave 357 ns, so the
 # overload bench's whole bit at 600 mV checks the last point.
+CLOCK_RUNNING = "vclk clk_src 0 dc 0 pulse(0 {vdd} 0 2n 2n 123n 250n)\n"
+CLOCK_HELD_LOW = "vclk clk_src 0 dc 0\n"
 STRETCH_LEVELS = (100e-3, 200e-3, 600e-3)
 STRETCH_START = 1.0e-6
 STRETCH_BIT = 1.5e-6
@@ -392,7 +394,8 @@ def run(env, out=sys.stdout):
     transient_stop = TRANSIENT_ON[1]
     carrier = CARRIER.format(levels=level_pwl((60e-3,), TRANSIENT_CARRIER, transient_stop - TRANSIENT_CARRIER))
     deck = write(folder, "transient.sp", TRANSIENT_DECK.format(
-        title="slicer-input step at 60 mV", common=common, carrier=carrier, options="", stop=f"{transient_stop:.6g}",
+        title="slicer-input step at 60 mV", common=common, clock=CLOCK_RUNNING, carrier=carrier, options="",
+        stop=f"{transient_stop:.6g}",
         max_step="0.1n", raw="transient.raw"))
     log_texts.append(spice_io.run(deck, folder))
     transistor_step, transistor_det_step = transient_step(os.path.join(folder, "transient.raw"))
@@ -401,7 +404,8 @@ def run(env, out=sys.stdout):
     stretch_stop = STRETCH_START + len(STRETCH_LEVELS) * (STRETCH_BIT + STRETCH_GAP)
     carrier = CARRIER.format(levels=burst_pwl(STRETCH_LEVELS, STRETCH_START, STRETCH_BIT, STRETCH_GAP))
     deck = write(folder, "stretch.sp", TRANSIENT_DECK.format(
-        title="stretch of a 1 after a strong carrier", common=common, carrier=carrier, options=".option trtol=1\n",
+        title="stretch of a 1 after a strong carrier", common=common, clock=CLOCK_HELD_LOW, carrier=carrier,
+        options=".option trtol=1\n",
         stop=f"{stretch_stop:.6g}", max_step="50n", raw="stretch.raw"))
     log_texts.append(spice_io.run(deck, folder))
     # A chain whose slicer reads 1 with no carrier, or never lets go of a burst, has no stretch to
