@@ -901,6 +901,8 @@ The carrier level is set for the gate, not the source. During the hold-off, a 1 
 
 The ``idle`` bench takes the channel's supply current from the transient with the clock running and no carrier, averaged over the last 10 us: 40.8 uA at tt, against the specification's 70 uA and the 44 uA budget, and 30.7 uA at ss_cold and 53.3 uA at ff_hot, where the beta multiplier's current has moved with temperature and the resistor corner (CI's run on a fresh clone of f91a2da). The correlator's own 4.9 uA (8.8 uW at 1.8 V from the flow) comes on top, since it runs here as a logic model.
 
+The ``false_wake`` bench guards against a strong carrier read as another node's address. The node is 0xCC and the frame 0x88 (``1 10001000 0``) at 400 mV at the gate, at ss_cold. Were each 1 read one bit long, the frame would read as ``1 11001100 0``, a complete frame for 0xCC, so the flag rises only if the chain stretches a 1 into the next bit. The bench address 0xB4 has no such twin, since its lone 1 followed by a lone 0 cannot come out of a frame whose 1s all grew by one bit. Before the limiter and the fall sink the bench raised the flag 0.41 us after the frame (run on f0b720e, core extracted), and with them it stays low. The row ``reject_false_wake`` holds it at ss_cold only, where the chain recovers slowest, because a whole frame at 400 mV costs about 8 CPU minutes. ``make input-range`` runs the same pair at every level and corner.
+
 Frame timing
 ------------
 
@@ -987,7 +989,7 @@ The bench lets the simulator choose its step up to 50 ns, and the slicer decides
 
 With the replica's body tap, the nominal figure at tt is 0.03, 0.10 and 0.02 mV at -40, 27 and 85 C (the first design's 0.15, -0.10 and 0.29 mV against its own line). The 30 samples gave sigmas of 0.94, 0.99 and 0.93 mV and means of -0.18, -0.14 and -0.08 mV, against 0.87, 0.89 and 0.83 mV before. The divider adds 91 devices ahead of the OTA in the netlist, so every later device draws another mismatch and the two sets are different samples. With the same draws for every other device, the first design (the new netlist with the replica's body on ``ref``, its divider left open and five replica sinks) gave 0.96, 0.98 and 0.93 mV, so the tap moves the sigma by -0.01, +0.02 and -0.00 mV.
 
-``make offset-seeds`` runs the bench on samples that CI's 30 do not include (``doc/sweeps/offset-seeds.txt``, samples 10001 and up, drawn core extracted): 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C. The sigma was 0.832 mV at tt, 0.837, 0.835 and 0.801 mV at ss_cold and 0.848, 0.843 and 0.801 mV at ff_hot, with no sample more than 3.1 sigma from its mean. One sample, 10012, gave no offset at any corner: its amplifier's output common mode sits 66 to 68 mV below ``vcm`` from the operating point to the end of the run, beyond the bench's 50 mV, and the bench stops. The record was run before the falling clock edge had its breakpoints, and it keeps the eight runs at ff_hot that the slicer check voided then (Operating point and slicer decisions).
+``make offset-seeds`` runs the bench on samples that CI's 30 do not include (``doc/sweeps/offset-seeds.txt``, samples 10001 and up, drawn core extracted): 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C. The sigma was 0.832 mV at tt, 0.837, 0.835 and 0.801 mV at ss_cold and 0.848, 0.843 and 0.801 mV at ff_hot, with no sample more than 3.1 sigma from its mean. One sample, 10012, gave no offset at any corner: its amplifier's output common mode sits 66 to 68 mV below ``vcm`` from the operating point to the end of the run, beyond the bench's 50 mV, and the bench stops. The record was run before the falling clock edge had its breakpoints, and it keeps the eight runs at ff_hot that the slicer check voided then (Operating point and slicer decisions). It was also run on the circuit before the replica's body tap and fbnet's limiter. A rerun on the present circuit (drawn core extracted) finished its 200 samples at tt: 197 measured, sigma 0.864 mV, mean -0.12 mV, and 0 wrong of 7335 decisions checked. The other three runs were cut off by signoff's 30-minute limit on a run while we had paused the sweep, so they say nothing of the circuit. The rerun was stopped for time before ss_cold and ff_hot and wrote no record, which the pending list keeps open.
 
 The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
 
@@ -1153,7 +1155,7 @@ The whole CI run (``.ci/run``: the build, the script and model tests, both sign-
 Model
 =====
 
-The Python model in ``model/`` carries the chain from the carrier at the gate to the slicer's decision in a few equations, and takes every parameter from block simulations at the corner (``model/README.md`` gives the equations). It is the ``model`` command bench, which runs three short decks through signoff's header and netlists (det_pair alone with the carrier at 40, 50, 60 and 80 mV, the operating point, closed-loop response and ``.noise`` of the chain, and a 60 mV transient of the chain with its clock running), fits the detector's slope factor, and compares its slicer-input step with that transient. The locked row ``model_step`` holds that error within 10%, and the project row ``model_margin`` holds the model's smaller threshold margin at 60 mV at four offset sigmas or more.
+The Python model in ``model/`` carries the chain from the carrier at the gate to the slicer's decision in a few equations, and takes every parameter from block simulations at the corner (``model/README.md`` gives the equations). It is the ``model`` command bench, which runs four short decks through signoff's header and netlists (det_pair alone with the carrier at 40, 50, 60 and 80 mV, the operating point, closed-loop response and ``.noise`` of the chain, a 60 mV transient of the chain with its clock running, and bursts at 100, 200 and 600 mV for the stretch), fits the detector's slope factor, and compares its slicer-input step with that transient. The locked row ``model_step`` holds that error within 10%, and the project row ``model_margin`` holds the model's smaller threshold margin at 60 mV at four offset sigmas or more.
 
 .. list-table:: Model at each corner (``model`` bench through ``signoff sim`` on the detector pair with the body tap, det_pair and OTA extracted, the rest schematic; model figures unless marked)
    :header-rows: 1
@@ -1218,6 +1220,8 @@ The Python model in ``model/`` carries the chain from the carrier at the gate to
 The step error is largest at ss_cold because the AC run takes the closed-loop gain at the idle point, where it is lowest, while the real step swings through balance. The model's offset sigma (0.95 mV at tt) lies within the 30-sample figures of the ``offset`` row at 27 C, 0.89 to 0.99 mV over the sets of draws run so far (Offset), each an estimate with a spread of about 13%. The body tap holds theta near 0.5 at every corner, so the 50 mV miss is now set by the hot corner and the cold one alike: 5e-3 at ff_hot and 2e-5 at ss_cold, against 0.05 and 2e-8 with the first design's 7:6 ratio. The probabilities are estimates: the noise comes from ``.noise``, the slicer's own noise is left out, and the samples are taken as independent. The floor of the miss probability at high levels is the share of chains whose offset puts the threshold below the idle level, where the 0s read as 1s.
 
 ``make offset-shares`` prints each group's share of the offset at tt from the model's budget: the detector pair and step devices 53.5% (0.695 mV, of which the body tap's ratio error is about 0.015 mV), the OTA input pair 41.4%, the folding sinks 2.0%, the slicer 1.7%, fbnet and the CMFB 0.9%, and the cascode loads 0.5% (0.950 mV in all). The OTA input pair gives 0.61 mV rather than the plan's 0.45 mV, since the kit scales the mismatch of its L = 0.5 um devices up. ``make offset-ratio-check`` runs the nominal offset bench at tt with one replica unit added (eight units on six sinks for seven) in a scratch copy of the extracted det_pair, and both runs take the ramp at 0.08 mV a slicer clock. The figure moved by 5.639 mV against the model's 5.680 mV, 0.7% off. At the bench's own 0.5 mV a clock the same pair of runs moved by 5.226 mV, 8% off, because the trip of each run lands anywhere within one ramp step. CI runs the ratio check, which fails beyond 5%, and prints the shares from the sign-off's own model run at tt.
+
+The model also carries the stretch of a 1 against the carrier level, so that its probabilities hold from 30 to 600 mV. A fourth deck of the chain, with the slicer's clock held low, sends bursts of 1.5 us at 100, 200 and 600 mV and measures how much longer each lasts at the slicer input than on air. The model takes the stretch as linear in the detector step between those points and holds it beyond 600 mV (``model/README.md``). At tt it is 352, 172 and 153 ns (``signoff sim signoff/coewake.toml model --corner tt`` on 4ac8438, det_pair and the OTA extracted). It falls with the level, because the fall sink and the limiter act only on large steps, and below 100 mV it is the amplifier's own slow return from its rails. The ``overload`` bench's own figure, a whole 2 us bit at 600 mV with the clock running, is 151 ns at tt, within 2 ns of the model's 153 ns, and 210 ns at ss_cold (``signoff sim`` runs of the overload deck on 1871f29). A lone 0 reads five samples at every phase while the stretch stays under three slicer periods (750 ns), which holds at every level up to 1 V in the model at tt, so the model's missed wake-up stays at its offset floor from 60 to 600 mV, where the model of the circuit before the cure missed every frame from 400 mV at tt. With the clock running the three stretches came out within 9 ns of these, and bursts of 1 us gave a stretch of -55 ns at 100 mV, so the burst length matters more than the clock.
 
 The planted fault ``replica_unit_dropped`` drops one replica unit from det_pair's schematic and from the layout script alike, so LVS still matches. The replica then runs 20% denser than the main detector, the threshold falls to 1.25 mV at tt, and ``model_margin`` reads 1.23 sigmas there.
 
