@@ -233,12 +233,38 @@ def run_case(config, folder, case):
                 "log": logs[0]}
 
 
+def finished_case(folder, case):
+    """A case's figures from a run that an earlier, stopped sweep finished, or that it is not run."""
+    out = os.path.join(folder, "runs", re.sub(r"[^A-Za-z0-9_]", "_", case.label) + "_" + case.corner)
+    for parent, _, files in os.walk(os.path.join(out, "spec")):
+        if "run.log" in files:
+            with open(os.path.join(parent, "run.log"), errors="replace") as source:
+                text = source.read()
+            if "Total analysis time" in text:
+                return {"figures": read_figures(text), "verdicts": [], "status": 0}
+    return {"figures": {}, "verdicts": [], "status": None, "not_run": True}
+
+
+COLLECT = False
+RESUME = False
+
+
 def run_cases(name, cases, corners, jobs):
+    """Every case's result. With COLLECT nothing runs, and with RESUME only the cases that an earlier,
+    stopped sweep did not finish."""
     folder = os.path.join(ROOT, "build", "sweeps", name)
+    if COLLECT:
+        return {case.label + "@" + case.corner: finished_case(folder, case) for case in cases}, \
+            os.path.join(folder, "sweep.toml")
+    done = {}
+    if RESUME:
+        done = {case.label + "@" + case.corner: finished_case(folder, case) for case in cases}
+        done = {key: result for key, result in done.items() if not result.get("not_run")}
+        cases = [case for case in cases if case.label + "@" + case.corner not in done]
     config = write_config(folder, cases, corners)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case.label + "@" + case.corner: pool.submit(run_case, config, folder, case) for case in cases}
-        return {key: future.result() for key, future in futures.items()}, config
+        return {**done, **{key: future.result() for key, future in futures.items()}}, config
 
 
 def source_of(config):
@@ -326,12 +352,14 @@ def input_range(jobs):
     for case in cases:
         result = results[case.label + "@" + case.corner]
         figures = result["figures"]
-        level = case.label.split("_")[1]
+        level = case.label.split("_")[1].removesuffix("mv")
         frame = "0xB4" if case.label.startswith("wake") else \
             ("0x88 for 0xCC" if case.label.startswith("twin_") else "0x94 for 0xDE")
         row = [level, case.corner, frame] + [number(figures.get(name)) for name in names]
         verdict = range_verdict(frame.split()[0], figures)
-        if "error" in result:
+        if result.get("not_run"):
+            verdict = "not run"
+        elif "error" in result:
             verdict = "run failed: " + " ".join(result["error"])
         rows.append(row + [verdict])
     return config, ("Matching frame (0xB4, wake deck) and a frame for another node whose 1s, each read one "
@@ -588,13 +616,18 @@ def main(argv=None):
                         help="offset sigma that the margins are counted in, by default the largest of the "
                              "offset row's three at tt in CI's run on 3934cfa (0.89 mV at 27 C, drawn core "
                              "extracted)")
+    parser.add_argument("--collect", action="store_true",
+                        help="run nothing, and write the record from the runs that a stopped sweep finished")
+    parser.add_argument("--resume", action="store_true",
+                        help="run only the cases that a stopped sweep did not finish, and keep the others' runs")
     parser.add_argument("--phase-levels", default="60,50",
                         help="the carrier levels (mV) whose phase sets make phases runs: 60 (ss_cold and ff_hot), 50")
     parser.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted",
                         help="simulate the drawn cells extracted, or every cell from its schematic")
     args = parser.parse_args(argv)
-    global SCHEMATIC
+    global SCHEMATIC, COLLECT, RESUME
     SCHEMATIC = args.netlist == "schematic"
+    COLLECT, RESUME = args.collect, args.resume
     runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
                "crossings": crossings, "fbnet-current": fbnet_current, "offset-seeds": offset_seeds,
                "limiter-sweep": limiter_sweep}
@@ -607,7 +640,10 @@ def main(argv=None):
     os.makedirs(os.path.join(ROOT, "doc", "sweeps"), exist_ok=True)
     path = os.path.join(ROOT, "doc", "sweeps", args.sweep + ".txt")
     with open(path, "w") as out:
-        out.write(f"Written by scripts/sweep.py {args.sweep} (make {args.sweep}) from "
+        how = (" --collect, from the runs that a stopped sweep had finished, so 'not run' marks a case it "
+               "never reached" if COLLECT else " --resume, which kept the runs that a stopped sweep had finished"
+               if RESUME else f" (make {args.sweep})")
+        out.write(f"Written by scripts/sweep.py {args.sweep}{how}, from "
                   f"signoff sim runs on the {source_of(config)}.\n{title}\n\n{body}\n")
     print(open(path).read())
     return 0

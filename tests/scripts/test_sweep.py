@@ -185,3 +185,14 @@ def test_show_tables_fail_on_missing_or_garbled_tables():
     high = sweep.show_tables(SHOW_LOG, "devices at 550 mV", "end of devices")
     with pytest.raises(sweep.SweepError):
         sweep.current_of(high, "m.xfb.xmzz")
+
+
+def test_collected_case_needs_a_finished_run(tmp_path):
+    case = sweep.Case("twin_400mv", "benches/false_wake.sp", "ss_cold")
+    assert sweep.finished_case(str(tmp_path), case)["not_run"]
+    log = tmp_path / "runs" / "twin_400mv_ss_cold" / "spec" / "twin_400mv" / "ss_cold" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("flag_peak_frac = 0\n")
+    assert sweep.finished_case(str(tmp_path), case)["not_run"]
+    log.write_text("flag_peak_frac = 0\nTotal analysis time (seconds) = 400\n")
+    assert sweep.finished_case(str(tmp_path), case)["figures"] == {"flag_peak_frac": 0.0}
