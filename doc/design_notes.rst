@@ -1007,9 +1007,9 @@ Input range
 
 A strong carrier lifts ``det`` by far more than the threshold, and the chain must come back out of it within the next bit. The correlator votes on samples 3 to 5 of each bit, so with one sample kept for the slicer's phase, a lone 0 after a 1 must read at least 5 of its 8 samples at ``q``, and a lone 1 at least 6. 0xB4 has lone 0s in bits 2 and 5 and a lone 1 in bit 6, and ``wake`` prints how many samples of each read right (``lone0_bit2``, ``lone0_bit5``, ``lone1_bit6``). At 60 mV every one reads all 8 at tt (``wake``), 6 to 8 at ss_cold and 7 or 8 at ff_hot over the eight slicer phases of ``make phases``, and at 50 mV at ss, 85 C, 1.62 V the lone 0s read 7 or 8 and the lone 1 6 or 7.
 
-``make input-range`` runs the matching frame at 100, 150, 200, 400 and 600 mV (nominal) at tt and ss_cold, with det_pair and the OTA extracted (``doc/sweeps/input-range.txt``). The fixture scales the source from its 60 mV calibration, and the gate reads 3 to 18% more than nominal at these levels.
+The table below is the chain before the limiter and the fall sink: the matching frame at 100, 150, 200, 400 and 600 mV (nominal) at tt and ss_cold, with det_pair and the OTA extracted (``make input-range`` on the circuits of 3934cfa). The fixture scales the source from its 60 mV calibration, and the gate reads 3 to 18% more than nominal at these levels.
 
-.. list-table:: Matching frame at high carrier levels (extracted, ``make input-range``)
+.. list-table:: Matching frame at high carrier levels before the cure (extracted)
    :header-rows: 1
 
    * - Level at the gate
@@ -1068,7 +1068,9 @@ A strong carrier lifts ``det`` by far more than the threshold, and the chain mus
      - 0 and 0
      - 8
 
-With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 166 mV (ss_cold) and 222 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 230 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 222 mV and 3 at 230 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail). fbnet's limiter and fall sink now cure both parts within 4.0 uA (Limiter and fall sink), and the ``overload`` rows hold the lone bits at 600 mV at every corner. The table above was taken before the cure.
+With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 166 mV (ss_cold) and 222 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 230 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 222 mV and 3 at 230 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail). fbnet's limiter and fall sink now cure both parts within 4.0 uA (Limiter and fall sink), and the ``overload`` rows hold the lone bits at 600 mV at every corner.
+
+``make input-range`` now runs the matching frame and the false-wake pair of the ``false_wake`` bench (0x88 for node 0xCC) at 60, 100, 150, 200, 300, 400 and 600 mV at tt, ss_cold and ff_hot, and 0x94 for node 0xDE once at 300 mV at ff_hot and 600 mV at ss_cold (``doc/sweeps/input-range.txt``, drawn core extracted). INPUT_RANGE_SUMMARY
 
 Corners
 -------
@@ -1150,7 +1152,7 @@ The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at
      -
      -
 
-The whole CI run (``.ci/run``: the build, the script and model tests, both sign-offs with their faults, the offset shares and the ratio check) on that clone took 1173 s of wall time and 85 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s, and the channel's faults 140 s, most of it the replica fault's three model runs. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The first CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs, before the offset bench lost its correlator and started its ramp at 2 us.
+The table is from the circuits before the body tap, the limiter and the slicer-decision breakpoints. Since then CI is over its budget: its run on a fresh clone of 4ac8438 took 3580 s and 228 CPU minutes on a machine shared with other simulations, and ngspice's analysis time of a ``wake`` run rose from 385 s to 615 s at tt (Design failures, CI over its time). The whole CI run (``.ci/run``: the build, the script and model tests, both sign-offs with their faults, the offset shares and the ratio check) on that clone took 1173 s of wall time and 85 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s, and the channel's faults 140 s, most of it the replica fault's three model runs. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The first CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs, before the offset bench lost its correlator and started its ramp at 2 us.
 
 Model
 =====

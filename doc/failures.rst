@@ -170,3 +170,13 @@ False operating point of the vgate driver's resistor
 ----------------------------------------------------
 
 In 200 mismatch samples of another seed at 85 C, the offset bench failed on 2: its operating point put the reference's vgate driver in a false state, with a node inside the model of its compensation resistor RG (then res_xhigh_po, W 0.35 / L 55 um) at -670 V and another at 3.5 V, so ``vgate`` sat at 0 V and the slicer either never tripped or read a carrier before the ramp. The same samples start correctly from a supply ramp or from ``en`` rising, so only benches that begin at an operating point with ``en`` high were hit, and the locked 30 samples missed such a case by chance. RG is now res_high_po (W 0.35 / L 397 um, the same 0.4 Mohm), and the ``startup`` rows gave the same figures within 0.12 us at the three corners. Every bench that starts at an operating point now fails when any node, inner nodes of the resistor models included, lies more than 0.1 V beyond the rails (``benches/include/op_check.inc``).
+
+A planted limiter fault that voids its runs
+-------------------------------------------
+
+The first planted fault on the limiter, its output units on ``inp`` in place of ``inn``, latches the chain at its operating point (``outp`` at 0.12 V). The overload bench then stops with "the amplifier has not settled before the bits" at every corner, and signoff counts a fault as caught only when a row goes from pass to fail, so the fault check fails (CI's run on a fresh clone of fee559e and of 4ac8438). A fall sink with both inputs on ``ref``, tried next, was not caught either: the lone 0 read 7 samples at ss_cold and 5 at tt (overload deck on a patched copy), because the limiter alone brings the outputs back in time there. The limiter's tail with its gate on ``vdd`` (``limiter_tail_off``) leaves the limiter dead, and the lone 0 reads 1, 3 and 4 samples at ss_cold, tt and ff_hot, so ``overload_lone0`` fails at every corner. Both limiter faults stay in the sign-off, and ``limiter_on_inp`` stands on the pending list as a fault that is not caught.
+
+CI over its time
+----------------
+
+CI's run on a fresh clone of 4ac8438 passed, with SIGNOFF PASS for the core and SIGNOFF OPEN for the channel (everything that failed is on the pending list), but it took 3580 s of wall time and 228 CPU minutes, against the 30 minutes and 150 CPU minutes that CI must stay within (the run on 00a0fb5 took 1189 s and 92 CPU minutes). The machine was shared: a make target ran five simulations beside it for its whole length, so neither figure is clean, and the CPU time rises too when more processes than cores share the caches. The run before it, on fee559e, with the other simulations paused for its first half hour, took 2726 s and 180 CPU minutes, so the budget is missed either way. Three things added to it. Every chain bench now carries det_pair's 92 resistor units of the body tap's divider, and each is a kit subcircuit with its own nodes: ngspice's analysis time of a ``wake`` run was 615 s at tt in CI's run on fee559e, against 385 s on f91a2da. The breakpoints that keep every slicer decision right, with the larger netlist, took the offset bench from 4.8 s to 14.5 s a run (90 runs). The new rows add the ``false_wake`` frame (460 s), three ``overload`` runs (about 170 s each) and their two faults, and the model's stretch deck. The budget stays on the pending list, with the ways to win it back: the divider in fewer, longer units, breakpoints over a shorter window after each clock edge, and the stretch deck on det_pair, fbnet and the OTA alone.

@@ -14,39 +14,44 @@ coewake is an always-on OOK wake-up receiver channel for a sub-GHz radio SoC on 
 
 ## Results
 
-The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every bench simulates them extracted: Magic's extraction with parallel devices merged, wiring capacitance included. fbnet, the slicer and the reference are simulated from their schematic netlists, with junction areas and estimated wire loads. The figures below come from CI's run (`.ci/run`) on a fresh clone of f91a2da, which ended with SIGNOFF PASS for both configurations (signoff's own verdict lines say "on the schematic" whichever netlist it simulated). CI repeats them, the offset samples included, since their seeds are fixed. In the Source column, extracted means det_pair and the OTA extracted and the other cells from their schematics, schematic means the reference alone from its schematic, model means the Python model with parameters fitted at the corner, RTL means the correlator in Icarus, and routed layout the correlator after the stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum, and the main curves.
+The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every bench simulates them extracted: Magic's extraction with parallel devices merged, wiring capacitance included. fbnet, the slicer and the reference are simulated from their schematic netlists, with junction areas and estimated wire loads. The figures below come from CI's run (`.ci/run`) on a fresh clone of 4ac8438, which ran while other simulations shared the machine (signoff's own verdict lines say "on the schematic" whichever netlist it simulated). CI repeats them, the offset samples included, since their seeds are fixed. In the Source column, extracted means det_pair and the OTA extracted and the other cells from their schematics, schematic means the reference alone from its schematic, model means the Python model with parameters fitted at the corner, RTL means the correlator in Icarus, and routed layout the correlator after the stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum, and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | OTA open-loop DC gain (`ota_ol`) | at least 50 dB | 66.7 dB | 68.3 dB | 65.4 dB | extracted |
-| Closed-loop phase margin (`amp_loop`) | at least 60 deg | 117.6 | 114.7 | 101.7 | extracted |
-| CMFB phase margin (`cmfb_loop`) | at least 45 deg | 103.4 | 103.9 | 97.4 | extracted |
-| Flag delay after a matching frame, 60 mV (`wake`, frame timed near the worst phase at tt) | 0 to 1 us | 0.656 us | 0.656 us | 0.656 us | extracted |
+| Closed-loop phase margin (`amp_loop`) | at least 60 deg | 117.7 | 115.2 | 102.0 | extracted |
+| CMFB phase margin (`cmfb_loop`) | at least 45 deg | 103.4 | 104.0 | 97.3 | extracted |
+| Flag delay after a matching frame, 60 mV (`wake`, frame timed near the worst phase at tt) | 0 to 1 us | 0.656 us | 0.656 us | 0.406 us | extracted |
 | Flag delay, 50 mV (`wake50`, stretch) | 0 to 1 us | 0.656 us | 0.656 us | 0.656 us | extracted |
 | Highest flag level, no carrier (`idle`) | at most 0.1 of vdd | 0 | 0 | 0 | extracted |
 | Highest flag level, frame 0xB5 (`near`) | at most 0.1 of vdd | 0 | 0 | 0 | extracted |
-| Reference settled after a supply ramp (`startup`) | at most 20 us | 1.99 us | 2.20 us | 1.74 us | schematic |
-| Reference settled after `en` rises (`startup`) | at most 20 us | 0.46 us | 0.81 us | 0.36 us | schematic |
-| Supply current, clock running, analog channel (`idle`; the correlator adds 4.9 uA at tt from the flow) | at most 70 uA at tt | 40.8 uA | 30.7 uA | 53.3 uA | extracted |
-| Model's slicer-input step against the transistor transient, 60 mV (`model`) | at most 10 % | 3.0 % | 6.4 % | 0.9 % | model against transient, extracted |
+| Reference settled after a supply ramp (`startup`) | at most 20 us | 2.01 us | 2.24 us | 1.77 us | schematic |
+| Reference settled after `en` rises (`startup`) | at most 20 us | 0.49 us | 0.85 us | 0.39 us | schematic |
+| Supply current, clock running, analog channel (`idle`; the correlator adds 4.9 uA at tt from the flow) | at most 70 uA at tt | 45.8 uA | 34.4 uA | 59.7 uA | extracted |
+| Model's slicer-input step against the transistor transient, 60 mV (`model`) | at most 10 % | 3.1 % | 6.5 % | 0.8 % | model against transient, extracted |
 | Correlator against its model (`correlator_tb`, cocotb) | no failure | 0 failures |  |  | RTL |
 | Unknown outputs after reset (`reset_x`) | none | 0 |  |  | RTL |
 | Routing violations (`flow`) | none | 0 |  |  | routed layout |
 | Worst setup slack, slow and fast, 5% derate (`flow`) | at least 0 | 8.96 ns |  |  | routed layout |
 | Worst hold slack, slow and fast, 5% derate (`flow`) | at least 0 | 0.18 ns |  |  | routed layout |
-| Model's smaller threshold margin at 60 mV (`model`, project row) | at least 4 sigma | 6.85 | 5.54 | 5.80 | model |
+| Model's smaller threshold margin at 60 mV (`model`, project row) | at least 4 sigma | 7.97 | 9.30 | 6.79 | model |
+| Model's stretch measured at every level (`model`, project row) | 1 | 1 | 1 | 1 | model's chain transient, extracted |
+| Lone 0 after a 1 at 600 mV (`overload`, project row) | at least 5 samples | 8 | 7 | 8 | extracted |
+| Lone 1 after that 0 at 600 mV (`overload`, project row) | at least 6 samples | 8 | 8 | 8 | extracted |
+| Highest flag level, frame 0x88 for node 0xCC at 400 mV (`false_wake`, project row) | at most 0.1 of vdd |  | 0 |  | extracted |
 | Correlator RTL cases (`rtl_cases`, project row) | no failure | 0 of 99 failed |  |  | RTL |
-| vgate settled with 1 nF after `en` (`startup`, project row) | at most 20 us | 8.1 us | 12.6 us | 6.5 us | schematic |
-| ready after the settled core, 2 us ramp (`startup`, project row) | at least 0 | 8.1 us | 14.4 us | 5.9 us | schematic |
-| ready after the settled core, worst of 2 us, 200 us and 1 ms ramps (`ready_ramp`, project row) | at least 0 | 7.2 us | 14.7 us | 5.9 us | schematic |
+| vgate settled with 1 nF after `en` (`startup`, project row) | at most 20 us | 8.1 us | 13.1 us | 6.3 us | schematic |
+| ready after the settled core, 2 us ramp (`startup`, project row) | at least 0 | 8.2 us | 14.7 us | 5.7 us | schematic |
+| ready after the settled core, worst of 2 us, 200 us and 1 ms ramps (`ready_ramp`, project row) | at least 0 | 7.7 us | 14.9 us | 5.3 us | schematic |
 | Start-up branch current once running (`startup`, project row) | at most 1% of the core | 4e-06 % | 1e-08 % | 0.0001 % | schematic |
 | Slew and capacitance violations (`flow`, project row) | none | 0 |  |  | routed layout |
-| Chain offset sigma at the detector output (`offset`, 30 samples at tt) | at most 1.5 mV | 0.87, 0.89, 0.83 mV at -40, 27 and 85 C | not run | not run | extracted |
-| Smaller threshold margin of det_pair alone at 60 mV (`det_margin`, `signoff/core.toml`) | at least 3.6 mV | 6.86 mV | 5.72 mV | 6.17 mV | det_pair extracted |
+| Chain offset sigma at the detector output (`offset`, 30 samples at tt) | at most 1.5 mV (stretch 1.0 mV) | 0.98, 0.97, 0.98 mV at -40, 27 and 85 C | not run | not run | extracted |
+| Smaller threshold margin of det_pair alone at 60 mV (`det_margin`, `signoff/core.toml`) | at least 3.6 mV | 7.94 mV | 9.09 mV | 7.07 mV | det_pair extracted |
+| Threshold as a share of the 60 mV step, det_pair alone (`det_theta`, `signoff/core.toml`) | 0.45 to 0.55 | 0.505 | 0.507 | 0.500 | det_pair extracted |
 
 The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
 
-CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: only the plan's budget for fbnet's DC current is open (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for). The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
+CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), the planted fault `limiter_on_inp`, which latches the chain at its operating point so that the overload bench voids its runs rather than reading a low count, CI's time (over the 30 minutes and 150 CPU minutes that it must stay within), and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
 
 ## Use
 
