@@ -1070,7 +1070,7 @@ The table below is the chain before the limiter and the fall sink: the matching 
 
 With a sample kept for the slicer's phase, the largest level that wakes is about 160 mV at the gate at tt and about 105 mV at ss_cold, where the lone 0s still read 6 samples. The frame at 166 mV (ss_cold) and 222 mV (tt) still woke at the bench's phase, but its lone 0s read only 4 samples, so at another phase of the slicer it may not. 230 mV at ss_cold and 400 and 600 mV at both corners are missed. The cause is the recovery from the strong bit: ``det`` falls back at its sink's I/C, and the OTA's folding sinks (9 uA) carry less than its tail (14 uA), so the fully steered pair cuts off a cascode and the outputs stay at the rails. The drawn core recovers later than the schematic did: on the schematic netlists a first run gave lone 0s of 5 samples at 216 mV at tt and 4 at 220 mV at ss_cold, where the extracted core reads 4 at 222 mV and 3 at 230 mV, which fits the outputs' extra wiring capacitance (Amplifier, Results). The direct cures cost about 24 uA (both detector sinks doubled and the folding sinks raised above the tail). fbnet's limiter and fall sink now cure both parts within 4.0 uA (Limiter and fall sink), and the ``overload`` rows hold the lone bits at 600 mV at every corner.
 
-``make input-range`` now runs the matching frame and the false-wake pair of the ``false_wake`` bench (0x88 for node 0xCC) at 60, 100, 150, 200, 300, 400 and 600 mV at tt, ss_cold and ff_hot, and 0x94 for node 0xDE once at 300 mV at ff_hot and 600 mV at ss_cold (``doc/sweeps/input-range.txt``, drawn core extracted). INPUT_RANGE_SUMMARY
+``make input-range`` now runs the matching frame and the false-wake pair of the ``false_wake`` bench (0x88 for node 0xCC) at 60, 100, 150, 200, 300, 400 and 600 mV at tt, ss_cold and ff_hot, and 0x94 for node 0xDE once at 300 mV at ff_hot and 600 mV at ss_cold (``doc/sweeps/input-range.txt``, drawn core extracted). The sweep was stopped for time after 32 of its 44 cases, and the record marks the rest as not run. Every case that ran passed: the matching frame woke at every level from 60 to 300 mV at all three corners and at 400 mV at tt, with the flag 0.406 to 0.656 us after the frame and the lone 0s of 0xB4 reading 6 to 8 samples (6 at 100 and 200 mV at tt and 150 mV at ss_cold), and the frame 0x88 never raised the flag of node 0xCC. Before the cure the chain missed every matching frame from 230 mV at ss_cold. 400 mV at ss_cold and ff_hot, 600 mV at every corner and both 0x94 cases are not run yet, and the pending list keeps them. At 600 mV the ``overload`` rows hold the lone bits at every corner, and CI's ``false_wake`` holds 0x88 at 400 mV at ss_cold.
 
 Corners
 -------

@@ -259,6 +259,8 @@ def range_points(path):
         if not re.fullmatch(r"\d+", fields[0]) or fields[1] not in ("tt", "ss_cold", "ff_hot"):
             raise DatasheetError(f"{path}: cannot read {line!r}")
         verdict = " ".join(fields[9:])
+        if verdict == "not run":
+            continue
         if verdict not in ("woke", "woke, a miss", "no flag, a miss"):
             raise DatasheetError(f"{path}: no verdict in {line!r}")
         points.append((int(fields[0]), fields[1], verdict == "woke"))

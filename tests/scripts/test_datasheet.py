@@ -65,6 +65,7 @@ mV    corner   frame          gate_peak_mv  flag_peak_frac  flag_delay_us  lone0
 60    tt       0xB4           61.2          1               0.41           8           8           8           woke
 60    tt       0x88 for 0xCC  61.2          0               none           8           1           8           no flag
 600   ss_cold  0xB4           701           0               none           0           0           8           no flag, a miss
+600   tt       0xB4           none          none            none           none        none        none        not run
 """
 
 
