@@ -92,7 +92,7 @@ T {matched to Rf_n} 920 380 0 0 0.25 0.25 {}
 N 1200 240 1440 240 {}
 T {Limiter, fall sink and their bias} 0 620 0 0 0.4 0.4 {}
 T {Both stay off in normal reception. The limiter sinks current from inn once outn - outp passes about 0.7 V, so the OTA never
-steers its whole tail and its folding cascode stays on. The fall sink adds current on det alone while det - ref exceeds about 0.1 V.} 0 665 0 0 0.25 0.25 {}
+steers its whole tail and its folding cascode stays on. The fall sink adds current on det alone while det - ref exceeds about 0.13 V.} 0 665 0 0 0.25 0.25 {}
 C {iopin.sym} 0 760 0 1 {name=p8 lab=vdd}
 N 0 760 1820 760 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 880 0 0 {name=MBP L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
