@@ -10,21 +10,17 @@
 * q on that side 150 ns later. The run prints decisions_checked and
 * decisions_wrong, and fails on a wrong decision.
 
-* Breakpoints every 0.5 ns from 0.25 ns to 5.75 ns after each rising clock
-* edge. ngspice lands on each one and takes a tenth of the gap as its next step,
-* so the latch regenerates in steps of 0.3 ns or less. Left alone, the step grew
-* to 1.56 ns during regeneration, and a StrongARM then took the wrong side with
-* 191 mV at its input. The corners come from pulse sources, 0.25 ns off the
+* Breakpoints 0.5, 1.5, 2.5 and 3.5 ns after each rising clock edge, where the
+* StrongARM regenerates, and at the same offsets after the falling edge, where
+* the latch resets and the NOR latch behind it must hold q. ngspice lands on
+* each one and takes a tenth of the gap as its next step, so no step spans an
+* edge or more than 1 ns of regeneration. Left alone, the step grew to 1.56 ns
+* across the rising edge and a StrongARM took the wrong side with 191 mV at its
+* input, and at ff_hot a step of 0.6 ns across the falling edge flipped q with
+* 200 mV at the input. The corners come from pulse sources, 0.5 ns off the
 * clock's own, because a repeated PWL lost its corners in some periods.
-vslicer_steps1 slicer_steps1 0 pulse(0 1 0.25n 0.5n 0.5n 0.5n 250n)
-vslicer_steps2 slicer_steps2 0 pulse(0 1 2.25n 0.5n 0.5n 0.5n 250n)
-vslicer_steps3 slicer_steps3 0 pulse(0 1 4.25n 0.5n 0.5n 0.5n 250n)
-
-* The same from 125.25 ns to 128.75 ns, after the falling edge. There the latch
-* resets and the NOR latch behind it must hold q. At ff_hot a step of 0.6 ns
-* across this edge flipped q with 200 mV at the slicer's input.
-vslicer_steps4 slicer_steps4 0 pulse(0 1 125.25n 0.5n 0.5n 0.5n 250n)
-vslicer_steps5 slicer_steps5 0 pulse(0 1 127.25n 0.5n 0.5n 0.5n 250n)
+vslicer_steps_rise slicer_steps_rise 0 pulse(0 1 0.5n 1n 1n 1n 250n)
+vslicer_steps_fall slicer_steps_fall 0 pulse(0 1 125.5n 1n 1n 1n 250n)
 
 .control
 let slicer_clock = @vclk[pulse]
