@@ -105,6 +105,13 @@ ppc-check: all
 	cd build/ppc/fine && ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) scripts/ppc_check.py build/ppc/coarse/spec/wake/tt/run.log build/ppc/fine/run.log
 
+# time-step settings: the cut benches against the earlier settings at tt and ss_cold, from copies
+# of the same runs (wake, wake50, overload and 30 offset samples), recorded in doc/sweeps/step-check.txt
+STEP_CHECK_JOBS ?= 4
+.PHONY: step-check
+step-check: all
+	$(PYTHON) scripts/step_check.py -j $(STEP_CHECK_JOBS)
+
 # sweeps that close the corners, outside CI; each records its figures in doc/sweeps/
 SWEEP_JOBS ?= 2
 SWEEP_NETLIST ?= extracted
@@ -137,5 +144,6 @@ offset-shares model-curves: all
 	signoff sim signoff/coewake.toml model --corner tt --out build/model/tt
 	$(PYTHON) -m model.tables $(if $(filter offset-shares,$@),shares,curves) build/model/tt/spec/model/tt/command.log
 
+# MODEL_LOG: a model run at tt to read rather than run again, such as the sign-off's own
 offset-ratio-check: all
-	$(PYTHON) -m model.ratio_check build/ratio-check
+	$(PYTHON) -m model.ratio_check build/ratio-check $(MODEL_LOG)

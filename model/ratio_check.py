@@ -3,7 +3,11 @@ one replica unit more in a scratch copy of its det_pair netlist, must move by th
 step within 5%. Both runs take the ramp about six times slower than the bench, since its 0.5 mV
 a slicer clock would leave the move one clock's step uncertain.
 
-    python3 -m model.ratio_check [OUT_FOLDER]"""
+    python3 -m model.ratio_check [OUT_FOLDER [MODEL_LOG]]
+
+MODEL_LOG is the command.log of a model bench run at tt on the same netlists (the sign-off's own);
+without it the check runs the model bench itself, beside its two offset runs."""
+import concurrent.futures
 import os
 import shutil
 import subprocess
@@ -74,16 +78,21 @@ def relative_miss(measured, predicted):
 
 def main(argv):
     out = argv[1] if len(argv) > 1 else "build/ratio-check"
+    model_log = argv[2] if len(argv) > 2 else None
     try:
         nominal = signoff_sim("offset", os.path.join(out, "offset"), "--samples", "0")
         with open(os.path.join(nominal, "cells.spice")) as source:
             changed, old_ratio, new_ratio = one_more_replica_unit(source.read())
         os.environ["SPICE_USERINIT_DIR"] = os.path.abspath(os.path.join(out, "offset", "spice"))
-        offset_before = slow_copy(nominal, os.path.join(out, "slow"))
-        offset_after = slow_copy(nominal, os.path.join(out, "scratch"), changed)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            before = pool.submit(slow_copy, nominal, os.path.join(out, "slow"))
+            after = pool.submit(slow_copy, nominal, os.path.join(out, "scratch"), changed)
+            if model_log is None:
+                model_log = os.path.join(pool.submit(signoff_sim, "model", os.path.join(out, "model")).result(),
+                                         "command.log")
+            offset_before, offset_after = before.result(), after.result()
 
-        model_run = signoff_sim("model", os.path.join(out, "model"))
-        figures = spice_io.printed_values(open(os.path.join(model_run, "command.log")).read(),
+        figures = spice_io.printed_values(open(model_log).read(),
                                           ["replica_n", "temperature_c", "replica_ratio", "detector_loading"])
         if abs(figures["replica_ratio"] / old_ratio - 1) > 1e-4:
             raise CheckError(f"the model ran on a ratio of {figures['replica_ratio']:.5f}, the offset bench on {old_ratio:.5f}")
