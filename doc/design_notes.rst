@@ -1095,7 +1095,7 @@ The time step is set by the truncation-error tolerance. With ``.option trtol=0.3
 Operating point and slicer decisions
 ------------------------------------
 
-Every bench that starts at an operating point includes ``benches/include/op_check.inc`` and fails when a node lies more than 0.1 V below ``vss`` or above ``vdd``. The kit's res_xhigh_po model can settle at a false operating point of hundreds of volts inside its subcircuit, and ngspice then runs on from it without an error. One such sample of the offset bench held ``vgate`` at 0 V for the whole run. After a transient the check reads the node table that ngspice prints in batch mode before its first step. The table holds the inner nodes of our subcircuits and of the kit's resistor models, so nothing has to be saved, and it is the transient's own first point. The whole-channel benches need this, since an op before their transient stops the correlator's co-simulation. After an op, the deck prints every node to ``op_check.txt`` and the check reads that file, which also holds the MOSFET models' internal body nodes. A tenth of a volt is far above the solver's tolerances and well short of a junction's forward drop, so a node that far out is never a state of the circuit. The model's three decks run the same check.
+Every bench that starts at an operating point includes ``benches/include/op_check.inc`` and fails when a node lies more than 0.1 V below ``vss`` or above ``vdd``. The kit's res_xhigh_po model can settle at a false operating point of hundreds of volts inside its subcircuit, and ngspice then runs on from it without an error. One such sample of the offset bench held ``vgate`` at 0 V for the whole run. After a transient the check reads the node table that ngspice prints in batch mode before its first step. The table holds the inner nodes of our subcircuits and of the kit's resistor models, so nothing has to be saved, and it is the transient's own first point. The whole-channel benches need this, since an op before their transient stops the correlator's co-simulation. After an op, the deck prints every node to ``op_check.txt`` and the check reads that file, which also holds the MOSFET models' internal body nodes. A tenth of a volt is far above the solver's tolerances and well short of a junction's forward drop, so a node that far out is never a state of the circuit. The model's three decks run the same check. The include links ``scripts/op_check.py`` into the run folder from a shell line and calls the link, because ngspice lowercases alias lines and a path in them breaks wherever the project's path holds capitals.
 
 Every bench that reads ``q`` with the channel's clock (``offset``, ``wake``, ``wake50``, ``near``, ``idle`` and ``back_to_back``) includes ``benches/include/slicer_decisions.inc`` after its own ``.control``. Its first lines say what it needs. It places breakpoints every 0.5 ns from 0.25 to 5.75 ns after each rising clock edge, and from 125.25 to 128.75 ns, after the falling edge, where the latch resets and the NOR latch behind it must hold ``q``. They come from five pulse sources. ngspice lands on each one and takes a tenth of the gap as its next step, so the latch regenerates in steps of 0.3 ns or less. A first version took the corners from one repeated PWL source, which lost them in some periods: at ss_cold and -40 C one sample took a first step of 1.57 ns across the edge at 2 us and decided wrongly with 160 mV at its input. With the rising edges alone, eight of the 300 offset runs at ff_hot in ``make offset-seeds`` lost ``q`` at a falling edge, with up to 215 mV at the slicer's input, after a step of 0.6 ns across it. All eight decided right once the falling edge had its breakpoints too. Left to the truncation-error control, the step grew to 1.56 ns during regeneration, and a StrongARM took the wrong side with 191 mV at its input (Design failures, Slicer decision flipped by long time steps). The include then checks every decision from the first edge after ``en`` rises: where the slicer input is more than 20 mV from zero at the edge, ``q`` must be on its side 150 ns later. The bench prints ``decisions_checked`` and ``decisions_wrong`` and fails on a wrong one. ``slicer_check`` keeps its own step of 0.1 ns and fails when one of its 36 decisions at 1 mV is wrong.
 

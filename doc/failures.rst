@@ -180,3 +180,8 @@ CI over its time
 ----------------
 
 CI's run on a fresh clone of 4ac8438 passed, with SIGNOFF PASS for the core and SIGNOFF OPEN for the channel (everything that failed is on the pending list), but it took 3580 s of wall time and 228 CPU minutes, against the 30 minutes and 150 CPU minutes that CI must stay within (the run on 00a0fb5 took 1189 s and 92 CPU minutes). The machine was shared: a make target ran five simulations beside it for its whole length, so neither figure is clean, and the CPU time rises too when more processes than cores share the caches. The run before it, on fee559e, with the other simulations paused for its first half hour, took 2726 s and 180 CPU minutes, so the budget is missed either way. Three things added to it. Every chain bench now carries det_pair's 92 resistor units of the body tap's divider, and each is a kit subcircuit with its own nodes: ngspice's analysis time of a ``wake`` run was 615 s at tt in CI's run on fee559e, against 385 s on f91a2da. The breakpoints that keep every slicer decision right, with the larger netlist, took the offset bench from 4.8 s to 14.5 s a run (90 runs). The new rows add the ``false_wake`` frame (460 s), three ``overload`` runs (about 170 s each) and their two faults, and the model's stretch deck. The budget stays on the pending list, with the ways to win it back: the divider in fewer, longer units, breakpoints over a shorter window after each clock edge, and the stretch deck on det_pair, fbnet and the OTA alone.
+
+Operating-point check lost in a path with capitals
+--------------------------------------------------
+
+In a clone under a folder named ``CapsPath``, every bench with the operating-point check stopped at its first check (``ota_ol`` at tt ended with exit code -15 on 4927dcd). signoff writes the project's path in place of ``$ROOT`` in the deck, and ngspice 45 lowercases ``alias`` and ``set`` lines, quoted text included, while ``shell``, ``echo`` and ``setcs`` lines keep their case. The check's aliases therefore named a script under ``/tmp/capspath``, python could not open it, and the alias ended the run. An upper-case environment variable cannot carry the path either, because ngspice looks up ``$ROOT`` as ``root``. The include now links the script into the run folder from a ``shell`` line, and the aliases call the link. The correlator's include was never hit, since it makes its link the same way. From that clone on bd474cf, ``ota_ol`` at tt gave 66.66 dB and ``idle`` at tt passed with ``flag`` at 0 and 45.79 uA (core extracted), and a test now runs ``ota_ol`` and the correlator's demonstration deck from a copy under a path with capitals.
