@@ -35,10 +35,12 @@ xslicer vdd 0 clk en outn outp q slicer
 xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
 
-* trtol=0.5 gives the carrier 25.6 to 26.8 points a cycle; at 0.3 (31 to 32
-* points) every figure agreed within 1 mV and 2 ns, and the run took a fifth
-* longer. The step at each clock edge is bounded by the slicer-decision include.
-.option trtol=0.5
+* trtol=2 gives the carrier about 15 points a cycle. Against trtol=0.5 (27
+* points) the stretch moved by under 2 ns, the step by 0.3% and no lone-bit
+* count at tt and ss_cold (make step-check), in half the time. At trtol=8 the
+* stretch grew by 120 ns at ss_cold. The step at each clock edge is bounded by
+* the slicer-decision include.
+.option trtol=2
 
 .include benches/include/op_check.inc
 
