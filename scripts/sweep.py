@@ -371,8 +371,26 @@ def input_range(jobs):
         table(["mV", "corner", "frame"] + names + ["verdict"], rows)
 
 
-PHASE_SETS = (("benches/wake.sp", 60, "ss_cold"), ("benches/wake.sp", 60, "ff_hot"),
-              ("benches/wake50.sp", 50, "ss_hot_low"))
+PHASE_SETS = (("benches/wake.sp", 60, "tt"), ("benches/wake.sp", 60, "ss_cold"), ("benches/wake.sp", 60, "ff_hot"),
+              ("benches/wake50.sp", 50, "ss_cold"), ("benches/wake50.sp", 50, "ss_hot_low"))
+
+
+def worst_phases(cases, results):
+    """Rows (level, corner, worst flag delay, its case, best flag delay, phases with a delay) of each phase set."""
+    sets = {}
+    for case in cases:
+        level = re.search(r"_(\d+)mv$", case.label).group(1)
+        delay = results[case.label + "@" + case.corner]["figures"].get("flag_delay_us")
+        sets.setdefault((level, case.corner), []).append((delay, case.label))
+    rows = []
+    for (level, corner), runs in sets.items():
+        delays = [run for run in runs if run[0] is not None]
+        if not delays:
+            rows.append([f"{level} mV", corner, "none", "", "none", f"0 of {len(runs)}"])
+            continue
+        worst, best = max(delays), min(delays)
+        rows.append([f"{level} mV", corner, number(worst[0]), worst[1], number(best[0]), f"{len(delays)} of {len(runs)}"])
+    return rows
 
 
 def phases(jobs, levels=(60, 50)):
@@ -387,13 +405,15 @@ def phases(jobs, levels=(60, 50)):
     corners = {"ss_hot_low": CROSSINGS["ss_hot_low"]}
     results, config = run_cases("phases", cases, corners, jobs)
     names = ["chain_delay_ns", "flag_delay_us", "lone0_bit2", "lone0_bit5", "lone1_bit6"]
-    sets = {60: "60 mV at ss_cold and ff_hot", 50: "50 mV at ss, 85 C, 1.62 V"}
+    sets = {60: "60 mV at tt, ss_cold and ff_hot", 50: "50 mV at ss_cold and at ss, 85 C, 1.62 V"}
     skipped = [sets[level] for level in sets if level not in levels]
     return config, (f"Frame start stepped over one slicer period in eighths (31.25 ns) from {FRAME_START_US} us, "
                     + " and ".join(sets[level] for level in sets if level in levels) + ". "
                     + (f"Not run this time: {' and '.join(skipped)}. " if skipped else "")
                     + NO_VALUE), \
-        table(["case", "corner"] + names, figure_rows(cases, results, names))
+        table(["case", "corner"] + names, figure_rows(cases, results, names)) + \
+        "\n\nFlag delay (us) at the worst and best phase of each set:\n\n" + \
+        table(["level", "corner", "worst", "worst phase", "best", "phases with a flag"], worst_phases(cases, results))
 
 
 def back_to_back(jobs):

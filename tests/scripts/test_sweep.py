@@ -196,3 +196,14 @@ def test_collected_case_needs_a_finished_run(tmp_path):
     assert sweep.finished_case(str(tmp_path), case)["not_run"]
     log.write_text("flag_peak_frac = 0\nTotal analysis time (seconds) = 400\n")
     assert sweep.finished_case(str(tmp_path), case)["figures"] == {"flag_peak_frac": 0.0}
+
+
+def test_worst_phases_per_set():
+    cases = [sweep.Case(f"phase{step}_60mv", "benches/wake.sp", "tt") for step in range(3)]
+    cases.append(sweep.Case("phase0_50mv", "benches/wake50.sp", "ss_cold"))
+    results = {case.label + "@" + case.corner: {"figures": {"flag_delay_us": 0.4 + 0.1 * index}}
+               for index, case in enumerate(cases)}
+    results["phase0_50mv@ss_cold"] = {"figures": {}}
+    rows = sweep.worst_phases(cases, results)
+    assert rows[0] == ["60 mV", "tt", "0.6", "phase2_60mv", "0.4", "3 of 3"]
+    assert rows[1] == ["50 mV", "ss_cold", "none", "", "none", "0 of 1"]
