@@ -34,6 +34,8 @@ xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet
 xslicer vdd 0 clk en outn outp q slicer
 xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
+* guess on the outputs and CMFB sense node, as in the offset bench
+.nodeset v(outp)=0.85 v(outn)=0.85 v(xcore.xota.cmsense)=0.85
 
 * trtol=0.5 gives the carrier 25.6 to 26.8 points a cycle; at 0.3 (31 to 32
 * points) every figure agreed within 1 mV and 2 ns, and the run took a fifth

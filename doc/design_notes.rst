@@ -1103,6 +1103,26 @@ The bounded steps add time points only near the clock edges, and most of all whe
 
 A scratch copy with the former RG (res_xhigh_po, W 0.35, L 55) and an ``.ic`` of -0.5 V on its far inner node failed ``offset`` and ``wake`` at ff_hot with the check's error, which named ``xref.xrg.t2`` and ``xref.net7``, and a node held at -0.3 V in a scratch ``ota_ol`` failed its op. The real circuits passed at tt, ss_cold and ff_hot with every node between 0 V and the supply.
 
+The offset and overload benches also set a nodeset of 0.85 V on the amplifier's outputs and on
+``cmsense``. Every run of the offset bench reaches its operating point through ngspice's dynamic
+gmin stepping, after the first Newton iterations fail. In sample 110018 (``--seed 11``, ff_hot,
+85 C) those first iterations threw the outn-side strip next to ``cmsense`` so far out that its
+model overflowed (``Error: 4.71214e+174, 2 out of range for ^`` in its body resistor). The body's
+voltage coefficient turns its resistance negative beyond about 2.6 kV across a 340 um strip,
+which is also where the model's false operating points come from. Gmin stepping recovered, every
+node was within the rails and the run read 1.01 mV, but signoff voids a run that prints an
+ngspice error. With the nodeset the same run prints no error and reads the same 1.01082 mV. Over
+the 100 samples of that draw at ff_hot and 85 C, 99 were measured before and all 100 after
+(sigma 0.785 mV), and no sample's figure moved by more than 0.0007 mV. CI's 30 samples at tt and
+27 C gave a sigma of 0.9689 mV before and after, with no sample moved by more than 0.0001 mV, and the
+overload bench at tt read the same 8 and 8 samples, with its times within 1 ns. The nodeset only
+moves where the iterations start. Gmin stepping still runs in every sample, and only these runs
+were made: the other 500 runs of that draw (ss_cold and ff_hot at -40 and 27 C, ss_cold at 85 C)
+and ``make offset-seeds`` were not rerun, so the nodeset is shown to keep one sample off the
+state, not every sample. A false operating point would still fail the node check, and an
+overflow would still void the run. ``ota_ol``, ``amp_loop``, ``cmfb_loop`` and the limiter deck
+name the OTA ``xdut`` or ``xota`` and were left as they are.
+
 Simulation time
 ---------------
 

@@ -171,6 +171,11 @@ False operating point of the vgate driver's resistor
 
 In 200 mismatch samples of another seed at 85 C, the offset bench failed on 2: its operating point put the reference's vgate driver in a false state, with a node inside the model of its compensation resistor RG (then res_xhigh_po, W 0.35 / L 55 um) at -670 V and another at 3.5 V, so ``vgate`` sat at 0 V and the slicer either never tripped or read a carrier before the ramp. The same samples start correctly from a supply ramp or from ``en`` rising, so only benches that begin at an operating point with ``en`` high were hit, and the locked 30 samples missed such a case by chance. RG is now res_high_po (W 0.35 / L 397 um, the same 0.4 Mohm), and the ``startup`` rows gave the same figures within 0.12 us at the three corners. Every bench that starts at an operating point now fails when any node, inner nodes of the resistor models included, lies more than 0.1 V beyond the rails (``benches/include/op_check.inc``).
 
+CMFB string thrown out by the solver
+------------------------------------
+
+In 600 offset runs of another draw (``--seed 11``) at ss_cold and ff_hot, one was lost: sample 110018 at ff_hot and 85 C printed ``Error: 4.71214e+174, 2 out of range for ^`` in line ``b.xcore.xota.x52.x0.brbody`` while solving its operating point. A first Newton step had thrown that CMFB string strip (res_xhigh_po, outn side, next to ``cmsense``) so far out that the square in its voltage coefficient overflowed. Gmin stepping recovered, the node check passed and the run read 1.01 mV, but signoff voids any run that prints an ngspice error. The cause is the solver's starting point, not the circuit. The offset and overload benches now set a nodeset of 0.85 V on ``outp``, ``outn`` and ``cmsense``, and the same sample then ran without the error and read the same figure. All 100 samples of that draw at ff_hot and 85 C were then measured, and CI's 30 samples at tt and 27 C gave the same figures within 0.0001 mV (design notes, Operating point and slicer decisions).
+
 A planted limiter fault that voids its runs
 -------------------------------------------
 
