@@ -60,6 +60,8 @@ let diff = v(det) - v(ref)
 * whose common mode has stopped moving, within 0.1 V of vcm.
 let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
 meas tran cm_before avg cm_error from=1u to=2u
+let cm_error_mv = cm_before * 1000
+echo "cm_error_mv = $&cm_error_mv"
 meas tran cm_early avg cm_error from=1u to=1.5u
 meas tran cm_late avg cm_error from=1.5u to=2u
 let cm_drift = cm_late - cm_early

@@ -991,6 +991,8 @@ With the replica's body tap, the nominal figure at tt is 0.03, 0.10 and 0.02 mV 
 
 ``make offset-seeds`` runs the bench on samples that CI's 30 do not include (``doc/sweeps/offset-seeds.txt``, samples 10001 and up, drawn core extracted): 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C. The sigma was 0.832 mV at tt, 0.837, 0.835 and 0.801 mV at ss_cold and 0.848, 0.843 and 0.801 mV at ff_hot, with no sample more than 3.1 sigma from its mean. One sample, 10012, gave no offset at any corner: its amplifier's output common mode sits 66 to 68 mV below ``vcm`` from the operating point to the end of the run, beyond the bench's 50 mV, and the bench stops. The record was run before the falling clock edge had its breakpoints, and it keeps the eight runs at ff_hot that the slicer check voided then (Operating point and slicer decisions). It was also run on the circuit before the replica's body tap and fbnet's limiter. A rerun on the present circuit (drawn core extracted) finished its 200 samples at tt: 197 measured, sigma 0.864 mV, mean -0.12 mV, and 0 wrong of 7335 decisions checked. The other three runs were cut off by signoff's 30-minute limit on a run while we had paused the sweep, so they say nothing of the circuit. The rerun was stopped for time before ss_cold and ff_hot and wrote no record, which the pending list keeps open.
 
+The bench prints the output common mode less ``vcm`` before the ramp as ``cm_error_mv``, ahead of its checks, so a voided run has one too, and the record lists it beside each sample's offset with its mean and sigma for each set (Amplifier, Output common-mode error). No row reads it.
+
 The sign-off runs it with det_pair and the OTA extracted, like every other bench. One run takes about 5 CPU s, on the schematic netlists and on the merged extraction alike (11 CPU s with every finger a device of its own).
 
 fbnet current

@@ -116,9 +116,10 @@ def sample_outcome(log_text, figure):
     return value, None
 
 
-def sample_runs(spec_folder, figure):
-    """{(corner, temp): [(sample, value, reason, decisions)]} from the run folders of one signoff sim with
-    samples; decisions is (checked, wrong) as the slicer check printed them, or None."""
+def sample_runs(spec_folder, figure, beside=None):
+    """{(corner, temp): [(sample, value, reason, decisions, other)]} from the run folders of one signoff sim
+    with samples; decisions is (checked, wrong) as the slicer check printed them, or None, and other is the
+    figure BESIDE as the run printed it, error or not, or None."""
     sets = {}
     if not os.path.isdir(spec_folder):
         raise SweepError(f"no runs in {spec_folder}")
@@ -129,7 +130,7 @@ def sample_runs(spec_folder, figure):
             if not match:
                 continue
             log = os.path.join(bench_folder, run, "run.log")
-            decisions = None
+            decisions, other = None, None
             if os.path.isfile(log):
                 with open(log, errors="replace") as source:
                     text = source.read()
@@ -137,18 +138,19 @@ def sample_runs(spec_folder, figure):
                 printed = read_figures(text)
                 if "decisions_checked" in printed and "decisions_wrong" in printed:
                     decisions = (int(printed["decisions_checked"]), int(printed["decisions_wrong"]))
+                other = printed.get(beside)
             else:
                 value, reason = None, "no run log"
             key = (match["corner"], float(match["temp"]))
-            sets.setdefault(key, []).append((int(match["sample"]), value, reason, decisions))
+            sets.setdefault(key, []).append((int(match["sample"]), value, reason, decisions, other))
     if not sets:
         raise SweepError(f"no sample runs in {spec_folder}")
     return {key: sorted(runs) for key, runs in sets.items()}
 
 
-def sample_statistics(runs):
-    """(mean, sigma, measured) over the samples that gave a value; mean and sigma need two of them."""
-    values = [run[1] for run in runs if run[1] is not None]
+def sample_statistics(values):
+    """(mean, sigma, measured) over the values that are not None; mean and sigma need two of them."""
+    values = [value for value in values if value is not None]
     if len(values) < 2:
         return None, None, len(values)
     return statistics.mean(values), statistics.stdev(values), len(values)
@@ -463,7 +465,7 @@ def fbnet_current(jobs):
 
 def offset_seeds(jobs):
     folder = os.path.join(ROOT, "build", "sweeps", "offset-seeds")
-    rows, failures = [], []
+    rows, failures, samples_by_set = [], [], {}
     for corner, temps, samples in OFFSET_SETS:
         out = os.path.join(folder, corner)
         command = ["signoff", "sim", CONFIG, "offset", "--corner", corner, "--samples", str(samples),
@@ -472,25 +474,48 @@ def offset_seeds(jobs):
         if SCHEMATIC:
             command.append("--schematic")
         subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        sets = sample_runs(os.path.join(out, "spec"), "offset_mv")
+        sets = sample_runs(os.path.join(out, "spec"), "offset_mv", "cm_error_mv")
         for temp in temps:
             runs = sets.get((corner, float(temp)), [])
-            mean, sigma, measured = sample_statistics(runs)
+            mean, sigma, measured = sample_statistics(run[1] for run in runs)
+            cm_mean, cm_sigma, _ = sample_statistics(run[4] for run in runs)
             decided = [run[3] for run in runs if run[3] is not None]
             rows.append([corner, temp, f"{measured} of {samples}", number(mean), number(sigma),
+                         number(cm_mean), number(cm_sigma),
                          f"{sum(checked for checked, _ in decided)} in {len(decided)} runs",
                          sum(wrong for _, wrong in decided)])
             failures += [[corner, temp, run[0], run[2]] for run in runs if run[1] is None]
             if len(runs) < samples:
                 failures.append([corner, temp, "-", f"{samples - len(runs)} samples left no run folder"])
+            samples_by_set[f"{corner} {temp}"] = {run[0]: run for run in runs}
     first = OFFSET_DRAW * 10000 + 1
-    body = table(["corner", "temp C", "measured", "mean mV", "sigma mV", "decisions checked", "wrong"], rows)
+    body = table(["corner", "temp C", "measured", "mean mV", "sigma mV", "cm mean mV", "cm sigma mV",
+                  "decisions checked", "wrong"], rows)
     body += "\n\nSamples that gave no offset:\n\n"
     body += table(["corner", "temp C", "sample", "reason"], failures) if failures else "none"
+    body += "\n\nEvery sample's offset and common-mode error (mV), '-' where the set has no run of it:\n\n"
+    body += table(*per_sample_table(samples_by_set))
     return os.path.join(ROOT, CONFIG), (f"Offset bench (offset_mv, at the detector output) on mismatch samples {first} and up "
                     f"(signoff sim --seed {OFFSET_DRAW}), which CI's 30 samples (1 to 30) do not include. "
                     "A sample is measured when its run printed the offset and no error: the operating-point "
-                    "check and the slicer-decision check void a run."), body
+                    "check and the slicer-decision check void a run. cm is the amplifier's output common mode "
+                    "less vcm before the ramp (cm_error_mv), which a run prints before its checks, so a voided "
+                    "run has one too, and its mean and sigma are over every run that printed it."), body
+
+
+def per_sample_table(samples_by_set):
+    """Header and rows of a sample's offset and cm error in each set, a row a sample."""
+    header = ["sample"]
+    for name in samples_by_set:
+        header += [f"{name} offset", f"{name} cm"]
+    rows = []
+    for sample in sorted(set().union(*samples_by_set.values())):
+        row = [sample]
+        for runs in samples_by_set.values():
+            run = runs.get(sample)
+            row += ["-", "-"] if run is None else [number(run[1]), number(run[4])]
+        rows.append(row)
+    return header, rows
 
 
 SHOW_PARAMETERS = ("vds", "vdsat", "id")

@@ -110,17 +110,29 @@ def test_sample_outcome_takes_the_figure_or_the_first_error():
 
 def test_sample_runs_group_by_corner_and_temperature(tmp_path):
     spec = tmp_path / "spec"
-    write_sample(spec, "ss_cold_temp_-40.0_sample_10001", "offset_mv = 1.0\ndecisions_checked = 37\ndecisions_wrong = 0\n")
+    write_sample(spec, "ss_cold_temp_-40.0_sample_10001",
+                 "cm_error_mv = -3.5\noffset_mv = 1.0\ndecisions_checked = 37\ndecisions_wrong = 0\n")
     write_sample(spec, "ss_cold_temp_-40.0_sample_10002", "offset_mv = -1.0\n")
-    write_sample(spec, "ss_cold_temp_85.0_sample_10001", "error: op_check: 2 of 384 nodes lie beyond the rails\n")
+    write_sample(spec, "ss_cold_temp_85.0_sample_10001",
+                 "cm_error_mv = -67.2\nerror: op_check: 2 of 384 nodes lie beyond the rails\n")
     write_sample(spec, "ss_cold_temp_85.0_sample_10002", None)
     write_sample(spec, "not_a_sample", "offset_mv = 9\n")
-    sets = sweep.sample_runs(str(spec), "offset_mv")
-    assert sets[("ss_cold", -40.0)] == [(10001, 1.0, None, (37, 0)), (10002, -1.0, None, None)]
-    assert sets[("ss_cold", 85.0)] == [(10001, None, "error: op_check: 2 of 384 nodes lie beyond the rails", None),
-                                       (10002, None, "no run log", None)]
-    assert sweep.sample_statistics(sets[("ss_cold", -40.0)]) == (0.0, pytest.approx(2 ** 0.5), 2)
-    assert sweep.sample_statistics(sets[("ss_cold", 85.0)]) == (None, None, 0)
+    sets = sweep.sample_runs(str(spec), "offset_mv", "cm_error_mv")
+    assert sets[("ss_cold", -40.0)] == [(10001, 1.0, None, (37, 0), -3.5), (10002, -1.0, None, None, None)]
+    assert sets[("ss_cold", 85.0)] == [(10001, None, "error: op_check: 2 of 384 nodes lie beyond the rails", None, -67.2),
+                                       (10002, None, "no run log", None, None)]
+    assert sweep.sample_statistics(run[1] for run in sets[("ss_cold", -40.0)]) == (0.0, pytest.approx(2 ** 0.5), 2)
+    assert sweep.sample_statistics(run[1] for run in sets[("ss_cold", 85.0)]) == (None, None, 0)
+    assert sweep.sample_statistics(run[4] for run in sets[("ss_cold", -40.0)]) == (None, None, 1)
+    assert sweep.sample_runs(str(spec), "offset_mv")[("ss_cold", -40.0)][0] == (10001, 1.0, None, (37, 0), None)
+
+
+def test_per_sample_table_puts_each_set_beside_the_others():
+    sets = {"tt 27": {10001: (10001, 0.5, None, None, -2.0), 10002: (10002, None, "error", None, -66.8)},
+            "ss_cold -40": {10001: (10001, -0.25, None, None, 1.5)}}
+    header, rows = sweep.per_sample_table(sets)
+    assert header == ["sample", "tt 27 offset", "tt 27 cm", "ss_cold -40 offset", "ss_cold -40 cm"]
+    assert rows == [[10001, "0.5", "-2", "-0.25", "1.5"], [10002, "none", "-66.8", "-", "-"]]
 
 
 def test_sample_runs_fail_without_runs(tmp_path):

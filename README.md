@@ -80,7 +80,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 | `make fbnet-current` | fbnet's DC current into the detectors as a share of their current, and the threshold with that current and with it drawn off again, over ss, tt and ff at -40, 27 and 85 C |
 | `make limiter-sweep` | det - ref swept in DC through fbnet and the OTA at ss_cold and ff_hot, with the limiter's and fall sink's currents at 20 mV and 0.55 V and the OTA's least Vds - Vdsat |
 | `make crossings` | each block's shortest bench, the overload bench among them, at the crossings of the specification's ranges and at the passives' corners against the transistors' |
-| `make offset-seeds` | the offset bench on mismatch samples that CI's 30 do not include: 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C, with every failed sample and its reason |
+| `make offset-seeds` | the offset bench on mismatch samples that CI's 30 do not include: 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C, with every failed sample and its reason, and each sample's offset and output common-mode error |
 
 `make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`. `make datasheet` reruns the simulations behind the datasheet's curves and redraws them, `make datasheet-table RUN="..."` writes its table from the sign-off in `build/signoff`, `make model-curves` prints the model's miss probability against carrier level, and `make flow` runs the correlator's flow into `build/flow`.
 
