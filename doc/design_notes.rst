@@ -358,6 +358,108 @@ from the servo has a sigma of 0.50 mV. The pair gives 0.45 mV of that, and the s
 CMFB sense devices give about 0.13, 0.07 and 0.07 mV. The output common mode has a sigma of
 15 mV, and the gain stays between 66.2 and 67.0 dB.
 
+Output common-mode error
+------------------------
+
+The CMFB loop holds the output common mode at ``vcm`` only as well as its DC gain allows. The
+sense devices carry what the load nodes have left over from three larger currents, the loads
+(2.5 uA a side), the sinks (9 uA a side) and the input pair's tail (14 uA), so any ratio error of
+the mirrors that set those currents must be taken up by the error amplifier. Its pair has about
+12 uS for both sides together. In the offset bench's operating point at tt (nominal, core
+extracted) 10 nA pushed into each output raises the common mode by 1.65 mV, 165 kohm a side, and
+the nominal error is -6.2 mV.
+
+We estimated the spread in that operating point by moving the threshold of each device of the
+extracted OTA by 1 mV in turn (its ``delvto``) and weighting the move of the common mode with the
+device's threshold sigma from the kit: 3.36 mV um for nfet_01v8, times the kit's growth for small
+devices, and 5.86 mV um for pfet_01v8, over the square root of the device's whole area. A relative
+mismatch e between the two halves of the sense strings moves ``cmsense`` by e (outp - outn) / 4,
+and each 340 um strip of res_xhigh_po has a sigma of 0.43% (4.64% um over the square root of its
+area).
+
+.. list-table:: Sigma of the output common mode at tt by group, from the kit's mismatch figures (nominal operating point of the offset bench, core extracted)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sigma (mV)
+   * - ``Mbias_s``, the PMOS feed of the sink diode
+     - 24 / 8 um
+     - 9.5
+   * - ``Mdiode_s``, the sink diode
+     - 2.5 / 18 um
+     - 6.3
+   * - ``Mbias_l``, the NMOS feed of the load diode
+     - 10 / 4 um
+     - 4.9
+   * - ``Mbias_t``, the NMOS feed of the tail diode
+     - 2 x 10 / 4 um
+     - 2.8
+   * - ``Mdiode_l``, the load diode
+     - 5 / 16 um
+     - 2.4
+   * - ``Mdiode_t``, the tail diode
+     - 24 / 8 um
+     - 2.0
+   * - Tail
+     - 14 x 24 / 8 um
+     - 1.9
+   * - Folding sinks
+     - 9 + 9 x 2.5 / 18 um
+     - 1.4
+   * - PMOS loads
+     - 5 + 5 x 5 / 16 um
+     - 0.8
+   * - CMFB pair
+     - 2 + 2 x 20 / 2 um
+     - 0.5
+   * - CMFB tail
+     - 4 x 10 / 4 um
+     - 0.4
+   * - Sense strings
+     - 8 + 8 strips, 0.35 x 340 um
+     - 0.12
+   * - All, root sum of squares
+     -
+     - 13.4
+
+The samples agree. CI's 30 at tt and 27 C gave a sigma of 13.1 mV and a mean of -9.6 mV
+(``cm_error_mv``, ``signoff sim signoff/coewake.toml offset --corner tt --at temp=27``, core
+extracted), and 100 samples of ``--seed 11`` at ff_hot and 85 C gave 12.5 mV and -4.4 mV, from
+-35 to +31 mV. The sense strings and the error amplifier's pair add well under a millivolt. The
+spread is set by the loop's gain against the current errors of the bias mirrors, most of all
+the single diode and feed mirror of the sinks, whose 18 uA is many times the 1 uA that the sense
+devices share.
+
+The loop is linear only for small errors. Drawing equal currents out of both outputs in the same
+operating point moved the common mode by -17, -37, -62 and -105 mV for 100, 200, 300 and 400 nA a
+side, and pushing them in by +16, +33, +52 and +76 mV. At 600 nA drawn out the sense pair has run
+out of its tail and the common mode falls by 0.48 V. Sample 10012 of the recorded ``make
+offset-seeds``, 66 to 68 mV under ``vcm`` at every corner, was thus about 310 nA a side, 3.8 sigma
+of the 81 nA a side that the estimate above gives, although it reads as 5 sigma in millivolts.
+The common mode has a long low tail, and a current error of about 4.9 sigma takes it past the
+offset bench's 0.1 V. That record was run on the circuit before the replica's body tap, whose
+divider now comes ahead of the OTA in the netlist, so the same sample number is another draw
+today: on the present circuit sample 10012 reads -1.8 mV at tt and 27 C and -1.4 mV at ff_hot
+and 85 C (the sweep's own code on twelve samples, core extracted).
+
+A low common mode lowers the limiter's knee. The limiter's taps balance at outn - outp = 1.38
+times the gap between the output and input common modes, and the output common mode is what the
+CMFB holds. In the limiter's DC sweep (limiter_dc deck, core extracted) with a 70 mV source in the
+OTA's ``vcm`` lead, which holds the outputs 70 mV under ``vcm``, the output difference at which the
+limiter holds the swing (det - ref of 30 to 40 mV) fell from 742 to 755 mV to 659 to 671 mV at tt,
+and from 672 to 688 mV to 591 to 606 mV at ff_hot. At ff_hot the limiter then takes 3.59 nA from
+``inn`` at det - ref of 20 mV, against 0.25 nA without the error and the 0.3 nA that the plan
+allows there (Design failures, Limiter leakage at ff_hot). A 60 mV carrier takes outn - outp to
+about +0.2 V at ff_hot, still 0.4 V under the lowered knee, and the trip itself is read where the
+outputs balance. The overload bench was not run with such an error.
+
+The outputs' window does not move with the common mode. At ss_cold they swing from about 0.43 V
+to 1.2 V (Headroom) around ``vcm`` of 0.84 V, so a common mode 70 mV low takes 70 mV from each
+output's downward swing, 0.41 to 0.34 V, and adds it upward, 0.36 to 0.43 V. A 60 mV carrier needs
+about 0.18 V a side there. The slicer then sees its inputs near 0.77 V, inside the 0.7 to 0.95 V
+that ``slicer_check`` covers.
+
 Slicer
 ======
 
