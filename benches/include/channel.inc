@@ -17,13 +17,17 @@ xaddr a7 a6 a5 a4 a3 a2 a1 a0 vdd 0 node_address
 * bias through it. vramp in series lets the offset bench move the gate's DC.
 * The source is set for amp_gate peak at the gate. The L-match's gain is taken
 * from a calibration burst at the nominal level during the hold-off, because an
-* .op or .ac before the transient stops the correlator's co-simulation.
-.param emf_nominal=12m
+* .op or .ac before the transient stops the correlator's co-simulation. The
+* gate's swing is read from its mean square over the last 200 carrier cycles of
+* the burst. A peak detector would hold the largest sampled point, which moves
+* with the time steps by about 1%.
+.param emf_nominal=12m cal_span={200*tcar}
 vcalwin calwin 0 dc 0 pwl(0 0 {cal_start} 0 {cal_start+5n} 1 {cal_stop} 1 {cal_stop+5n} 0)
-bpeak 0 peak i = v(calwin) * 10m * max(v(rf, vgate) - v(peak), 0)
-cpeak peak 0 1p
-rpeak peak 0 1e12
-bcar emf 0 v = {emf_nominal} * (v(calwin) + v(env) * {amp_gate} / max(v(peak), 1m)) * sin(2*pi/{tcar}*time)
+vcalrms calrms 0 dc 0 pwl(0 0 {cal_stop-cal_span} 0 {cal_stop-cal_span+1p} 1 {cal_stop-1p} 1 {cal_stop} 0)
+bsquare 0 square i = v(calrms) * v(rf, vgate) * v(rf, vgate)
+csquare square 0 1n
+rsquare square 0 1e15
+bcar emf 0 v = {emf_nominal} * (v(calwin) + v(env) * {amp_gate} / max(sqrt(2n * v(square) / {cal_span}), 1m)) * sin(2*pi/{tcar}*time)
 rsrc emf src 50
 cs src rf 0.8p
 lp rf lp_cold 100n

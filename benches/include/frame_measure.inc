@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-save flag rf vgate vdd peak tfr xdut.outp xdut.outn xdut.q
+save flag rf vgate vdd tfr xdut.outp xdut.outn xdut.q
 tran 50n 82u 0 50n
 op_check_tran
 set frame_plot = "$curplot"
@@ -18,10 +18,23 @@ meas tran gate_max max gate from=60.5u to=61.5u
 meas tran gate_min min gate from=60.5u to=61.5u
 let gate_peak_mv = (gate_max - gate_min) * 500
 
-* slicer-input step and the chain delay to the slicer's threshold
+* slicer-input step at the rising clock edges, where the slicer decides: eight
+* edges before the frame and eight in its start bit. An average over the whole
+* window would also take in the latch's kickback between the edges, which
+* moves with the time steps there.
 let slicer_in = v(xdut.outn) - v(xdut.outp)
-meas tran idle_in avg slicer_in from=58u to=60u
-meas tran carrier_in avg slicer_in from=62u to=63.9u
+let idle_in = 0
+let carrier_in = 0
+let edge = 0
+while edge < 8
+  let t_idle = 58u + edge * 250n
+  let t_carrier = 62u + edge * 250n
+  meas tran in_idle find slicer_in at=$&t_idle
+  meas tran in_carrier find slicer_in at=$&t_carrier
+  let idle_in = idle_in + in_idle / 8
+  let carrier_in = carrier_in + in_carrier / 8
+  let edge = edge + 1
+end
 let step_mv = (carrier_in - idle_in) * 1000
 meas tran t_cross when slicer_in=0 rise=1 from=60u
 let chain_delay_ns = (t_cross - tframe) * 1e9
