@@ -1194,16 +1194,20 @@ The flag delay moves by one step for each step of the start and jumps by a slice
 Carrier time steps
 ------------------
 
-The time step is set by the truncation-error tolerance. With ``.option trtol=0.3`` the whole-channel benches take about 27 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``. With the drawn core extracted it gave 27.5 points a cycle and a slicer-input step of 452.95 mV, against 39.7 points a cycle and 452.89 mV, an error of +0.014%, within the 1% allowed, and a flag delay of 0.663 us in both runs. The finer run took 557 CPU s against 385. On the schematic netlists the same check had given 27.4 and 39.9 points a cycle and an error of +0.23%.
+The time step is set by the truncation-error tolerance. With ``.option trtol=0.3`` the whole-channel benches take about 28 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``. With the drawn core extracted it gave 27.5 points a cycle and a slicer-input step of 452.95 mV, against 39.7 points a cycle and 452.89 mV, an error of +0.014%, within the 1% allowed, and a flag delay of 0.663 us in both runs (before the body tap).
+
+The fixture sets the carrier from a calibration burst during the hold-off. It first held the largest gate swing that the burst reached, through a fast peak detector, but that catches only the largest sampled point, and where the sample points fall moves with every change of time step. With the slicer's breakpoints of the next section moved, the same ``wake`` run at tt read a step of 464.69 mV against 458.19 mV (+1.4%), and a run with ``trtol=0.1`` and twice the breakpoints 461.57 mV, between the two. The fixture now takes the gate's mean square over the burst's last 200 carrier cycles, which whole cycles integrate well at any step, and sets the carrier from its root. The two breakpoint settings then read 457.78 and 457.94 mV (-0.03%), within 0.1% of the earlier figure, and the finer run 456.04 mV. The step is also read at the rising clock edges, where the slicer decides, eight before the frame and eight in its start bit, and no longer as an average over the windows, which took in the latch's kickback between the edges.
+
+Fewer points a cycle do not serve the frames. At ``trtol=1`` and 2 ``wake`` took 17 points a cycle, 110,000 points in all against 175,000, but the gate swing fell to 59.86 mV and the step by 2.9% (441.6 against 455.0 mV), beyond the 1% that a step must hold. The L-match is a resonator with a Q of 20, and a coarse step shifts its resonance. The overload bench, whose figures are counts and times at 600 mV, runs at ``trtol=2`` (about 15 points a cycle): at tt and ss_cold its stretch moved by under 2 ns, its step by 0.3% and no lone-bit count, against ``trtol=0.5``. At ``trtol=4`` the stretch moved by 5 ns and at 8 by 120 ns at ss_cold. The model's stretch deck stays at ``trtol=1``, because its stretch at 100 mV moved from 352 to 321 ns at ``trtol=2`` and to 210 ns at 4.
 
 Operating point and slicer decisions
 ------------------------------------
 
 Every bench that starts at an operating point includes ``benches/include/op_check.inc`` and fails when a node lies more than 0.1 V below ``vss`` or above ``vdd``. The kit's res_xhigh_po model can settle at a false operating point of hundreds of volts inside its subcircuit, and ngspice then runs on from it without an error. One such sample of the offset bench held ``vgate`` at 0 V for the whole run. After a transient the check reads the node table that ngspice prints in batch mode before its first step. The table holds the inner nodes of our subcircuits and of the kit's resistor models, so nothing has to be saved, and it is the transient's own first point. The whole-channel benches need this, since an op before their transient stops the correlator's co-simulation. After an op, the deck prints every node to ``op_check.txt`` and the check reads that file, which also holds the MOSFET models' internal body nodes. A tenth of a volt is far above the solver's tolerances and well short of a junction's forward drop, so a node that far out is never a state of the circuit. The model's three decks run the same check. The include links ``scripts/op_check.py`` into the run folder from a shell line and calls the link, because ngspice lowercases alias lines and a path in them breaks wherever the project's path holds capitals.
 
-Every bench that reads ``q`` with the channel's clock (``offset``, ``wake``, ``wake50``, ``near``, ``idle`` and ``back_to_back``) includes ``benches/include/slicer_decisions.inc`` after its own ``.control``. Its first lines say what it needs. It places breakpoints every 0.5 ns from 0.25 to 5.75 ns after each rising clock edge, and from 125.25 to 128.75 ns, after the falling edge, where the latch resets and the NOR latch behind it must hold ``q``. They come from five pulse sources. ngspice lands on each one and takes a tenth of the gap as its next step, so the latch regenerates in steps of 0.3 ns or less. A first version took the corners from one repeated PWL source, which lost them in some periods: at ss_cold and -40 C one sample took a first step of 1.57 ns across the edge at 2 us and decided wrongly with 160 mV at its input. With the rising edges alone, eight of the 300 offset runs at ff_hot in ``make offset-seeds`` lost ``q`` at a falling edge, with up to 215 mV at the slicer's input, after a step of 0.6 ns across it. All eight decided right once the falling edge had its breakpoints too. Left to the truncation-error control, the step grew to 1.56 ns during regeneration, and a StrongARM took the wrong side with 191 mV at its input (Design failures, Slicer decision flipped by long time steps). The include then checks every decision from the first edge after ``en`` rises: where the slicer input is more than 20 mV from zero at the edge, ``q`` must be on its side 150 ns later. The bench prints ``decisions_checked`` and ``decisions_wrong`` and fails on a wrong one. ``slicer_check`` keeps its own step of 0.1 ns and fails when one of its 36 decisions at 1 mV is wrong.
+Every bench that reads ``q`` with the channel's clock (``offset``, ``wake``, ``wake50``, ``near``, ``idle`` and ``back_to_back``) includes ``benches/include/slicer_decisions.inc`` after its own ``.control``. Its first lines say what it needs. It places breakpoints 0.5, 1.5, 2.5 and 3.5 ns after each rising clock edge, where the StrongARM regenerates, and at the same offsets after the falling edge, where the latch resets and the NOR latch behind it must hold ``q``. They come from two pulse sources. ngspice lands on each one and takes a tenth of the gap as its next step, so no step spans an edge or more than 1 ns of regeneration. A first version took the corners from one repeated PWL source, which lost them in some periods: at ss_cold and -40 C one sample took a first step of 1.57 ns across the edge at 2 us and decided wrongly with 160 mV at its input. With the rising edges alone, eight of the 300 offset runs at ff_hot in ``make offset-seeds`` lost ``q`` at a falling edge, with up to 215 mV at the slicer's input, after a step of 0.6 ns across it (on the circuit before the body tap). All eight decided right once the falling edge had its breakpoints too. Left to the truncation-error control, the step grew to 1.56 ns during regeneration, and a StrongARM took the wrong side with 191 mV at its input (Design failures, Slicer decision flipped by long time steps). The breakpoints were first every 0.5 ns from 0.25 to 5.75 ns after the rising edge and from 125.25 to 128.75 ns. On the present circuit those eight samples decide right with the rising-edge breakpoints alone, and with the present ones their offsets lie within 0.001 mV of the earlier setting's. ``make offset-seeds`` checks every decision of its 800 runs with the present setting, and ``make step-check`` compares the benches at both settings. The include then checks every decision from the first edge after ``en`` rises: where the slicer input is more than 20 mV from zero at the edge, ``q`` must be on its side 150 ns later. The bench prints ``decisions_checked`` and ``decisions_wrong`` and fails on a wrong one. ``slicer_check`` keeps its own step of 0.1 ns and fails when one of its 36 decisions at 1 mV is wrong.
 
-The bounded steps add time points only near the clock edges, and most of all where the bench is otherwise quiet. ``wake`` at tt took 186,510 points and 475 CPU s against 166,701 and 422 s before, and its figures moved by less than the carrier-step check's 1%: a slicer-input step of 451.09 against 451.03 mV, a chain delay of 294.95 against 295.28 ns and the same flag delay of 0.656 us (``signoff sim``, drawn core extracted). The offset bench's quiet ramp otherwise takes few points, so a run now takes 10.8 CPU s against 5.0 s, and CI's 90 runs at tt about 970 s against 465 s, with the same sigma of 0.885 mV at 27 C. Together with ``wake50``, ``near`` and ``idle`` at three corners, this adds roughly 19 CPU minutes to CI's run.
+The bounded steps add time points only near the clock edges, and most of all where a bench is otherwise quiet. With the earlier breakpoints the nominal offset run at tt took 5,153 points, against 3,076 with the present ones and 1,602 with none (Simulation time).
 
 A scratch copy with the former RG (res_xhigh_po, W 0.35, L 55) and an ``.ic`` of -0.5 V on its far inner node failed ``offset`` and ``wake`` at ff_hot with the check's error, which named ``xref.xrg.t2`` and ``xref.net7``, and a node held at -0.3 V in a scratch ``ota_ol`` failed its op. The real circuits passed at tt, ss_cold and ff_hot with every node between 0 V and the supply.
 
@@ -1230,53 +1234,73 @@ name the OTA ``xdut`` or ``xota`` and were left as they are.
 Simulation time
 ---------------
 
-The CPU time of each bench, from ngspice's own analysis time (``rusage time`` at the end of every deck) or the command's own count, in CI's whole ``signoff run`` on a fresh clone of f91a2da on 8 cores, with det_pair and the OTA extracted. CI prints the sums of the decks from its own run (``scripts/bench_cpu.py``).
+A run's cost is its time points times the cost of a point. We counted both with ngspice's ``rusage everything`` on copies of one ``wake`` run and one nominal ``offset`` run at tt (drawn core extracted), each changed in one thing. The copies ran side by side on a loaded machine, so the CPU seconds compare only within a table, while the points are exact. The correlator's stand-in is a plain AND gate in its place, and the resistor stand-ins are plain resistors of each strip's value, for this profile only.
 
-.. list-table:: CPU time of one run (s), drawn core extracted
+.. list-table:: ``wake`` at tt, one frame at 60 mV
    :header-rows: 1
 
-   * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-   * - ``wake``
-     - 385
-     - 378
-     - 391
-   * - ``wake50``
-     - 369
-     - 367
-     - 401
-   * - ``near``
-     - 426
-     - 422
-     - 437
-   * - ``idle``
-     - 80
-     - 73
-     - 96
-   * - ``model`` (ngspice included)
-     - 64
-     - 68
-     - 64
-   * - ``startup``, ``ready_ramp``
-     - 3.6, 2.5
-     - 3.5, 2.4
-     - 3.5, 2.6
-   * - ``ota_ol``, ``amp_loop``, ``cmfb_loop``
-     - under 1.2
-     - under 1.2
-     - under 1.2
-   * - ``offset`` (90 mismatch runs at tt)
-     - 4.8 a run, 430 in all
-     - not run
-     - not run
-   * - ``flow`` (one run)
-     - 91
-     -
-     -
+   * - Run
+     - Accepted points
+     - Rejected points
+     - CPU s
+   * - As it stood (breakpoints every 0.5 ns, ``trtol=0.3``)
+     - 186,908
+     - 61,531
+     - 745
+   * - Correlator replaced by a gate
+     - 187,481
+     - 61,460
+     - 712
+   * - CMFB divider's 18 res_xhigh_po strips as plain resistors
+     - 187,405
+     - 61,596
+     - 518
+   * - Breakpoints every 1 ns over 4 ns after each edge
+     - 174,534
+     - 64,445
+     - 720
+   * - The same at ``trtol=1``
+     - 109,906
+     - 31,281
+     - 442
 
-The table is from the circuits before the body tap, the limiter and the slicer-decision breakpoints. Since then CI is over its budget: its run on a fresh clone of 4ac8438 took 3580 s and 228 CPU minutes on a machine shared with other simulations, and ngspice's analysis time of a ``wake`` run rose from 385 s to 615 s at tt (Design failures, CI over its time). The whole CI run (``.ci/run``: the build, the script and model tests, both sign-offs with their faults, the offset shares and the ratio check) on that clone took 1173 s of wall time and 85 CPU minutes, against the limits of 30 minutes and 150 CPU minutes. The core's sign-off (DRC, LVS, extraction and its two rows) took under 40 s, and the channel's faults 140 s, most of it the replica fault's three model runs. Most of the rest is the carrier: each whole-channel bench spends most of its time in the 21.5 us from the frame start. The first CI run, on the schematic netlists of every cell, took 1307 s and 132 CPU minutes, 3403 CPU s of it in the 90 offset runs, before the offset bench lost its correlator and started its ramp at 2 us.
+.. list-table:: ``offset`` at tt, nominal
+   :header-rows: 1
+
+   * - Run
+     - Accepted points
+     - Newton iterations
+     - CPU s
+   * - As it stood
+     - 5,153
+     - 16,002
+     - 14.1
+   * - No slicer breakpoints
+     - 1,602
+     - 8,336
+     - 8.4
+   * - Breakpoints every 1 ns over 4 ns after each edge
+     - 3,076
+     - 11,028
+     - 9.7
+   * - The 18 res_xhigh_po strips as plain resistors (a pair run at once: 17.4 and 18.8 s as it stood)
+     - 5,160
+     - 16,050
+     - 11.6 and 12.9
+   * - All 237 res_high_po units as plain resistors
+     - 5,149
+     - 15,988
+     - 14.2
+   * - Every extracted wiring capacitor removed
+     - 5,392
+     - 16,835
+     - 17.6
+
+The frame benches spend their points on the carrier. Of the 187,000 points of ``wake``, about 31,000 fall in the 60 us of hold-off, where the breakpoints set them (128 points a slicer period), and the rest while the carrier is on or dying away, at 28 points a cycle, with a third as many rejected tries again. The correlator's co-simulation costs about 4%. The cost of a point is mostly the transistors and the CMFB divider: its 18 res_xhigh_po strips, whose kit model has a body resistance that depends on its own voltage, take about 30% of every run, while the 237 res_high_po units of the body divider, fbnet and the reference, which are plain resistors in the kit's model, take no measurable time. The wiring capacitors cost nothing either, and removing them moved the offset by 0.46 mV. KLU in place of the sparse solver had saved 7% on the overload deck.
+
+The cuts follow from that. The breakpoints now cover 4 ns after each clock edge at 1 ns, which takes the quiet benches (``offset``, ``idle``) to about 60% of their points and the frame benches to about 93%. The overload bench runs at ``trtol=2``. The frame benches keep ``trtol=0.3``, because the L-match needs its points (Carrier time steps). The ratio check runs its two offset decks at once and reads the model run that the sign-off has just made. The divider's strips stay as drawn: each 680 um unit is two 340 um strips in series, and a unit in one strip would double the OTA's width to save a quarter of every run. Nor can the netlist join them, because every device after them would then draw another mismatch sample.
+
+``make step-check`` runs ``wake``, ``wake50``, ``overload`` and CI's 30 offset samples at 27 C at tt and ss_cold with the present settings, and again from copies of the same runs with the earlier ones, and compares them (``doc/sweeps/step-check.txt``).
 
 Model
 =====

@@ -373,8 +373,8 @@ def input_range(jobs):
         table(["mV", "corner", "frame"] + names + ["verdict"], rows)
 
 
-PHASE_SETS = (("benches/wake.sp", 60, "tt"), ("benches/wake.sp", 60, "ss_cold"), ("benches/wake.sp", 60, "ff_hot"),
-              ("benches/wake50.sp", 50, "ss_cold"), ("benches/wake50.sp", 50, "ss_hot_low"))
+PHASE_SETS = (("benches/wake50.sp", 50, "ss_cold"), ("benches/wake.sp", 60, "tt"), ("benches/wake.sp", 60, "ss_cold"),
+              ("benches/wake.sp", 60, "ff_hot"), ("benches/wake50.sp", 50, "ss_hot_low"))
 
 
 def worst_phases(cases, results):
