@@ -110,8 +110,8 @@ SWEEP_JOBS ?= 2
 SWEEP_NETLIST ?= extracted
 PHASE_LEVELS ?= 60,50
 # (offset-seeds: the offset bench on 800 mismatch runs outside CI's draw, SWEEP_JOBS cores for each set)
-.PHONY: input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep
-input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep: all
+.PHONY: input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep overload-levels
+input-range phases back-to-back margins crossings fbnet-current offset-seeds limiter-sweep overload-levels: all
 	$(PYTHON) scripts/sweep.py $@ -j $(SWEEP_JOBS) --netlist $(SWEEP_NETLIST) $(if $(filter phases,$@),--phase-levels $(PHASE_LEVELS))
 
 # datasheet: curves from fresh runs (make datasheet), and the table from the last sign-off in

@@ -7,6 +7,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = "signoff/coewake.toml"
@@ -105,11 +106,15 @@ class Case:
         return re.sub(r"[^A-Za-z0-9_]", "_", self.label)
 
 
+def first_error(log_text):
+    return next((line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)), None)
+
+
 def sample_outcome(log_text, figure):
     """(value, None) for a sample that printed FIGURE and no error, else (None, the first error line)."""
-    errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        return None, errors[0]
+    error = first_error(log_text)
+    if error:
+        return None, error
     value = read_figures(log_text).get(figure)
     if value is None:
         return None, f"no {figure} printed"
@@ -588,6 +593,66 @@ def limiter_sweep(jobs):
                     "0.55 V among those saturated at -20 mV."), body
 
 
+OVERLOAD_LEVELS_MV = (600, 800, 1000, 1300, 1600, 2000)
+OVERLOAD_CORNER = "ss_cold"
+OVERLOAD_FIGURES = ["gate_peak_mv", "settle_cm_mv", "settle_ones", "lone0_samples", "lone1_samples",
+                    "det_return_us", "outp_min", "outn_max"]
+
+
+def overload_substitutions(level_mv):
+    """The overload deck at LEVEL_MV peak at the gate. Its calibration burst is scaled with the level,
+    because the L-match's gain is taken at about the level itself."""
+    return {"amp_gate=600m emf_cal=120m": f"amp_gate={level_mv}m emf_cal={120 * level_mv / 600:g}m"}
+
+
+def row_minimum(name):
+    with open(os.path.join(ROOT, CONFIG), "rb") as source:
+        rows = [row for row in tomllib.load(source).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise SweepError(f"{CONFIG} has no row {name} with a min")
+    return rows[0]["min"]
+
+
+def overload_verdict(figures, lone0_min, lone1_min):
+    lone0, lone1 = figures.get("lone0_samples"), figures.get("lone1_samples")
+    if lone0 is None or lone1 is None:
+        return "no lone-bit count"
+    misses = [f"lone {bit} under {bar}" for bit, count, bar in ((0, lone0, lone0_min), (1, lone1, lone1_min))
+              if count < bar]
+    return ", ".join(misses) or "holds"
+
+
+def overload_levels(jobs):
+    cases = [Case(f"overload_{level}mv", "benches/overload.sp", OVERLOAD_CORNER, overload_substitutions(level))
+             for level in OVERLOAD_LEVELS_MV]
+    results, config = run_cases("overload-levels", cases, {}, jobs)
+    lone0_min, lone1_min = row_minimum("overload_lone0"), row_minimum("overload_lone1")
+    rows = []
+    for level, case in zip(OVERLOAD_LEVELS_MV, cases):
+        result = results[case.label + "@" + case.corner]
+        figures = result["figures"]
+        verdict = overload_verdict(figures, lone0_min, lone1_min)
+        error = None
+        if "log" in result:
+            with open(result["log"], errors="replace") as source:
+                error = first_error(source.read())
+        if result.get("not_run"):
+            verdict = "not run"
+        elif "error" in result:
+            verdict = "run failed: " + " ".join(result["error"])
+        elif error:
+            verdict = "run failed: " + error
+        rows.append([level, case.corner] + [number(figures.get(name)) for name in OVERLOAD_FIGURES] + [verdict])
+    return config, (f"Overload deck (1, 0, 1 after a carrier-free hold-off, no correlator) above its 600 mV at "
+                    f"{OVERLOAD_CORNER}, with the calibration burst scaled with the level. The lone 0 must read "
+                    f"at least {lone0_min:g} of its 8 samples and the lone 1 at least {lone1_min:g} "
+                    "(overload_lone0 and overload_lone1). gate_peak_mv is the level measured at the gate, "
+                    "outp_min and outn_max are taken over the first 1 and the 0.5 us after it, and a chain "
+                    "that has not settled before the bits (settle_cm_mv, settle_ones) prints no lone-bit "
+                    "count, and 'none' marks a figure that the run did not print."), \
+        table(["mV", "corner"] + OVERLOAD_FIGURES + ["verdict"], rows)
+
+
 def crossings(jobs):
     cases = [Case(bench, f"benches/{bench}.sp", corner) for corner in CROSSINGS for bench in BLOCK_BENCHES]
     results, config = run_cases("crossings", cases, CROSSINGS, jobs)
@@ -610,7 +675,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", choices=["input-range", "phases", "back-to-back", "margins", "crossings",
                                           "fbnet-current", "offset-seeds",
-                                          "limiter-sweep"])
+                                          "limiter-sweep", "overload-levels"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--sigma-mv", type=float, default=0.89,
                         help="offset sigma that the margins are counted in, by default the largest of the "
@@ -630,7 +695,7 @@ def main(argv=None):
     COLLECT, RESUME = args.collect, args.resume
     runners = {"input-range": input_range, "phases": phases, "back-to-back": back_to_back,
                "crossings": crossings, "fbnet-current": fbnet_current, "offset-seeds": offset_seeds,
-               "limiter-sweep": limiter_sweep}
+               "limiter-sweep": limiter_sweep, "overload-levels": overload_levels}
     if args.sweep == "margins":
         config, title, body = margins(args.jobs, args.sigma_mv)
     elif args.sweep == "phases":

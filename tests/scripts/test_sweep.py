@@ -196,3 +196,40 @@ def test_collected_case_needs_a_finished_run(tmp_path):
     assert sweep.finished_case(str(tmp_path), case)["not_run"]
     log.write_text("flag_peak_frac = 0\nTotal analysis time (seconds) = 400\n")
     assert sweep.finished_case(str(tmp_path), case)["figures"] == {"flag_peak_frac": 0.0}
+
+
+def test_overload_levels_scale_the_deck_and_its_calibration():
+    with open(os.path.join(sweep.ROOT, "benches", "overload.sp")) as source:
+        deck = source.read()
+    text = sweep.substitute(deck, sweep.overload_substitutions(1300))
+    assert ".param tcar=2.5n amp_gate=1300m emf_cal=260m tbits=5u" in text
+    assert "emf_cal=120m" in sweep.substitute(deck, sweep.overload_substitutions(600))
+    for name in sweep.OVERLOAD_FIGURES:
+        assert f'echo "{name} = $&{name}"' in deck
+
+
+@pytest.mark.parametrize("figures, verdict", [
+    ({"lone0_samples": 7, "lone1_samples": 8}, "holds"),
+    ({"lone0_samples": 5, "lone1_samples": 6}, "holds"),
+    ({"lone0_samples": 4, "lone1_samples": 8}, "lone 0 under 5"),
+    ({"lone0_samples": 2, "lone1_samples": 5}, "lone 0 under 5, lone 1 under 6"),
+    ({"settle_cm_mv": 91.0, "settle_ones": 4}, "no lone-bit count"),
+    ({"lone0_samples": 8}, "no lone-bit count"),
+])
+def test_overload_verdicts(figures, verdict):
+    assert sweep.overload_verdict(figures, 5, 6) == verdict
+
+
+def test_overload_bars_come_from_the_rows():
+    assert sweep.row_minimum("overload_lone0") >= 1
+    with pytest.raises(sweep.SweepError):
+        sweep.row_minimum("no_such_row")
+    # a row with a max alone gives no bar
+    with pytest.raises(sweep.SweepError):
+        sweep.row_minimum("reject_false_wake")
+
+
+def test_first_error_skips_ordinary_lines():
+    log = "settle_cm_mv = 5.3\nthe chain has not settled before the bits\nerror: det has not settled\nError: x\n"
+    assert sweep.first_error(log) == "error: det has not settled"
+    assert sweep.first_error("lone0_samples = 7\n") is None
