@@ -593,7 +593,7 @@ def limiter_sweep(jobs):
                     "0.55 V among those saturated at -20 mV."), body
 
 
-OVERLOAD_LEVELS_MV = (600, 800, 1000, 1300, 1600, 2000)
+OVERLOAD_LEVELS_MV = (600, 800, 900, 1000, 1300, 1600, 2000)
 OVERLOAD_CORNER = "ss_cold"
 OVERLOAD_FIGURES = ["gate_peak_mv", "settle_cm_mv", "settle_ones", "lone0_samples", "lone1_samples",
                     "det_return_us", "outp_min", "outn_max"]
@@ -642,14 +642,14 @@ def overload_levels(jobs):
             verdict = "run failed: " + " ".join(result["error"])
         elif error:
             verdict = "run failed: " + error
-        rows.append([level, case.corner] + [number(figures.get(name)) for name in OVERLOAD_FIGURES] + [verdict])
+        rows.append([level, case.corner] + [number(figures.get(name), 4) for name in OVERLOAD_FIGURES] + [verdict])
     return config, (f"Overload deck (1, 0, 1 after a carrier-free hold-off, no correlator) above its 600 mV at "
                     f"{OVERLOAD_CORNER}, with the calibration burst scaled with the level. The lone 0 must read "
                     f"at least {lone0_min:g} of its 8 samples and the lone 1 at least {lone1_min:g} "
-                    "(overload_lone0 and overload_lone1). gate_peak_mv is the level measured at the gate, "
-                    "outp_min and outn_max are taken over the first 1 and the 0.5 us after it, and a chain "
-                    "that has not settled before the bits (settle_cm_mv, settle_ones) prints no lone-bit "
-                    "count, and 'none' marks a figure that the run did not print."), \
+                    "(overload_lone0 and overload_lone1). gate_peak_mv is the level measured at the gate, and "
+                    "outp_min and outn_max are taken over the first 1 and the 0.5 us after it. A chain that has "
+                    "not settled before the bits (settle_cm_mv, settle_ones) prints no lone-bit count, and "
+                    "'none' marks a figure that the run did not print."), \
         table(["mV", "corner"] + OVERLOAD_FIGURES + ["verdict"], rows)
 
 
