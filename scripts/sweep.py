@@ -596,7 +596,7 @@ def limiter_sweep(jobs):
 OVERLOAD_LEVELS_MV = (600, 800, 900, 1000, 1300, 1600, 2000)
 OVERLOAD_CORNER = "ss_cold"
 OVERLOAD_FIGURES = ["gate_peak_mv", "settle_cm_mv", "settle_ones", "lone0_samples", "lone1_samples",
-                    "det_return_us", "outp_min", "outn_max"]
+                    "det_return_us", "out_return_us", "in_diff_mv", "outp_min", "outn_max"]
 
 
 def overload_substitutions(level_mv):
@@ -646,10 +646,12 @@ def overload_levels(jobs):
     return config, (f"Overload deck (1, 0, 1 after a carrier-free hold-off, no correlator) above its 600 mV at "
                     f"{OVERLOAD_CORNER}, with the calibration burst scaled with the level. The lone 0 must read "
                     f"at least {lone0_min:g} of its 8 samples and the lone 1 at least {lone1_min:g} "
-                    "(overload_lone0 and overload_lone1). gate_peak_mv is the level measured at the gate, and "
-                    "outp_min and outn_max are taken over the first 1 and the 0.5 us after it. A chain that has "
-                    "not settled before the bits (settle_cm_mv, settle_ones) prints no lone-bit count, and "
-                    "'none' marks a figure that the run did not print."), \
+                    "(overload_lone0 and overload_lone1). gate_peak_mv is the level measured at the gate. "
+                    "det_return_us and out_return_us are the times from the end of the first 1 until det is "
+                    "back within 5 mV of its rest and the slicer input is back below zero. in_diff_mv (the OTA's "
+                    "inputs apart), outp_min and outn_max are taken over the first 1 and the 0.5 us after it. "
+                    "A chain that has not settled before the bits (settle_cm_mv, settle_ones) prints no "
+                    "lone-bit count, and 'none' marks a figure that the run did not print."), \
         table(["mV", "corner"] + OVERLOAD_FIGURES + ["verdict"], rows)
 
 
