@@ -67,19 +67,20 @@ The second runs the tests: the measurement scripts' and the model's own tests (t
 make test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make all`, `make test`, prints each group's share of the offset at tt from the sign-off's model run (as `make offset-shares` does) and `make offset-ratio-check` (the nominal offset run with one replica unit added must move by the model's step within 5%), and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
+CI runs `.ci/run`, which installs what it uses, runs `make all`, `make test`, prints each group's share of the offset at tt from the sign-off's model run (as `make offset-shares` does) and `make offset-ratio-check` (the nominal offset run with one replica unit added must move by the model's step within 5%, read against the sign-off's own model run), and prints `signoff/pending`, each bench's CPU time, and its own wall time and summed CPU time.
 
 The sweeps that close the corners run outside CI, because together they take several CPU hours. Each records its figures, failures too, in `doc/sweeps/` (`SWEEP_JOBS=N` runs N at once, and `SWEEP_NETLIST=schematic` simulates every cell from its schematic):
 
 | Target | Runs |
 |---|---|
 | `make input-range` | a matching frame and a frame for another node that a stretched 1 would turn into the address (0x88 for node 0xCC), at 60, 100, 150, 200, 300, 400 and 600 mV at tt, ss_cold and ff_hot, with the flag and the sample counts of the lone bits, and 0x94 for node 0xDE at two more cases |
-| `make phases` | the frame start stepped over one slicer period in eight steps, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV |
+| `make phases` | the frame start stepped over one slicer period in eight steps, at tt, ss_cold and ff_hot at 60 mV and at ss_cold and at ss, 85 C, 1.62 V at 50 mV, with the worst and best phase of each set |
 | `make back-to-back` | a frame for 0xB5 followed at once by a matching one, at ss_cold |
 | `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
 | `make fbnet-current` | fbnet's DC current into the detectors as a share of their current, and the threshold with that current and with it drawn off again, over ss, tt and ff at -40, 27 and 85 C |
 | `make limiter-sweep` | det - ref swept in DC through fbnet and the OTA at ss_cold and ff_hot, with the limiter's and fall sink's currents at 20 mV and 0.55 V and the OTA's least Vds - Vdsat |
 | `make crossings` | each block's shortest bench, the overload bench among them, at the crossings of the specification's ranges and at the passives' corners against the transistors' |
+| `make step-check` | `wake`, `wake50`, `overload` and CI's 30 offset samples at 27 C, at tt and ss_cold, with the present time steps and again, from copies of the same runs, with the earlier ones, each figure against its tolerance |
 | `make offset-seeds` | the offset bench on mismatch samples that CI's 30 do not include: 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C, with every failed sample and its reason, and each sample's offset and output common-mode error |
 
 `make layout` draws the core from `layout/core.tcl`, and `make layout-png` and `make schematic-png` redraw the pictures in `doc/`. `make datasheet` reruns the simulations behind the datasheet's curves and redraws them, `make datasheet-table RUN="..."` writes its table from the sign-off in `build/signoff`, `make model-curves` prints the model's miss probability against carrier level, and `make flow` runs the correlator's flow into `build/flow`.
