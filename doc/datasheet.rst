@@ -65,7 +65,7 @@ Operating conditions
    * - Frame
      - start bit (1), eight address bits MSB first, stop bit (0), 20 us; frames may follow each other with one stop bit between them
    * - Carrier at the detector gate
-     - 60 mV peak for the binding rows and 50 mV for the stretch row. A matching frame wakes the channel with its lone 0s reading 6 to 8 samples from 60 to 300 mV at tt, ss_cold and ff_hot and at 400 mV at tt, and no frame of another node wakes it at those levels (``make input-range``, core extracted, stopped before 400 mV at ss_cold and ff_hot and 600 mV). At 600 mV the lone 0 after a 1 reads 7 or 8 samples and the lone 1 after it 8 at every corner (``overload``).
+     - 60 mV peak for the binding rows and 50 mV for the stretch row. A matching frame wakes the channel with its lone 0s reading 6 to 8 samples from 60 to 300 mV at tt, ss_cold and ff_hot and at 400 mV at tt, and no frame of another node wakes it at those levels (``make input-range``, core extracted, stopped before 400 mV at ss_cold and ff_hot and 600 mV). At 600 mV the lone 0 after a 1 reads 7 or 8 samples and the lone 1 after it 8 at every corner (``overload``). Above 600 mV the lone 0 at ss_cold reads 5 samples at 0.9 V at the gate and 4 at 1 V (``make overload-levels``).
 
 After ``en`` rises, ``ready`` follows once the reference has settled and ``vgate`` has stopped slewing, and the correlator then stays disarmed for 96 clocks and waits for 64 zero samples, about 40 us in all. ``ready`` also waits on any supply ramp up to 1 ms until the reference core has headroom (the ``ready_slow_ramps`` row).
 

@@ -208,7 +208,7 @@ The limiter keeps the OTA from steering its whole tail. A PMOS pair compares two
 
 The fall sink adds current on ``det`` alone while det - ref is above about 0.13 V. A second PMOS pair compares ``ref`` with ``det``, with its active source 90 mV under the other (1 uA through one 90 kohm unit), and the same dead zone as the limiter. Twenty output units then sink 7 to 14 uA from ``det`` over the corners, about twice the detector's own sink. Clamping ``det`` against ``ref`` would not help, because the clamp's follower lifts ``ref`` and both fall together.
 
-The overload deck sends 1, 0, 1 at 600 mV peak at the gate after a calibration burst at the same level, with the chain started at its operating point and no correlator. It counts the slicer decisions of the lone 0 and the lone 1 as the correlator samples them, and checks every decision against the sign of the slicer input. ``det`` counts as back once it is within 5 mV of its level before the bits.
+The overload deck sends 1, 0, 1 at 600 mV peak at the gate after a calibration burst at the same level, with the chain started at its operating point and no correlator. It counts the slicer decisions of the lone 0 and the lone 1 as the correlator samples them, and checks every decision against the sign of the slicer input. ``det`` counts as back once it is within 5 mV of its level before the bits. Before the bits the deck prints the state of the chain at rest, whatever it is: the output common mode's distance from ``vcm`` (``overload_settled_cm``, 3.2 to 6.9 mV over the corners) and how many of the four slicer decisions read 1 (``overload_settled_ones``, none at every corner). It counts the lone bits only when both rows hold, so a chain that has latched fails its rows rather than voiding the run or reading a count that passes.
 
 .. list-table:: Overload deck at 600 mV, core extracted, before and after the cure
    :header-rows: 1
@@ -272,7 +272,89 @@ The overload deck sends 1, 0, 1 at 600 mV peak at the gate after a calibration b
 
 (a) At ss_cold before the cure the slicer input stayed high into the next 1, so this figure comes from the same deck with the second 1 left out.
 
-Before the cure the stretch had two parts of about equal size at tt: ``det`` came back 0.67 us after the 1 ended, and the outputs, at 0.08 and 1.78 V with the inputs 389 mV apart, crossed back 1.1 us later. With the cure the outputs still touch the rails for a moment as the carrier starts, but the inputs stay within 110 to 170 mV and the slicer input is back 0.2 to 0.3 us after the carrier stops.
+Before the cure the stretch had two parts of about equal size at tt: ``det`` came back 0.67 us after the 1 ended, and the outputs, at 0.08 and 1.78 V with the inputs 389 mV apart, crossed back 1.1 us later. With the cure the inputs stay within 110 to 170 mV and the slicer input is back 0.2 to 0.3 us after the carrier stops, but the outputs still reach the rails.
+
+The limiter does not keep the loop closed through a 600 mV bit. At ss_cold ``outp`` falls to 0.046 V and ``outn`` rises to 1.607 V during the first 1, with the OTA's inputs 170 mV apart (overload deck at ss_cold on 8b199b0, core extracted). With its outputs at the rails the amplifier no longer holds its inputs together, so the recovery rests on the fall sink, which takes ``det`` down as soon as the carrier stops. The limiter's part is to shorten the outputs' return after that. With the limiter dead (its tail's gate on ``vdd``, the planted fault ``limiter_tail_off``) the lone 0 reads only 1, 3 and 4 samples at ss_cold, tt and ff_hot (signoff's fault check on db3c1d4, core extracted). With both parts it reads 7 samples at ss_cold, against the row's 5, and 8 at tt and ff_hot.
+
+The margin of two samples at ss_cold is spent by about 0.9 V at the gate. ``make overload-levels`` runs the overload deck at ss_cold from 600 mV to 2 V, with the calibration burst scaled to each level (``doc/sweeps/overload-levels.txt``, run on 62291b5, core extracted). Returns are counted from the end of the first 1.
+
+.. list-table:: Overload deck above 600 mV at ss_cold, core extracted
+   :header-rows: 1
+
+   * - Level set (mV)
+     - At the gate (mV)
+     - Lone 0 (at least 5)
+     - Lone 1 (at least 6)
+     - det back (us)
+     - Slicer input back below 0 (us)
+     - OTA inputs apart at most (mV)
+     - outp lowest (V)
+     - outn highest (V)
+   * - 600
+     - 607
+     - 7
+     - 8
+     - 0.50
+     - 0.29
+     - 170
+     - 0.046
+     - 1.607
+   * - 800
+     - 799
+     - 6
+     - 8
+     - 0.51
+     - 0.64
+     - 277
+     - 0.032
+     - 1.610
+   * - 900
+     - 891
+     - 5
+     - 8
+     - 0.58
+     - 0.83
+     - 334
+     - 0.029
+     - 1.611
+   * - 1000
+     - 984
+     - 4
+     - 8
+     - 0.68
+     - 1.08
+     - 393
+     - 0.021
+     - 1.611
+   * - 1300
+     - 1237
+     - 3
+     - 8
+     - 0.89
+     - 1.42
+     - 557
+     - 0.015
+     - 1.614
+   * - 1600
+     - 1465
+     - 2
+     - 8
+     - 1.04
+     - 1.58
+     - 820
+     - 0.016
+     - 1.615
+   * - 2000
+     - 1794
+     - 2
+     - 8
+     - 1.13
+     - 1.68
+     - 988
+     - 0.016
+     - 1.614
+
+The lone 0 reads 5 samples at 900 mV set (891 mV at the gate) and 4 at 1 V set (984 mV), and the lone 1 reads 8 at every level. The amplifier's return goes first. At 800 mV ``det`` is back as soon as at 600 mV, but the OTA's inputs are 277 mV apart against 170 mV, and the slicer input takes 0.64 us to come back against 0.29 us, because the limiter's current, 2.0 uA at most at ss_cold (``make limiter-sweep``), falls further short of what Rin carries as ``det`` rises higher (637 mV above ``ref`` against 458 mV). From 900 mV on ``det`` comes back later too. The chain had settled before the bits in every run, with at most 26 mV of common-mode error and no 1 from the slicer.
 
 Neither part moves the small-signal chain. At tt the slicer-input step of the same deck at 60 mV is 458.20 mV without and 460.93 mV with the cure (+0.6%), and at 50 mV 323.33 and 322.44 mV (-0.3%). At 60 mV it is 559.10 and 561.37 mV at ss_cold (+0.4%), and 384.88 and 383.83 mV at ff_hot (-0.3%). The offset deck's sigma over 30 samples at tt and 27 C is 0.885 mV without and 0.877 mV with the cure. The new devices take mismatch draws of their own, so a sample's draws on the other devices are not the same in the two runs, and single samples moved by up to 0.5 mV. ``make limiter-sweep`` sweeps det - ref through fbnet and the OTA in DC (``doc/sweeps/limiter-sweep.txt``). At 20 mV, above any small-signal level, the limiter leaks 0.255 nA into ``inn`` at ff_hot against its dummy's 0.009 nA on ``inp``, and the fall sink 0.079 nA into ``det``. Nothing is added on ``ref`` but a gate. The OTA's tail keeps 192 mV of Vds - Vdsat at 0.55 V at ss_cold, with the input common mode at its highest. The sweep also shows the limiter's limit: at 0.55 V in DC its 2.0 to 3.0 uA do not match the 3 uA that Rin carries, so the outputs reach the rails and the output cascodes leave saturation. In the transient the fall sink takes ``det`` down as soon as the carrier stops, and that is why the lone bits read right. ota_ol, amp_loop and cmfb_loop are unchanged to within 0.5 degrees and 0.01 dB with the limiter in place.
 

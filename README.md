@@ -38,6 +38,8 @@ The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every b
 | Model's stretch measured at every level (`model`, project row) | 1 | 1 | 1 | 1 | model's chain transient, extracted |
 | Lone 0 after a 1 at 600 mV (`overload`, project row) | at least 5 samples | 8 | 7 | 8 | extracted |
 | Lone 1 after that 0 at 600 mV (`overload`, project row) | at least 6 samples | 8 | 8 | 8 | extracted |
+| Output common mode off `vcm` before the bits (`overload`, project row) | at most 50 mV | 6.9 mV | 6.2 mV | 3.2 mV | extracted |
+| Slicer decisions reading 1 before the bits, of 4 (`overload`, project row) | none | 0 | 0 | 0 | extracted |
 | Highest flag level, frame 0x88 for node 0xCC at 400 mV (`false_wake`, project row) | at most 0.1 of vdd |  | 0 |  | extracted |
 | Correlator RTL cases (`rtl_cases`, project row) | no failure | 0 of 99 failed |  |  | RTL |
 | vgate settled with 1 nF after `en` (`startup`, project row) | at most 20 us | 8.1 us | 13.1 us | 6.3 us | schematic |
@@ -49,9 +51,9 @@ The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every b
 | Smaller threshold margin of det_pair alone at 60 mV (`det_margin`, `signoff/core.toml`) | at least 3.6 mV | 7.94 mV | 9.09 mV | 7.07 mV | det_pair extracted |
 | Threshold as a share of the 60 mV step, det_pair alone (`det_theta`, `signoff/core.toml`) | 0.45 to 0.55 | 0.505 | 0.507 | 0.500 | det_pair extracted |
 
-The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
+The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The two rows of the state before the bits are newer than that run, and their figures come from `signoff sim` runs of the overload bench on 8b199b0 at each corner. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
 
-CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), the planted fault `limiter_on_inp`, which latches the chain at its operating point so that the overload bench voids its runs rather than reading a low count, CI's time (over the 30 minutes and 150 CPU minutes that it must stay within), and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
+CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), CI's time (over the 30 minutes and 150 CPU minutes that it must stay within), and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
 
 ## Use
 
@@ -79,6 +81,7 @@ The sweeps that close the corners run outside CI, because together they take sev
 | `make margins` | the detector step, the chain's threshold, theta and both margins in offset sigmas, over ss, tt and ff at -40, 27 and 85 C, at 60 and 50 mV |
 | `make fbnet-current` | fbnet's DC current into the detectors as a share of their current, and the threshold with that current and with it drawn off again, over ss, tt and ff at -40, 27 and 85 C |
 | `make limiter-sweep` | det - ref swept in DC through fbnet and the OTA at ss_cold and ff_hot, with the limiter's and fall sink's currents at 20 mV and 0.55 V and the OTA's least Vds - Vdsat |
+| `make overload-levels` | the overload bench at 600, 800, 900, 1000, 1300, 1600 and 2000 mV at ss_cold, with the lone-bit counts, the return of `det` and the outputs' extremes |
 | `make crossings` | each block's shortest bench, the overload bench among them, at the crossings of the specification's ranges and at the passives' corners against the transistors' |
 | `make offset-seeds` | the offset bench on mismatch samples that CI's 30 do not include: 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C, with every failed sample and its reason |
 
