@@ -276,7 +276,7 @@ Before the cure the stretch had two parts of about equal size at tt: ``det`` cam
 
 The limiter does not keep the loop closed through a 600 mV bit. At ss_cold ``outp`` falls to 0.046 V and ``outn`` rises to 1.607 V during the first 1, with the OTA's inputs 170 mV apart (overload deck at ss_cold on 8b199b0, core extracted). With its outputs at the rails the amplifier no longer holds its inputs together, so the recovery rests on the fall sink, which takes ``det`` down as soon as the carrier stops. The limiter's part is to shorten the outputs' return after that. With the limiter dead (its tail's gate on ``vdd``, the planted fault ``limiter_tail_off``) the lone 0 reads only 1, 3 and 4 samples at ss_cold, tt and ff_hot (signoff's fault check on db3c1d4, core extracted). With both parts it reads 7 samples at ss_cold, against the row's 5, and 8 at tt and ff_hot.
 
-The margin of two samples at ss_cold is spent by about 0.9 V at the gate. ``make overload-levels`` runs the overload deck at ss_cold from 600 mV to 2 V, with the calibration burst scaled to each level (``doc/sweeps/overload-levels.txt``, run on 62291b5, core extracted). Returns are counted from the end of the first 1.
+The margin of two samples at ss_cold is spent by about 0.9 V at the gate. ``make overload-levels`` runs the overload deck at ss_cold from 600 mV to 2 V, with the calibration burst scaled to each level (``doc/sweeps/overload-levels.txt``, run on 62291b5 at the earlier time steps, ``trtol=0.5`` and breakpoints every 0.5 ns, core extracted). Returns are counted from the end of the first 1.
 
 .. list-table:: Overload deck above 600 mV at ss_cold, core extracted
    :header-rows: 1
