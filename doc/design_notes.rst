@@ -274,7 +274,7 @@ The overload deck sends 1, 0, 1 at 600 mV peak at the gate after a calibration b
 
 Before the cure the stretch had two parts of about equal size at tt: ``det`` came back 0.67 us after the 1 ended, and the outputs, at 0.08 and 1.78 V with the inputs 389 mV apart, crossed back 1.1 us later. With the cure the inputs stay within 110 to 170 mV and the slicer input is back 0.2 to 0.3 us after the carrier stops, but the outputs still reach the rails.
 
-The limiter does not keep the loop closed through a 600 mV bit. At ss_cold ``outp`` falls to 0.046 V and ``outn`` rises to 1.607 V during the first 1, with the OTA's inputs 170 mV apart (overload deck at ss_cold on 8b199b0, core extracted). With its outputs at the rails the amplifier no longer holds its inputs together, so the recovery rests on the fall sink, which takes ``det`` down as soon as the carrier stops. The limiter's part is to shorten the outputs' return after that. With the limiter dead (its tail's gate on ``vdd``, the planted fault ``limiter_tail_off``) the lone 0 reads only 1, 3 and 4 samples at ss_cold, tt and ff_hot (signoff's fault check on db3c1d4, core extracted). With both parts it reads 7 samples at ss_cold, against the row's 5, and 8 at tt and ff_hot.
+The limiter does not keep the loop closed through a 600 mV bit. At ss_cold ``outp`` falls to 0.046 V and ``outn`` rises to 1.607 V during the first 1, with the OTA's inputs 170 mV apart (overload deck at ss_cold on 8b199b0, core extracted). With its outputs at the rails the amplifier no longer holds its inputs together, so the recovery rests on the fall sink, which takes ``det`` down as soon as the carrier stops. The limiter's part is to shorten the outputs' return after that. With the limiter dead (its tail's gate on ``vdd``, the planted fault ``limiter_tail_off``) the lone 0 reads only 1, 3 and 4 samples at ss_cold, tt and ff_hot (the patched copy in signoff's fault check on db3c1d4, core extracted). With both parts it reads 7 samples at ss_cold, against the row's 5, and 8 at tt and ff_hot.
 
 The margin of two samples at ss_cold is spent by about 0.9 V at the gate. ``make overload-levels`` runs the overload deck at ss_cold from 600 mV to 2 V, with the calibration burst scaled to each level (``doc/sweeps/overload-levels.txt``, run on 62291b5, core extracted). Returns are counted from the end of the first 1.
 

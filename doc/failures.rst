@@ -176,7 +176,7 @@ A planted limiter fault that voids its runs
 
 The first planted fault on the limiter, its output units on ``inp`` in place of ``inn``, latches the chain at its operating point (``outp`` at 0.12 V). The overload bench then stopped before the bits at every corner, with "the amplifier has not settled before the bits" where the common mode was off, and signoff counts a fault as caught only when a row goes from pass to fail, so the fault check fails (CI's run on a fresh clone of fee559e and of 4ac8438). A fall sink with both inputs on ``ref``, tried next, was not caught either: the lone 0 read 7 samples at ss_cold and 5 at tt (overload deck on a patched copy), because the limiter alone brings the outputs back in time there. The limiter's tail with its gate on ``vdd`` (``limiter_tail_off``) leaves the limiter dead, and the lone 0 reads 1, 3 and 4 samples at ss_cold, tt and ff_hot, so ``overload_lone0`` fails at every corner. Both limiter faults stay in the sign-off.
 
-With the fault the chain sits with ``outp`` at 0.10 to 0.16 V and ``outn`` at 1.60 to 1.92 V over the three corners, and the slicer reads 1 with no carrier (the overload deck's fixture on a copy with the fault's patch, 2 us from the operating point with no carrier). The common mode is not always off: at ss_cold it sits 5.3 mV from ``vcm``, so there the old deck passed its common-mode check and was stopped by a later check before the bits. The fix is in the bench. The overload deck now prints the state before the bits whatever it is, as the output common mode's distance from ``vcm`` (``settle_cm_mv``) and the number of the four slicer decisions before the bits that read 1 (``settle_ones``), and it counts the lone bits only on a settled chain, so a latched chain fails its rows instead of voiding the run. The project rows ``overload_settled_cm`` (at most 50 mV) and ``overload_settled_ones`` (none) hold the two figures. On the fault ``settle_ones`` is 4 at every corner and ``settle_cm_mv`` 91, 5.3 and 188 mV at tt, ss_cold and ff_hot (overload deck on a copy with the fault's patch, on 8b199b0), so the fault is aimed at ``overload_settled_ones``. The sign-off's fault check (``signoff run signoff/coewake.toml --only faults`` on db3c1d4, core extracted) then failed ``overload_settled_ones`` with 4 decisions at tt, ss_cold and ff_hot, so the fault is caught at every corner and has left the pending list. The same run still failed ``overload_lone0`` on ``limiter_tail_off`` with 1, 3 and 4 samples at ss_cold, tt and ff_hot, on a chain that had settled before the bits.
+With the fault the chain sits with ``outp`` at 0.10 to 0.16 V and ``outn`` at 1.60 to 1.92 V over the three corners, and the slicer reads 1 with no carrier (the overload deck's fixture on a copy with the fault's patch, 2 us from the operating point with no carrier). The common mode is not always off: at ss_cold it sits 5.3 mV from ``vcm``, so there the old deck passed its common-mode check and was stopped by a later check before the bits. The fix is in the bench. The overload deck now prints the state before the bits whatever it is, as the output common mode's distance from ``vcm`` (``settle_cm_mv``) and the number of the four slicer decisions before the bits that read 1 (``settle_ones``), and it counts the lone bits only on a settled chain, so a latched chain fails its rows instead of voiding the run. The project rows ``overload_settled_cm`` (at most 50 mV) and ``overload_settled_ones`` (none) hold the two figures. On the fault ``settle_ones`` is 4 at every corner and ``settle_cm_mv`` 91, 5.3 and 188 mV at tt, ss_cold and ff_hot (overload deck on a copy with the fault's patch, on 8b199b0), so the fault is aimed at ``overload_settled_ones``. In the sign-off's fault check (``signoff run signoff/coewake.toml --only faults`` on db3c1d4, core extracted) the patched copy failed ``overload_settled_ones`` with 4 decisions at tt, ss_cold and ff_hot, where the present circuit reads none at each corner, so the fault is caught at every corner and has left the pending list. The patched copy of ``limiter_tail_off`` still failed ``overload_lone0`` with 1, 3 and 4 samples at ss_cold, tt and ff_hot, on a chain that had settled before the bits. That check's own run of every row on the clean copy, one simulation at a time, did not finish within signoff's 60 minutes on the shared machine, so the check gave no verdict of its own. A whole ``signoff run``, as in CI, gives it.
 
 CI over its time
 ----------------
