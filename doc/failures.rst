@@ -192,3 +192,13 @@ Operating-point check lost in a path with capitals
 --------------------------------------------------
 
 In a clone under a folder named ``CapsPath``, every bench with the operating-point check stopped at its first check (``ota_ol`` at tt ended with exit code -15 on 4927dcd). signoff writes the project's path in place of ``$ROOT`` in the deck, and ngspice 45 lowercases ``alias`` and ``set`` lines, quoted text included, while ``shell``, ``echo`` and ``setcs`` lines keep their case. The check's aliases therefore named a script under ``/tmp/capspath``, python could not open it, and the alias ended the run. An upper-case environment variable cannot carry the path either, because ngspice looks up ``$ROOT`` as ``root``. The include now links the script into the run folder from a ``shell`` line, and the aliases call the link. The correlator's include was never hit, since it makes its link the same way. From that clone on bd474cf, ``ota_ol`` at tt gave 66.66 dB and ``idle`` at tt passed with ``flag`` at 0 and 45.79 uA (core extracted), and a test now runs ``ota_ol`` and the correlator's demonstration deck from a copy under a path with capitals.
+
+Carrier level that moved with the time steps
+--------------------------------------------
+
+With the slicer's breakpoints cut from every 0.5 ns over 6 ns to every 1 ns over 4 ns, ``wake`` at tt read a slicer-input step of 464.69 mV against 458.19 mV (+1.4%, beyond the 1% that a change of time steps may move it), with the flag on the same slicer sample. The frames are set from a calibration burst, and the fixture held the gate's largest swing through a fast peak detector, which keeps the largest sampled point. Where the points fall moved with the breakpoints, so the carrier was set about 0.7% apart in the two runs, and the detector's step follows its square. A run at ``trtol=0.1`` with twice the breakpoints read 461.57 mV, between the two. The fixture now sets the carrier from the gate's mean square over the burst's last 200 cycles, and the two settings read 457.78 and 457.94 mV, the finer run 456.04 mV.
+
+Coarser carrier steps in the frame benches
+------------------------------------------
+
+To cut the frame benches' carrier points, ``wake`` at tt ran at ``trtol=1`` and 2 with the new breakpoints. Both took 17 points a cycle (110,000 points against 175,000), but the gate's swing fell to 59.86 mV and the slicer-input step by 2.9% (441.6 against 455.0 mV, the step then read as an average), beyond the 1% allowed. ``trtol=0.5`` and 0.7 took 23 and 20.5 points a cycle and read 450.1 and 451.4 mV against 461.4 mV at 0.3 with the same breakpoints (peak calibration). The frame benches stay at ``trtol=0.3``. The model's stretch deck, at ``trtol=1``, read the stretch at 100 mV as 321 and 210 ns at ``trtol=2`` and 4 against 352 ns, and stays as it is.
