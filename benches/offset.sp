@@ -32,10 +32,13 @@ xslicer vdd 0 clk en outn outp q slicer
 xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
 
-* Guess on the amplifier's outputs and CMFB sense node. Without it the first
-* Newton steps of one sample at ff_hot and 85 C took a CMFB string far out and
-* overflowed its model (Design failures, CMFB string thrown out by the solver).
+* Guess on the amplifier's outputs and CMFB sense node, and the operating point
+* found by gmin stepping from the start. The first plain Newton steps of one
+* sample at ff_hot and 85 C took a CMFB string far out and overflowed its model,
+* and in one at ss_cold and -40 C left its strips at 20 kV (Design failures,
+* CMFB string thrown out by the solver).
 .nodeset v(outp)=0.85 v(outn)=0.85 v(xcore.xota.cmsense)=0.85
+.options noopiter
 
 * q through 10 ns, since the clock edge couples sub-nanosecond spikes into q
 * that the correlator never samples

@@ -34,8 +34,10 @@ xfb det ref inp inn outp outn 0 vdd ibias_fb fbnet
 xslicer vdd 0 clk en outn outp q slicer
 xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 .nodeset v(xref.n1)=0.55 v(xref.p1)=0.8 v(vcm)=0.85 v(xref.cur)=0
-* guess on the outputs and CMFB sense node, as in the offset bench
+* guess on the outputs and CMFB sense node, and gmin stepping from the start,
+* as in the offset bench
 .nodeset v(outp)=0.85 v(outn)=0.85 v(xcore.xota.cmsense)=0.85
+.options noopiter
 
 * trtol=2 gives the carrier about 15 points a cycle. Against trtol=0.5 (27
 * points) the stretch moved by under 2 ns, the step by 0.3% and no lone-bit

@@ -1294,7 +1294,7 @@ The bounded steps add time points only near the clock edges, and most of all whe
 A scratch copy with the former RG (res_xhigh_po, W 0.35, L 55) and an ``.ic`` of -0.5 V on its far inner node failed ``offset`` and ``wake`` at ff_hot with the check's error, which named ``xref.xrg.t2`` and ``xref.net7``, and a node held at -0.3 V in a scratch ``ota_ol`` failed its op. The real circuits passed at tt, ss_cold and ff_hot with every node between 0 V and the supply.
 
 The offset and overload benches also set a nodeset of 0.85 V on the amplifier's outputs and on
-``cmsense``. Every run of the offset bench reaches its operating point through ngspice's dynamic
+``cmsense``, and ``.options noopiter``. Every run of the offset bench reaches its operating point through ngspice's dynamic
 gmin stepping, after the first Newton iterations fail. In sample 110018 (``--seed 11``, ff_hot,
 85 C) those first iterations threw the outn-side strip next to ``cmsense`` so far out that its
 model overflowed (``Error: 4.71214e+174, 2 out of range for ^`` in its body resistor). The body's
@@ -1312,6 +1312,8 @@ and ``make offset-seeds`` were not rerun, so the nodeset is shown to keep one sa
 state, not every sample. A false operating point would still fail the node check, and an
 overflow would still void the run. ``ota_ol``, ``amp_loop``, ``cmfb_loop`` and the limiter deck
 name the OTA ``xdut`` or ``xota`` and were left as they are.
+
+The nodeset alone did not keep every sample off a false state. In ``make offset-seeds`` (``--seed 1``, 800 runs, nodeset in place) sample 10059 at ss_cold and -40 C settled with the inner nodes of the CMFB strips near 20 kV, and the node check voided it. It did so without the nodeset too, and with more gmin steps or none. With ``.options noopiter`` ngspice skips the plain Newton iterations and starts at gmin stepping, and the sample read 0.960 mV. Eight samples at tt and 27 C read their recorded offsets within 0.0001 mV with it. Both benches now set it. With it every sample of ``--seed 1`` at ss_cold and -40 C was measured (100 of 100, sigma 0.901 mV, no wrong decision). Of the 99 measured before, 98 read the same within 0.001 mV, and sample 10091 tripped one slicer clock later, 0.48 mV higher, which is one step of the bench's ramp. ``--seed 11`` at ff_hot and 85 C gave 100 of 100 again (sigma 0.785 mV), and the overload bench at tt read the same counts, with its stretch within 0.02 ns.
 
 Simulation time
 ---------------

@@ -235,3 +235,53 @@ With every row of the specification signed off, the design was read once more as
      - minor
      - The limiter's six output units on ``inn`` are matched by six idle dummies on ``inp``, and its active side sits on tap 44 of Rf.
      - ``make limiter-sweep`` prints the leakage into ``inn`` less that of the dummy on ``inp`` at 20 mV (0.25 nA at ff_hot against 0.3 nA).
+
+Review after the input-range cure
+---------------------------------
+
+The input-range work landed in part: fbnet's limiter and fall sink, the replica's body tap, the overload and false-wake benches, and the operating-point and slicer-decision checks. A fresh clone's ``.ci/run`` then took 2326 s and 174 CPU minutes on 8 cores. The design was read once more, and cases that CI does not hold were run on a copy with det_pair and the OTA extracted (marked "run"). No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - G1
+     - CI took 2326 s and 174 CPU minutes against 30 minutes and 150 (run). The frame benches took 530 to 614 CPU s a corner and the offset bench 14.6 s a run, and the quiet hold-off cost about a quarter of each frame bench.
+     - serious
+     - A profile of one ``wake`` and one ``offset`` run (design notes, Simulation time): the carrier's points and the CMFB divider's res_xhigh_po strips set the cost, the breakpoints the quiet part's. The breakpoints now cover 4 ns after each clock edge at 1 ns, the overload bench runs at ``trtol=2``, the ratio check runs its decks at once and reads the sign-off's model run, and the carrier is calibrated from the gate's mean square, so that its level no longer moves with the time steps.
+     - ``make step-check`` (the cut benches against the earlier settings at tt and ss_cold), and ``.ci/run``'s own wall and CPU time with each bench's CPU. CI_RESULT
+   * - G2
+     - The planted fault ``limiter_on_inp`` latches the chain, and the overload deck stopped with "the amplifier has not settled before the bits", which signoff counts as no detection (run).
+     - minor
+     - The overload bench prints the settled state before the bits whatever it is, and counts the lone bits only on a settled chain.
+     - Rows ``overload_settled_cm`` (at most 50 mV off ``vcm``) and ``overload_settled_ones`` (no 1 in the four decisions before the bits) at every corner, 6.85, 6.24 and 3.18 mV and 0 at tt, ss_cold and ff_hot. ``limiter_on_inp`` now fails ``overload_settled_ones`` with 4 decisions at every corner (``signoff run --only faults`` on the overload bench's own branch), and left the pending list.
+   * - G3
+     - At 600 mV at ss_cold the outputs still reach the rails (``outp`` 0.046 V, ``outn`` 1.607 V, OTA inputs 170 mV apart), so the limiter does not keep the loop closed as the plan said, and the fall sink brings the slicer input back.
+     - minor
+     - The design notes state the limiter's real role and the lone 0's margin.
+     - ``make overload-levels`` at ss_cold: the lone 0 reads 7 samples at 600 mV, 6 at 800 mV, 5 at 900 mV and 4 at 1 V set at the gate, and the lone 1 reads 8 throughout (earlier time steps, core extracted).
+   * - G4
+     - One offset sample of the recorded ``make offset-seeds`` held the output common mode 66 to 68 mV below ``vcm`` at every corner, over four sigmas of the 15 mV that the design notes gave.
+     - minor
+     - The design notes explain the spread: the bias mirrors' current errors against the CMFB's small correction (13.4 mV estimated, 13.1 mV over CI's 30 samples), with the sense strings and the error amplifier's pair well under a millivolt, and the loop's compression for large errors. A 70 mV low common mode lowers the limiter's knee by about 83 mV and raises its leakage at ff_hot to 3.59 nA, which stays on the pending list.
+     - The offset bench prints ``cm_error_mv``, and ``make offset-seeds`` records it for every sample. The record on the present circuit (``--seed 1``, 800 runs) gives a common-mode sigma of 11.9 to 12.9 mV per set and 799 of 800 offsets, sigmas 0.864 to 0.908 mV, with 0 wrong of 29,716 decisions. The lost sample (10059 at ss_cold and -40 C) hit a false operating point of the CMFB strips, which G7's solver setting now avoids.
+   * - G5
+     - With the threshold at half the step the chain is slowest cold, and the ``wake50`` deck's phase at ss_cold showed the best case (0.656 us) where one eighth of a period later gave 0.874 us.
+     - minor
+     - ``make phases`` steps 60 mV at tt as well as at ss_cold and ff_hot, and 50 mV at ss_cold as well as at ss, 85 C, 1.62 V, and gives each set's worst phase. The datasheet gives the latency at the worst phase of each corner.
+     - G5_RUN
+   * - G6
+     - In a checkout whose path holds capitals every bench with the operating-point check failed (run), because ngspice lowercases ``alias`` lines and the script's path in them.
+     - serious
+     - The include links the script into the run folder from a ``shell`` line, which keeps its case, and the aliases call the link.
+     - ``tests/scripts/test_capital_paths.py`` runs ``ota_ol`` and the correlator's demonstration deck from a copy under a path with capitals.
+   * - G7
+     - One offset run of another draw (``--seed 11``, ff_hot, 85 C, sample 110018) printed "out of range for ^" in a CMFB strip while its operating point was solved, and signoff voided it (run).
+     - minor
+     - A nodeset of 0.85 V on the amplifier's outputs and ``cmsense``, and ``.options noopiter`` (the operating point found by gmin stepping from the start), in the offset and overload benches, with the circuit unchanged. The nodeset alone still lost sample 10059 of ``--seed 1`` at ss_cold and -40 C to a false state of the CMFB strips.
+     - That draw at ff_hot and 85 C and ``--seed 1`` at ss_cold and -40 C: 100 of 100 samples measured in each (sigmas 0.785 and 0.901 mV). CI's 30 at tt read within 0.0001 mV of their earlier figures with the nodeset.

@@ -176,6 +176,8 @@ CMFB string thrown out by the solver
 
 In 600 offset runs of another draw (``--seed 11``) at ss_cold and ff_hot, one was lost: sample 110018 at ff_hot and 85 C printed ``Error: 4.71214e+174, 2 out of range for ^`` in line ``b.xcore.xota.x52.x0.brbody`` while solving its operating point. A first Newton step had thrown that CMFB string strip (res_xhigh_po, outn side, next to ``cmsense``) so far out that the square in its voltage coefficient overflowed. Gmin stepping recovered, the node check passed and the run read 1.01 mV, but signoff voids any run that prints an ngspice error. The cause is the solver's starting point, not the circuit. The offset and overload benches now set a nodeset of 0.85 V on ``outp``, ``outn`` and ``cmsense``, and the same sample then ran without the error and read the same figure. All 100 samples of that draw at ff_hot and 85 C were then measured, and CI's 30 samples at tt and 27 C gave the same figures within 0.0001 mV (design notes, Operating point and slicer decisions).
 
+The nodeset did not keep every sample away from such a state. In ``make offset-seeds`` (``--seed 1``, 800 runs with the nodeset) sample 10059 at ss_cold and -40 C settled with 177 nodes beyond the rails, inner nodes of the CMFB strips at about 20 kV, and the node check voided it. The same run with no nodeset, with the outputs alone or with ``cmsense`` alone ended the same way, and so did more gmin steps or none. With ``.options noopiter``, which skips the plain Newton iterations and starts the operating point at gmin stepping, it read 0.960 mV with its common mode 9.5 mV under ``vcm``, and eight samples at tt and 27 C read their recorded offsets within 0.0001 mV. The offset and overload benches now set it beside the nodeset.
+
 A planted limiter fault that voids its runs
 -------------------------------------------
 
