@@ -1173,7 +1173,7 @@ The bench lets the simulator choose its step up to 50 ns, and the slicer decides
 
 With the replica's body tap, the nominal figure at tt is 0.03, 0.10 and 0.02 mV at -40, 27 and 85 C (the first design's 0.15, -0.10 and 0.29 mV against its own line). The 30 samples gave sigmas of 0.94, 0.99 and 0.93 mV and means of -0.18, -0.14 and -0.08 mV, against 0.87, 0.89 and 0.83 mV before. The divider adds 91 devices ahead of the OTA in the netlist, so every later device draws another mismatch and the two sets are different samples. With the same draws for every other device, the first design (the new netlist with the replica's body on ``ref``, its divider left open and five replica sinks) gave 0.96, 0.98 and 0.93 mV, so the tap moves the sigma by -0.01, +0.02 and -0.00 mV.
 
-``make offset-seeds`` runs the bench on samples that CI's 30 do not include (``doc/sweeps/offset-seeds.txt``, samples 10001 and up, drawn core extracted): 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C. The sigma was 0.832 mV at tt, 0.837, 0.835 and 0.801 mV at ss_cold and 0.848, 0.843 and 0.801 mV at ff_hot, with no sample more than 3.1 sigma from its mean. One sample, 10012, gave no offset at any corner: its amplifier's output common mode sits 66 to 68 mV below ``vcm`` from the operating point to the end of the run, beyond the bench's 50 mV, and the bench stops. The record was run before the falling clock edge had its breakpoints, and it keeps the eight runs at ff_hot that the slicer check voided then (Operating point and slicer decisions). It was also run on the circuit before the replica's body tap and fbnet's limiter. A rerun on the present circuit (drawn core extracted) finished its 200 samples at tt: 197 measured, sigma 0.864 mV, mean -0.12 mV, and 0 wrong of 7335 decisions checked. The other three runs were cut off by signoff's 30-minute limit on a run while we had paused the sweep, so they say nothing of the circuit. The rerun was stopped for time before ss_cold and ff_hot and wrote no record, which the pending list keeps open.
+``make offset-seeds`` runs the bench on samples that CI's 30 do not include (``doc/sweeps/offset-seeds.txt``, samples 10001 and up, drawn core extracted): 200 at tt and 27 C, and 100 at ss_cold and at ff_hot at -40, 27 and 85 C. On the present circuit, with the present breakpoints and the nodeset but before ``noopiter``, 799 of the 800 runs were measured, with sigmas of 0.864 mV at tt, 0.902, 0.908 and 0.887 mV at ss_cold and 0.886, 0.892 and 0.872 mV at ff_hot, and 0 wrong of 29,716 decisions checked. The one lost, sample 10059 at ss_cold and -40 C, hit a false operating point of the CMFB strips, and with ``noopiter`` that set reads 100 of 100 (Operating point and slicer decisions). The earlier record, on the circuit before the replica's body tap and fbnet's limiter, had lost sample 10012 at every corner to a common mode 66 to 68 mV under ``vcm``. On the present circuit, a new draw, sample 10012 reads a common mode 1.8 mV under ``vcm`` at tt.
 
 The bench prints the output common mode less ``vcm`` before the ramp as ``cm_error_mv``, ahead of its checks, so a voided run has one too, and the record lists it beside each sample's offset with its mean and sigma for each set (Amplifier, Output common-mode error). No row reads it.
 
@@ -1306,10 +1306,8 @@ the 100 samples of that draw at ff_hot and 85 C, 99 were measured before and all
 (sigma 0.785 mV), and no sample's figure moved by more than 0.0007 mV. CI's 30 samples at tt and
 27 C gave a sigma of 0.9689 mV before and after, with no sample moved by more than 0.0001 mV, and the
 overload bench at tt read the same 8 and 8 samples, with its times within 1 ns. The nodeset only
-moves where the iterations start. Gmin stepping still runs in every sample, and only these runs
-were made: the other 500 runs of that draw (ss_cold and ff_hot at -40 and 27 C, ss_cold at 85 C)
-and ``make offset-seeds`` were not rerun, so the nodeset is shown to keep one sample off the
-state, not every sample. A false operating point would still fail the node check, and an
+moves where the iterations start. Gmin stepping still runs in every sample. The other 500 runs
+of that draw were not rerun. A false operating point would still fail the node check, and an
 overflow would still void the run. ``ota_ol``, ``amp_loop``, ``cmfb_loop`` and the limiter deck
 name the OTA ``xdut`` or ``xota`` and were left as they are.
 
