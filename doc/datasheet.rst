@@ -78,6 +78,34 @@ Every row of the sign-off is listed below, with its limit and its figures over t
 
 The stretch level of 50 mV wakes the nominal channel at every corner, with the least margin when hot. There the detector's step is about 2.9 mV above the threshold: ``make margins`` measured 3.1 to 3.3 offset sigmas at 85 C over ss, tt and ff (core extracted), and the model gives an upper margin of 2.7 sigmas at ff_hot and a missed wake-up on 0.5% of chips (an estimate, ``model`` at ff_hot). At ss, 85 C and 1.62 V the chain took about 600 ns to reach the first design's threshold of 8.05 mV, so the flag came 0.75 to 0.97 us after the frame over the eight slicer phases (``make phases``, core extracted), inside the specification's 1 us but past the 0.75 us of the latency budget. The threshold there is now 7.40 mV. At 60 mV every corner keeps both margins above 7.8 sigmas.
 
+The flag's delay after the frame moves with the phase of the slicer clock by up to one period, because the chain's threshold crossing waits for the next rising edge. ``make phases`` steps the frame start over one period in eighths (``doc/sweeps/phases.txt``, core extracted, run on the present circuit). The wake rows' deck sits at one phase of it.
+
+.. list-table:: Flag delay after the frame's end over the slicer's phase
+   :header-rows: 1
+
+   * - Carrier
+     - Corner
+     - Worst phase
+     - Best phase
+   * - 60 mV
+     - tt
+     - 0.687 us
+     - 0.468 us
+   * - 60 mV
+     - ss_cold
+     - 0.749 us
+     - 0.531 us
+   * - 60 mV
+     - ff_hot
+     - FFHOT_WORST
+     - FFHOT_BEST
+   * - 50 mV
+     - ss_cold
+     - 0.874 us
+     - 0.656 us
+
+The chain is slowest cold, where the threshold at half the step takes longest to reach. At 60 mV at ss_cold the worst phase comes to 0.749 us, at the edge of the 0.75 us latency budget, and at 50 mV at ss_cold to 0.874 us, inside the specification's 1 us. The corner of ss, 85 C and 1.62 V at 50 mV was not stepped on the present circuit.
+
 Supply current
 --------------
 

@@ -38,7 +38,7 @@ The threshold depends on a resistor ratio and on Vgs, so neither the resistor co
 
 The tap is a high-impedance node (0.5 Mohm), and the replica's drain junctions and p-wells couple ``vdd`` onto it, which the body effect passes on to ``ref``. Without a bypass, a ripple on ``vdd`` reached ``det - ref`` at -31 dB near 2 MHz, against -56 dB at worst for the tied body of the first design (AC runs of det_pair alone, extracted, at tt). A 1.3 pF MIM unit from the tap to ``ref`` (Cbody) holds the body to ``ref`` above 0.2 MHz and brings the worst case to -43 dB near 1 MHz and -59 dB at 100 MHz. Tying the deep n-well to ``vgate`` instead of ``vdd`` would remove the p-wells' 34 fF as well and gave -50 dB, but it loads the reference's ``vgate`` with the well's junction, so it was left out.
 
-A threshold at half the step costs delay when cold, where the first design's sat at 31%. At ss_cold the chain now takes 391 ns from the carrier's edge to the threshold at 60 mV and 516 ns at 50 mV, and the flag came 0.656 us after the frame in both runs (``wake`` and ``wake50``, core extracted). At ff_hot and 50 mV the chain takes 366 ns. The 391 ns at 60 mV is past the latency budget's 375 ns for the chain, so the flag delay at the worst slicer phase at ss_cold can reach about 0.77 us, inside the specification's 1 us but past the budget's 0.75 us; ``make phases`` has not been rerun on the new pair.
+A threshold at half the step costs delay when cold, where the first design's sat at 31%. At ss_cold the chain now takes 391 ns from the carrier's edge to the threshold at 60 mV and 516 ns at 50 mV, and the flag came 0.656 us after the frame in both runs (``wake`` and ``wake50``, core extracted). At ff_hot and 50 mV the chain takes 366 ns. The 391 ns at 60 mV is past the latency budget's 375 ns for the chain, so the flag delay at the worst slicer phase at ss_cold can reach about 0.77 us, inside the specification's 1 us, and ``make phases`` found 0.749 us at the worst phase (Frame timing).
 
 .. list-table:: Detector threshold and step, det_pair alone extracted, 60 mV peak (``det_margin``, mV)
    :header-rows: 1
@@ -1267,9 +1267,9 @@ Four make targets close the corners outside CI, beside ``make input-range`` (Inp
 
 ``make margins`` takes the detector step and det_pair's own threshold from det_pair alone (the ``det_margin`` deck at 60 and 50 mV) and the chain's nominal threshold at the gate from the offset deck, with its ramp ten times slower and reltol 1e-4 (fbnet current), over ss, tt and ff at -40, 27 and 85 C (ss at 1.62 V with the passives high, ff at 1.98 V with them low). Step and threshold are both counted at the gate, before fbnet's load on the detectors. It counts both margins in offset sigmas of 0.89 mV, the largest of the offset row's three in CI's run on 3934cfa (``doc/sweeps/margins.txt``). It was rerun on the detector pair with the body tap: theta is 0.49 to 0.52 at 60 mV at all nine corners, det_pair alone and the chain agree within 0.07 mV, and the smallest margin at 60 mV is 7.8 sigmas, the upper one at ss, 85 C. At 60 mV the lower margin (the threshold itself) is 10.1 to 10.5 sigmas at -40 C and 7.9 to 8.3 at 85 C, and the upper margin (the step less the threshold) falls from 10.2 to 10.3 sigmas to 7.8 to 8.0, so the two stay within 0.5 sigma of each other at every corner. At 50 mV, the stretch level, the upper margin is 3.6 to 3.8 sigmas at 27 C and 3.1, 3.2 and 3.3 sigmas at 85 C (ss, tt, ff): the step is 10.0 to 10.2 mV against a threshold of 7.07 to 7.40 mV. The first design's 7:6 ratio gave 2.4, 2.2 and 2.1 sigmas there. The model puts the chance of a missed wake-up at 50 mV at ff_hot at 0.5%, against 5% for the first design, and the datasheet states it.
 
-``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at ss_cold and ff_hot at 60 mV and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
+``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at tt, ss_cold and ff_hot at 60 mV and at ss_cold and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
-The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. At 60 mV it lies between 0.437 and 0.656 us at ss_cold and at ff_hot alike, inside the budget of 0.225 to 0.75 us, and the chain's delay to the threshold stays at 282 to 286 ns and 302 to 305 ns. At 50 mV at ss, 85 C, 1.62 V the chain takes 595 to 605 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.749 and 0.968 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 32 ns and passes the budget of 0.75 us. The lone bits there still read 7 or 8 samples for each lone 0 and 6 or 7 for the lone 1. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
+The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. On the present circuit, with the threshold at half the step, it lies between 0.468 and 0.687 us at tt, 0.531 and 0.749 us at ss_cold and 0.406 and FFHOT_WORST at ff_hot at 60 mV, and between 0.656 and 0.874 us at 50 mV at ss_cold, where the chain takes 516 to 521 ns to the threshold. The worst phase at ss_cold and 60 mV reaches the budget's 0.75 us, with the chain's delay of 390 to 394 ns past its 375 ns share, and the wake rows' deck sits at the phase that gives 0.656 us there. The set at ss, 85 C, 1.62 V was not rerun on the present circuit. Before the body tap, at 60 mV the delay lay between 0.437 and 0.656 us at ss_cold and at ff_hot alike, with the chain's delay at 282 to 286 ns and 302 to 305 ns, and at 50 mV at ss, 85 C, 1.62 V the chain takes 595 to 605 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.749 and 0.968 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 32 ns and passes the budget of 0.75 us. The lone bits there still read 7 or 8 samples for each lone 0 and 6 or 7 for the lone 1. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
 
 ``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.414 us after the second ended.
 
