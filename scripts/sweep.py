@@ -309,9 +309,12 @@ def figure_rows(cases, results, names):
         result = results[case.label + "@" + case.corner]
         figures = result["figures"]
         row = [case.label, case.corner] + [number(figures.get(name)) for name in names]
+        note = ""
         if "error" in result:
-            row.append("run failed: " + " ".join(result["error"]))
-        rows.append(row)
+            note = "run failed: " + " ".join(result["error"])
+        if result.get("not_run"):
+            note = "not run"
+        rows.append(row + [note])
     return rows
 
 
@@ -387,16 +390,19 @@ def worst_phases(cases, results):
     sets = {}
     for case in cases:
         level = re.search(r"_(\d+)mv$", case.label).group(1)
-        delay = results[case.label + "@" + case.corner]["figures"].get("flag_delay_us")
-        sets.setdefault((level, case.corner), []).append((delay, case.label))
+        result = results[case.label + "@" + case.corner]
+        if result.get("not_run"):
+            sets.setdefault((level, case.corner), [])
+            continue
+        sets.setdefault((level, case.corner), []).append((result["figures"].get("flag_delay_us"), case.label))
     rows = []
     for (level, corner), runs in sets.items():
         delays = [run for run in runs if run[0] is not None]
         if not delays:
-            rows.append([f"{level} mV", corner, "none", "", "none", f"0 of {len(runs)}"])
+            rows.append([f"{level} mV", corner, "none", "", "none", f"0 of {len(runs)} run"])
             continue
         worst, best = max(delays), min(delays)
-        rows.append([f"{level} mV", corner, number(worst[0]), worst[1], number(best[0]), f"{len(delays)} of {len(runs)}"])
+        rows.append([f"{level} mV", corner, number(worst[0]), worst[1], number(best[0]), f"{len(delays)} of {len(runs)} run"])
     return rows
 
 
@@ -418,7 +424,7 @@ def phases(jobs, levels=(60, 50)):
                     + " and ".join(sets[level] for level in sets if level in levels) + ". "
                     + (f"Not run this time: {' and '.join(skipped)}. " if skipped else "")
                     + NO_VALUE), \
-        table(["case", "corner"] + names, figure_rows(cases, results, names)) + \
+        table(["case", "corner"] + names + ["note"], figure_rows(cases, results, names)) + \
         "\n\nFlag delay (us) at the worst and best phase of each set:\n\n" + \
         table(["level", "corner", "worst", "worst phase", "best", "phases with a flag"], worst_phases(cases, results))
 
@@ -428,7 +434,7 @@ def back_to_back(jobs):
     results, config = run_cases("back-to-back", cases, {}, jobs)
     names = ["flag_before_second", "flag_delay_us"]
     return config, "Frame for 0xB5 followed at once by one for 0xB4, 60 mV (back_to_back deck).", \
-        table(["case", "corner"] + names, figure_rows(cases, results, names))
+        table(["case", "corner"] + names + ["note"], figure_rows(cases, results, names))
 
 
 def margins(jobs, sigma_mv):

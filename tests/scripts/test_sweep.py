@@ -217,8 +217,15 @@ def test_worst_phases_per_set():
                for index, case in enumerate(cases)}
     results["phase0_50mv@ss_cold"] = {"figures": {}}
     rows = sweep.worst_phases(cases, results)
-    assert rows[0] == ["60 mV", "tt", "0.6", "phase2_60mv", "0.4", "3 of 3"]
-    assert rows[1] == ["50 mV", "ss_cold", "none", "", "none", "0 of 1"]
+    assert rows[0] == ["60 mV", "tt", "0.6", "phase2_60mv", "0.4", "3 of 3 run"]
+    assert rows[1] == ["50 mV", "ss_cold", "none", "", "none", "0 of 1 run"]
+
+
+def test_worst_phases_leave_out_cases_not_run():
+    cases = [sweep.Case(f"phase{step}_50mv", "benches/wake50.sp", "ss_hot_low") for step in range(3)]
+    results = {case.label + "@" + case.corner: {"figures": {"flag_delay_us": 0.9}} for case in cases}
+    results["phase2_50mv@ss_hot_low"] = {"figures": {}, "not_run": True}
+    assert sweep.worst_phases(cases, results)[0][-1] == "2 of 2 run"
 
 
 def test_overload_levels_scale_the_deck_and_its_calibration():
