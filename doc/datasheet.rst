@@ -97,14 +97,14 @@ The flag's delay after the frame moves with the phase of the slicer clock by up 
      - 0.531 us
    * - 60 mV
      - ff_hot
-     - FFHOT_WORST
-     - FFHOT_BEST
+     - 0.625 us
+     - 0.406 us
    * - 50 mV
      - ss_cold
      - 0.874 us
      - 0.656 us
 
-The chain is slowest cold, where the threshold at half the step takes longest to reach. At 60 mV at ss_cold the worst phase comes to 0.749 us, at the edge of the 0.75 us latency budget, and at 50 mV at ss_cold to 0.874 us, inside the specification's 1 us. The corner of ss, 85 C and 1.62 V at 50 mV was not stepped on the present circuit.
+The chain is slowest cold, where the threshold at half the step takes longest to reach. At 60 mV at ss_cold the worst phase comes to 0.749 us, at the edge of the 0.75 us latency budget, and at 50 mV at ss_cold to 0.874 us, inside the specification's 1 us. At 50 mV at ss, 85 C and 1.62 V two of the eight phases were run on the present circuit, and gave 0.906 and 0.875 us.
 
 Supply current
 --------------

@@ -1269,7 +1269,7 @@ Four make targets close the corners outside CI, beside ``make input-range`` (Inp
 
 ``make phases`` steps the frame start over one slicer period in eight steps of 31.25 ns, at tt, ss_cold and ff_hot at 60 mV and at ss_cold and at ss, 85 C, 1.62 V at 50 mV (``doc/sweeps/phases.txt``).
 
-The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. On the present circuit, with the threshold at half the step, it lies between 0.468 and 0.687 us at tt, 0.531 and 0.749 us at ss_cold and 0.406 and FFHOT_WORST at ff_hot at 60 mV, and between 0.656 and 0.874 us at 50 mV at ss_cold, where the chain takes 516 to 521 ns to the threshold. The worst phase at ss_cold and 60 mV reaches the budget's 0.75 us, with the chain's delay of 390 to 394 ns past its 375 ns share, and the wake rows' deck sits at the phase that gives 0.656 us there. The set at ss, 85 C, 1.62 V was not rerun on the present circuit. Before the body tap, at 60 mV the delay lay between 0.437 and 0.656 us at ss_cold and at ff_hot alike, with the chain's delay at 282 to 286 ns and 302 to 305 ns, and at 50 mV at ss, 85 C, 1.62 V the chain takes 595 to 605 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.749 and 0.968 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 32 ns and passes the budget of 0.75 us. The lone bits there still read 7 or 8 samples for each lone 0 and 6 or 7 for the lone 1. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
+The flag delay moves by one step for each step of the start and jumps by a slicer period where the first threshold crossing passes a slicer edge. On the present circuit, with the threshold at half the step, it lies between 0.468 and 0.687 us at tt, 0.531 and 0.749 us at ss_cold and 0.406 and 0.625 us at ff_hot at 60 mV, and between 0.656 and 0.874 us at 50 mV at ss_cold, where the chain takes 516 to 521 ns to the threshold. The worst phase at ss_cold and 60 mV reaches the budget's 0.75 us, with the chain's delay of 390 to 394 ns past its 375 ns share, and the wake rows' deck sits at the phase that gives 0.656 us there. At 50 mV at ss, 85 C, 1.62 V two of the eight phases were run before the sweep was stopped for time, and gave 0.906 and 0.875 us. Before the body tap, at 60 mV the delay lay between 0.437 and 0.656 us at ss_cold and at ff_hot alike, with the chain's delay at 282 to 286 ns and 302 to 305 ns, and at 50 mV at ss, 85 C, 1.62 V the chain takes 595 to 605 ns to reach the threshold, because the step is only about 2 mV above it, and the flag delay lies between 0.749 and 0.968 us. That is inside the specification's 1 us at every phase, but the worst phase leaves 32 ns and passes the budget of 0.75 us. The lone bits there still read 7 or 8 samples for each lone 0 and 6 or 7 for the lone 1. It has the same cause as the small upper margin at 50 mV and 85 C, and the datasheet states both for the stretch level.
 
 ``make back-to-back`` sends a frame for 0xB5 followed at once by one for 0xB4 at ss_cold (``doc/sweeps/back-to-back.txt``). The flag stayed low through the first frame and rose 0.414 us after the second ended.
 

@@ -274,7 +274,7 @@ The input-range work landed in part: fbnet's limiter and fall sink, the replica'
      - With the threshold at half the step the chain is slowest cold, and the ``wake50`` deck's phase at ss_cold showed the best case (0.656 us) where one eighth of a period later gave 0.874 us.
      - minor
      - ``make phases`` steps 60 mV at tt as well as at ss_cold and ff_hot, and 50 mV at ss_cold as well as at ss, 85 C, 1.62 V, and gives each set's worst phase. The datasheet gives the latency at the worst phase of each corner.
-     - ``make phases`` on the present circuit: the worst phase at 50 mV at ss_cold gives 0.874 us (best 0.656 us), and at 60 mV 0.687, 0.749 and FFHOT_WORST at tt, ss_cold and ff_hot. The set at ss, 85 C, 1.62 V was not run this time and stays on the pending list.
+     - ``make phases`` on the present circuit: the worst phase at 50 mV at ss_cold gives 0.874 us (best 0.656 us), and at 60 mV 0.687, 0.749 and 0.625 us at tt, ss_cold and ff_hot. The set at ss, 85 C, 1.62 V was stopped after two phases (0.906 and 0.875 us) and stays on the pending list.
    * - G6
      - In a checkout whose path holds capitals every bench with the operating-point check failed (run), because ngspice lowercases ``alias`` lines and the script's path in them.
      - serious
