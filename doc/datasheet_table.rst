@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py table (make datasheet-table) from the sign-off of CI's run on a fresh clone of 4ac8438.
+.. Written by scripts/datasheet.py table (make datasheet-table) from the sign-off of CI's run (.ci/run) on a fresh clone of b2e6892.
 
 Channel (signoff/coewake.toml)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -189,6 +189,22 @@ Channel (signoff/coewake.toml)
      - 8
      - 8
      - samples
+     - extracted
+   * - overload_settled_cm
+     - output common mode off vcm over the 0.9 us before the bits, with no carrier
+     - at least 0, at most 50
+     - 3.17
+     - 6.83
+     - 6.83
+     - mV
+     - extracted
+   * - overload_settled_ones
+     - slicer decisions that read 1 in the 0.9 us before the bits, of 4, with no carrier
+     - at least 0, at most 0
+     - 0
+     - 0
+     - 0
+     - decisions
      - extracted
    * - model_margin
      - smaller threshold margin at 60 mV in offset sigmas, from the model's threshold, step and offset budget

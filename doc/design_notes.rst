@@ -1383,6 +1383,42 @@ The frame benches spend their points on the carrier. Of the 187,000 points of ``
 The cuts follow from that. The breakpoints now cover 4 ns after each clock edge at 1 ns, which takes the quiet benches (``offset``, ``idle``) to about 60% of their points and the frame benches to about 93%. The overload bench runs at ``trtol=2``. The frame benches keep ``trtol=0.3``, because the L-match needs its points (Carrier time steps). The ratio check runs its two offset decks at once and reads the model run that the sign-off has just made. The divider's strips stay as drawn: each 680 um unit is two 340 um strips in series, and a unit in one strip would double the OTA's width to save a quarter of every run. Nor can the netlist join them, because every device after them would then draw another mismatch sample.
 
 ``make step-check`` runs ``wake``, ``wake50``, ``overload`` and CI's 30 offset samples at 27 C at tt and ss_cold with the present settings, and again from copies of the same runs with the earlier ones, and compares them (``doc/sweeps/step-check.txt``).
+At both corners every figure held: the steps within 0.04%, the flag on the same sample, every lone-bit count equal, the overload stretch within 0.8 ns, and the offset sigma within 0.0001 mV, with no wrong decision.
+
+The ngspice time of each bench, summed over its runs, in CI's whole run on a fresh clone of 4927dcd (from its record, another day's machine) and on b2e6892 (this machine, alone), is below. The frame benches grew while the quiet benches shrank, and a ``wake`` run of the earlier settings took 745 CPU s on this machine beside 659 s with the present ones, so the two columns differ by machine as well as by settings. CI prints the same table from its own run.
+
+.. list-table:: ngspice CPU time of each bench (s), summed over its runs
+   :header-rows: 1
+
+   * - Bench
+     - 4927dcd
+     - b2e6892
+   * - ``near`` (3 runs)
+     - 1843
+     - 2231
+   * - ``wake`` (3)
+     - 1681
+     - 1961
+   * - ``wake50`` (3)
+     - 1594
+     - 2023
+   * - ``offset`` (90)
+     - 1316
+     - 867
+   * - ``false_wake`` (1)
+     - 458
+     - 656
+   * - ``idle`` (3)
+     - 478
+     - 432
+   * - ``overload`` (3)
+     - 479
+     - 415
+   * - whole ``.ci/run``
+     - 2326 s wall, 174 CPU min
+     - 2366 s wall, 187 CPU min
+
+The whole run missed the budget of 30 minutes and 150 CPU minutes and the aim of 20 and 100 (Design failures, CI over its time). signoff runs the offset samples and the locked rows first and ``false_wake`` late, so the last ten minutes hold one frame bench and the faults.
 
 Model
 =====

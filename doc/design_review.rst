@@ -254,7 +254,7 @@ The input-range work landed in part: fbnet's limiter and fall sink, the replica'
      - CI took 2326 s and 174 CPU minutes against 30 minutes and 150 (run). The frame benches took 530 to 614 CPU s a corner and the offset bench 14.6 s a run, and the quiet hold-off cost about a quarter of each frame bench.
      - serious
      - A profile of one ``wake`` and one ``offset`` run (design notes, Simulation time): the carrier's points and the CMFB divider's res_xhigh_po strips set the cost, the breakpoints the quiet part's. The breakpoints now cover 4 ns after each clock edge at 1 ns, the overload bench runs at ``trtol=2``, the ratio check runs its decks at once and reads the sign-off's model run, and the carrier is calibrated from the gate's mean square, so that its level no longer moves with the time steps.
-     - ``make step-check`` (the cut benches against the earlier settings at tt and ss_cold), and ``.ci/run``'s own wall and CPU time with each bench's CPU. CI_RESULT
+     - ``make step-check`` (the cut benches against the earlier settings at tt and ss_cold), and ``.ci/run``'s own wall and CPU time with each bench's CPU. CI's run on a fresh clone of b2e6892: exit 0 and SIGNOFF PASS for both configurations, in 2366 s and 187 CPU minutes, so the aim of 20 minutes and 100 CPU minutes is missed and ``ci_time`` stays on the pending list.
    * - G2
      - The planted fault ``limiter_on_inp`` latches the chain, and the overload deck stopped with "the amplifier has not settled before the bits", which signoff counts as no detection (run).
      - minor

@@ -190,6 +190,8 @@ CI over its time
 
 CI's run on a fresh clone of 4ac8438 passed, with SIGNOFF PASS for the core and SIGNOFF OPEN for the channel (everything that failed is on the pending list), but it took 3580 s of wall time and 228 CPU minutes, against the 30 minutes and 150 CPU minutes that CI must stay within (the run on 00a0fb5 took 1189 s and 92 CPU minutes). The machine was shared: a make target ran five simulations beside it for its whole length, so neither figure is clean, and the CPU time rises too when more processes than cores share the caches. The run before it, on fee559e, with the other simulations paused for its first half hour, took 2726 s and 180 CPU minutes, so the budget is missed either way. Three things added to it. Every chain bench now carries det_pair's 92 resistor units of the body tap's divider, and each is a kit subcircuit with its own nodes: ngspice's analysis time of a ``wake`` run was 615 s at tt in CI's run on fee559e, against 385 s on f91a2da. The breakpoints that keep every slicer decision right, with the larger netlist, took the offset bench from 4.8 s to 14.5 s a run (90 runs). The new rows add the ``false_wake`` frame (460 s), three ``overload`` runs (about 170 s each) and their two faults, and the model's stretch deck. The budget stays on the pending list, with the ways to win it back: the divider in fewer, longer units, breakpoints over a shorter window after each clock edge, and the stretch deck on det_pair, fbnet and the OTA alone.
 
+A profile of one ``wake`` and one ``offset`` run then showed where the time goes (design notes, Simulation time), and the cuts that it allowed were made: breakpoints over 4 ns after each clock edge at 1 ns, the overload bench at ``trtol=2``, and the ratio check's decks at once on the sign-off's own model run. Side by side on one machine they took a ``wake`` run from 745 to 659 CPU s and an offset run from 14.1 to 9.7 s. CI's run on a fresh clone of b2e6892, alone on this 8-core machine, still took 2366 s and 187 CPU minutes, against 2326 s and 174 CPU minutes on 4927dcd on another day, so the budget and the aim of 20 minutes and 100 CPU minutes are both missed. Three attempts at the frame benches, which take about three quarters of the CPU, were recorded: ``trtol=1`` and 2 moved the slicer-input step by 2.9%, ``trtol=0.5`` and 0.7 by 2.4% and 2.2% (Coarser carrier steps in the frame benches), and removing the extracted wiring capacitors, for the profile only, saved nothing and moved the offset by 0.46 mV. The CMFB divider's strips, 30% of every run, were not joined, since a unit in one strip doubles the OTA's width and joining them in the netlist redraws every mismatch sample. signoff also starts ``false_wake`` after the offset samples and the locked rows, so a frame bench and the faults run at the end alone.
+
 Operating-point check lost in a path with capitals
 --------------------------------------------------
 

@@ -14,7 +14,7 @@ coewake is an always-on OOK wake-up receiver channel for a sub-GHz radio SoC on 
 
 ## Results
 
-The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every bench simulates them extracted: Magic's extraction with parallel devices merged, wiring capacitance included. fbnet, the slicer and the reference are simulated from their schematic netlists, with junction areas and estimated wire loads. The figures below come from CI's run (`.ci/run`) on a fresh clone of 4ac8438, which ran while other simulations shared the machine (signoff's own verdict lines say "on the schematic" whichever netlist it simulated). CI repeats them, the offset samples included, since their seeds are fixed. In the Source column, extracted means det_pair and the OTA extracted and the other cells from their schematics, schematic means the reference alone from its schematic, model means the Python model with parameters fitted at the corner, RTL means the correlator in Icarus, and routed layout the correlator after the stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum, and the main curves.
+The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every bench simulates them extracted: Magic's extraction with parallel devices merged, wiring capacitance included. fbnet, the slicer and the reference are simulated from their schematic netlists, with junction areas and estimated wire loads. The figures below come from CI's run (`.ci/run`) on a fresh clone of b2e6892, alone on an 8-core machine (signoff's own verdict lines say "on the schematic" whichever netlist it simulated). CI repeats them, the offset samples included, since their seeds are fixed. In the Source column, extracted means det_pair and the OTA extracted and the other cells from their schematics, schematic means the reference alone from its schematic, model means the Python model with parameters fitted at the corner, RTL means the correlator in Icarus, and routed layout the correlator after the stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum, and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every b
 | Model's stretch measured at every level (`model`, project row) | 1 | 1 | 1 | 1 | model's chain transient, extracted |
 | Lone 0 after a 1 at 600 mV (`overload`, project row) | at least 5 samples | 8 | 7 | 8 | extracted |
 | Lone 1 after that 0 at 600 mV (`overload`, project row) | at least 6 samples | 8 | 8 | 8 | extracted |
-| Output common mode off `vcm` before the bits (`overload`, project row) | at most 50 mV | 6.9 mV | 6.2 mV | 3.2 mV | extracted |
+| Output common mode off `vcm` before the bits (`overload`, project row) | at most 50 mV | 6.8 mV | 6.1 mV | 3.2 mV | extracted |
 | Slicer decisions reading 1 before the bits, of 4 (`overload`, project row) | none | 0 | 0 | 0 | extracted |
 | Highest flag level, frame 0x88 for node 0xCC at 400 mV (`false_wake`, project row) | at most 0.1 of vdd |  | 0 |  | extracted |
 | Correlator RTL cases (`rtl_cases`, project row) | no failure | 0 of 99 failed |  |  | RTL |
@@ -51,9 +51,9 @@ The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every b
 | Smaller threshold margin of det_pair alone at 60 mV (`det_margin`, `signoff/core.toml`) | at least 3.6 mV | 7.94 mV | 9.09 mV | 7.07 mV | det_pair extracted |
 | Threshold as a share of the 60 mV step, det_pair alone (`det_theta`, `signoff/core.toml`) | 0.45 to 0.55 | 0.505 | 0.507 | 0.500 | det_pair extracted |
 
-The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The two rows of the state before the bits are newer than that run, and their figures come from `signoff sim` runs of the overload bench on 8b199b0 at each corner. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
+The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
 
-CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), CI's time (over the 30 minutes and 150 CPU minutes that it must stay within), and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
+CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), CI's time (2366 s and 187 CPU minutes on b2e6892, over the 30 minutes and 150 CPU minutes that it must stay within and the 20 minutes and 100 CPU minutes aimed at), the limiter's leakage with a common mode far off `vcm`, and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
 
 ## Use
 
