@@ -42,9 +42,9 @@ xref vdd 0 en ibias_det ibias_ota vgate vcm ready ibias_fb reference
 * trtol=2 gives the carrier about 15 points a cycle. Against trtol=0.5 (27
 * points) the stretch moved by under 2 ns, the step by 0.3% and no lone-bit
 * count at tt and ss_cold, in half the time (make step-check keeps the stretch
-* and the counts against the earlier settings). At trtol=8 the
-* stretch grew by 120 ns at ss_cold. The step at each clock edge is bounded by
-* the slicer-decision include.
+* and the counts against the earlier settings). At trtol=8 the stretch grew by
+* 120 ns at ss_cold. The step at each clock edge is bounded by the
+* slicer-decision include.
 .option trtol=2
 
 .include benches/include/op_check.inc

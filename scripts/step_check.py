@@ -10,7 +10,7 @@ import statistics
 import subprocess
 import sys
 
-from sweep import ERROR_LINE, read_figures, table
+from sweep import first_error, read_figures, table
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = "signoff/coewake.toml"
@@ -45,9 +45,9 @@ class CheckError(RuntimeError):
 
 def log_outcome(log_text):
     """(figures, None) for a finished run, else (figures, the first error line)."""
-    errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        return read_figures(log_text), errors[0]
+    error = first_error(log_text)
+    if error:
+        return read_figures(log_text), error
     if "Total analysis time" not in log_text:
         return read_figures(log_text), "the run did not finish"
     return read_figures(log_text), None
@@ -111,10 +111,10 @@ def compare_run(bench, present, earlier):
         if run[1]:
             rows.append(("run", name, "", f"miss: {run[1]}"))
     now, before = present[0], earlier[0]
-    for figure in ("decisions_wrong",):
-        for name, values in (("present", now), ("earlier", before)):
-            if values.get(figure) != 0 or not values.get("decisions_checked"):
-                rows.append((figure, str(values.get(figure)), name, "miss: a wrong or unchecked decision"))
+    for name, values in (("present", now), ("earlier", before)):
+        if values.get("decisions_wrong") != 0 or not values.get("decisions_checked"):
+            rows.append(("decisions_wrong", str(values.get("decisions_wrong")), name,
+                         "miss: a wrong or unchecked decision"))
     checks = []
     if bench in ("wake", "wake50"):
         checks += [("step_mv", lambda a, b: abs(a / b - 1) * 100 <= STEP_PCT, f"within {STEP_PCT}%"),
