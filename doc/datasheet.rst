@@ -109,7 +109,7 @@ The chain is slowest cold, where the threshold at half the step takes longest to
 Supply current
 --------------
 
-The ``idle`` bench measures the analog channel's supply current with the clock running and no carrier: 40.8 uA at tt, 30.7 uA at ss_cold and 53.3 uA at ff_hot (core extracted, the other analog cells schematic). The correlator runs there as a logic model and draws nothing, so its current comes from the flow: 8.8 uW at tt and 4 MHz (``flow``, the routed netlist with the switching activity of a gate-level run of a matching frame), which is 4.9 uA at 1.8 V. The channel therefore draws about 45.7 uA at tt, against the specification's 70 uA.
+The ``idle`` bench measures the analog channel's supply current with the clock running and no carrier: 45.8 uA at tt, 34.4 uA at ss_cold and 59.7 uA at ff_hot (CI's run on a fresh clone of b2e6892, core extracted, the other analog cells schematic). The correlator runs there as a logic model and draws nothing, so its current comes from the flow: 8.8 uW at tt and 4 MHz (``flow``, the routed netlist with the switching activity of a gate-level run of a matching frame), which is 4.9 uA at 1.8 V. The channel therefore draws about 50.7 uA at tt, against the specification's 70 uA.
 
 .. list-table:: Supply current at tt by block
    :header-rows: 1
@@ -117,8 +117,8 @@ The ``idle`` bench measures the analog channel's supply current with the clock r
    * - Block
      - Current
      - Source
-   * - detectors, OTA with CMFB, slicer and reference
-     - 40.8 uA
+   * - detectors, fbnet with its limiter and fall sink, OTA with CMFB, slicer and reference
+     - 45.8 uA
      - ``idle``, core extracted
    * - of which the reference, outputs included
      - 6.9 uA
@@ -127,7 +127,7 @@ The ``idle`` bench measures the analog channel's supply current with the clock r
      - 4.9 uA
      - ``flow``, routed layout
    * - total
-     - 45.7 uA
+     - 50.7 uA
      -
 
 With ``en`` low every bias current stops, and the reference draws leakage only (0.3 nA at tt and 37 nA at ff_hot, ``startup``, schematic). The correlator's clock is not gated by ``en``, so its clock tree keeps switching while the channel is off.
