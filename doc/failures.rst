@@ -192,7 +192,7 @@ CI's run on a fresh clone of 4ac8438 passed, with SIGNOFF PASS for the core and 
 
 A profile of one ``wake`` and one ``offset`` run then showed where the time goes (design notes, Simulation time), and the cuts that it allowed were made: breakpoints over 4 ns after each clock edge at 1 ns, the overload bench at ``trtol=2``, and the ratio check's decks at once on the sign-off's own model run. Side by side on one machine they took a ``wake`` run from 745 to 659 CPU s and an offset run from 14.1 to 9.7 s. CI's run on a fresh clone of b2e6892, alone on this 8-core machine, still took 2366 s and 187 CPU minutes, against 2326 s and 174 CPU minutes on 4927dcd on another day, so the budget and the aim of 20 minutes and 100 CPU minutes are both missed. Three attempts at the frame benches, which take about three quarters of the CPU, were recorded: ``trtol=1`` and 2 moved the slicer-input step by 2.9%, ``trtol=0.5`` and 0.7 by 2.4% and 2.2% (Coarser carrier steps in the frame benches), and removing the extracted wiring capacitors, for the profile only, saved nothing and moved the offset by 0.46 mV. The CMFB divider's strips, 30% of every run, were not joined, since a unit in one strip doubles the OTA's width and joining them in the netlist redraws every mismatch sample. signoff also starts ``false_wake`` after the offset samples and the locked rows, so a frame bench and the faults run at the end alone.
 
-CI's run on a fresh clone of 8735b0f, which changed documents only, failed on a machine that ran every bench 2.4 to 3.1 times slower than on b2e6892: ``idle`` 1324 CPU s against 432, the 90 offset runs 2668 against 867, ``overload`` 1138 against 415 and ``false_wake`` 1687 against 656, with the same decks (``supply_current`` read 45.79 uA, as on b2e6892). All nine ``wake``, ``wake50`` and ``near`` runs ran past signoff's 30-minute time-out for one ngspice run, so ``wake``, ``wake_tt`` and ``reject_near`` gave no value and the channel read SIGNOFF FAIL, after 5709 s and 477 CPU minutes; the core passed. ``wake`` at tt run alone on the same machine afterwards took 26 minutes (1554 s of user time, against 659 CPU s of ngspice analysis on b2e6892) and gave the same 0.656 us. The time-out was left as it is: the frame benches' cost is what must come down, and it stays on the pending list under CI's time.
+CI's run on a fresh clone of 8735b0f, which changed documents only, failed on a machine that ran every bench 2.4 to 3.1 times slower than on b2e6892: ``idle`` 1324 CPU s against 432, the 90 offset runs 2668 against 867, ``overload`` 1138 against 415 and ``false_wake`` 1687 against 656, with the same decks (``supply_current`` read 45.79 uA, as on b2e6892). All nine ``wake``, ``wake50`` and ``near`` runs ran past signoff's 30-minute time-out for one ngspice run, so ``wake``, ``wake_tt`` and ``reject_near`` gave no value and the channel read SIGNOFF FAIL, after 5709 s and 477 CPU minutes; the core passed. ``wake`` at tt run alone on the same machine afterwards took 26 minutes (1554 s of user time, against 659 CPU s of ngspice analysis on b2e6892) and gave the same 0.656 us. CI's run on a fresh clone of 3fb4fa7, also documents only, under a path with capitals, failed the same way on the same machine: pytest 290 passed, SIGNOFF PASS for the core, and ``wake``, ``wake_tt`` and ``reject_near`` timed out, while the three ``wake50`` runs finished just inside the time-out (5081 CPU s in all, 0.656 us), after 5391 s and 455 CPU minutes. The time-out was left as it is: the frame benches' cost is what must come down, and it stays on the pending list under CI's time.
 
 Operating-point check lost in a path with capitals
 --------------------------------------------------
