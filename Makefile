@@ -95,13 +95,13 @@ test: all
 	$(PYTHON) -m pytest -q tests/scripts tests/model
 	status=0; for config in signoff/core.toml signoff/coewake.toml; do signoff run -v $$config || status=1; done; exit $$status
 
-# carrier time steps: the wake step at about 25 points a cycle against about 40, at tt
+# carrier time steps: the wake step at about 17 points a cycle against about 40, at tt
 .PHONY: ppc-check
 ppc-check: all
 	signoff sim signoff/coewake.toml wake --corner tt --out build/ppc/coarse
 	rm -rf build/ppc/fine && cp -r build/ppc/coarse/spec/wake/tt build/ppc/fine
 	cp build/ppc/coarse/spice/.spiceinit build/ppc/fine/
-	sed -i 's/^\.option trtol=0\.3$$/.option trtol=0.1/' build/ppc/fine/run.sp
+	sed -i 's/^\.option trtol=1$$/.option trtol=0.1/' build/ppc/fine/run.sp
 	cd build/ppc/fine && ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) scripts/ppc_check.py build/ppc/coarse/spec/wake/tt/run.log build/ppc/fine/run.log
 

@@ -7,12 +7,13 @@
 * Timed as wake. The first frame's stop bit is followed at once by the second
 * start bit, so the chain's delay shortens that stop bit as the slicer sees it.
 .param ten=1u tframe=59.964u amp_gate=60m cdec=1n
-.param cal_start=22u cal_stop=23u
+.param cal_start=22.6u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0
 .include benches/include/channel.inc
 xenv env 0 frame_back_to_back tframe={tframe}
 
-.option trtol=0.3
+* carrier steps as in wake
+.option trtol=1
 
 .include benches/include/op_check.inc
 

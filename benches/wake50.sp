@@ -4,17 +4,21 @@
 .include build/frames/node_address.inc
 .include build/frames/wake.inc
 
-* Timed as wake. At 50 mV the chain takes 386 ns at tt to reach the threshold
-* (drawn core extracted), so the first crossing falls 108 ns after a slicer edge.
+* Timed as wake. At 50 mV the chain takes 436 ns at tt to reach the threshold
+* (drawn core extracted, these time steps), so the first crossing falls 158 ns
+* after a slicer edge.
 .param ten=1u tframe=59.972u amp_gate=50m cdec=1n
-.param cal_start=22u cal_stop=23u
+.param cal_start=22.6u cal_stop=23u
 .param ramp_start=1 ramp_stop=2 ramp_span=0
 .include benches/include/channel.inc
 xenv env 0 frame_wake tframe={tframe}
 vtframe tfr 0 dc {tframe}
 
-* trtol sets the carrier's time steps: 0.3 gives about 27 points a cycle
-.option trtol=0.3
+* trtol sets the carrier's time steps: 1 gives about 17 points a cycle. The
+* wake deck's slicer-input step then reads 1.0%, 1.4% and 1.3% above a run at
+* 40 points a cycle at tt, ss_cold and ff_hot, with the same flag delay (design
+* notes, Carrier time steps)
+.option trtol=1
 
 .include benches/include/frame_measure.inc
 .include benches/include/lone_bits.inc

@@ -58,7 +58,7 @@ First review
    * - R9
      - CI time was not budgeted, and twelve carrier runs, ninety offset runs and fault reruns could take 18 to 38 minutes on 8 cores.
      - serious
-     - Benches send the carrier only after a quiet hold-off, the carrier step count is checked at 25 against 40 points a cycle, and faults go on short rows.
+     - Benches send the carrier only after a quiet hold-off, the carrier step count is checked at 17 against 40 points a cycle, and faults go on short rows.
      - CI prints each bench's CPU time and the whole run's wall time. The design notes keep the CPU time of each bench.
    * - R10
      - With a palindromic bench address, a reversed address bus passes ``wake`` and ``near``.

@@ -18,10 +18,11 @@ xaddr a7 a6 a5 a4 a3 a2 a1 a0 vdd 0 node_address
 * The source is set for amp_gate peak at the gate. The L-match's gain is taken
 * from a calibration burst at the nominal level during the hold-off, because an
 * .op or .ac before the transient stops the correlator's co-simulation. The
-* gate's swing is read from its mean square over the last 200 carrier cycles of
-* the burst. A peak detector would hold the largest sampled point, which moves
-* with the time steps by about 1%.
-.param emf_nominal=12m cal_span={200*tcar}
+* gate's swing is read from its mean square over the last 100 carrier cycles of
+* the burst, which the decks make 0.4 us long, so that the L-match (16 ns time
+* constant at Q 20) has settled for 60 cycles first. A peak detector would hold
+* the largest sampled point, which moves with the time steps by about 1%.
+.param emf_nominal=12m cal_span={100*tcar}
 vcalwin calwin 0 dc 0 pwl(0 0 {cal_start} 0 {cal_start+5n} 1 {cal_stop} 1 {cal_stop+5n} 0)
 vcalrms calrms 0 dc 0 pwl(0 0 {cal_stop-cal_span} 0 {cal_stop-cal_span+1p} 1 {cal_stop-1p} 1 {cal_stop} 0)
 bsquare 0 square i = v(calrms) * v(rf, vgate) * v(rf, vgate)
