@@ -1090,7 +1090,7 @@ The ``false_wake`` bench guards against a strong carrier read as another node's 
 Frame timing
 ------------
 
-The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero samples). ``ready`` rises 8.5 us after ``en`` at tt and 14.6 us at ss_cold (``startup``), so the benches send their frame at 59.972 us. That start puts the first threshold crossing at tt 17 ns after a slicer edge, close to the worst phase: the chain's delay to the slicer's threshold is 295 ns at tt with the drawn core extracted, so the first 1 is sampled about 233 ns after the crossing, and the flag delay is 0.656 us against a budget of 0.225 to 0.75 us. The worst phase, a crossing just after an edge, would add up to 17 ns. The start keeps every corner's crossing at least 3 ns from an edge (Design failures, Co-simulation error that voided a finished run). ``make phases`` steps the start over a whole period (Corners), and the datasheet plots the flag delay against the phase at tt.
+The correlator arms 40 us after ``ready`` (96 clocks of hold-off and 64 zero samples). ``ready`` rises 8.5 us after ``en`` at tt and 14.6 us at ss_cold (``startup``), so the benches send their frame at 59.972 us. With the present circuit and time steps the chain's delay to the slicer's threshold at 60 mV is 327, 388 and 269 ns at tt, ss_cold and ff_hot, so that start puts the first threshold crossing 49, 110 and 241 ns after a slicer edge, and the flag delay is 0.656, 0.656 and 0.406 us against a budget of 0.225 to 0.75 us, with every lone 0 and the lone 1 read for all 8 of their samples. At 50 mV the chain takes 436 ns at tt and the flag rises 0.656 us after the frame, with the lone 1 read for 7 samples (copies of the present ``wake`` and ``wake50`` decks, drawn core extracted). The start keeps the crossing at 60 mV at least 9 ns from an edge at every corner (Design failures, Co-simulation error that voided a finished run). The table below is from the circuit of f91a2da. ``make phases`` steps the start over a whole period (Corners), and the datasheet plots the flag delay against the phase at tt.
 
 .. list-table:: ``wake`` and ``wake50``, drawn core extracted (CI's run on a fresh clone of f91a2da)
    :header-rows: 1
@@ -1278,7 +1278,7 @@ Carrier time steps
 
 The time step is set by the truncation-error tolerance. With ``.option trtol=1`` the frame benches (``wake``, ``wake50``, ``near``, ``false_wake``, and ``back_to_back`` outside CI) take about 17 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``, about 40 points a cycle. On copies of the present deck at tt (drawn core extracted) the two read 17.2 and 40.0 points a cycle and a slicer-input step of 460.64 and 456.15 mV, an error of +0.98%, within the 1% allowed, and a flag delay of 0.656 us in both. The same pair at ss_cold and ff_hot, the finer run with the earlier 1 us burst, read 542.45 against 534.99 mV (+1.40%) and 400.87 against 395.69 mV (+1.31%), beyond the 1%, with the flag at 0.656 and 0.406 us in both runs of each pair, within 0.03 ns. That miss stays on the pending list. At the present steps ``near`` at tt and ``false_wake`` at ss_cold kept the flag low, and ``wake50`` at tt woke at 0.656 us (copies of the present decks).
 
-The frame benches ran at ``trtol=0.3`` (about 28 points a cycle) until the machine that runs CI slowed by about three times, and a run then passed signoff's 30 minutes for one simulation (Design failures, CI over its time). On copies of one ``wake`` run at tt with the earlier 1 us burst, ``trtol=0.3``, 0.6 and 1 read 457.87, 460.97 and 460.45 mV against 456.11 mV at 0.1 (+0.39%, +1.07% and +0.95%), at 27.7, 21.3 and 17.2 points a cycle against 40.0. The error does not fall steadily with the step, and ``trtol=0.45`` with the present burst read +0.51% at tt and +0.95% at ss_cold, but took only 14% fewer points than 0.3. ``trtol=1`` takes 41% fewer (Simulation time).
+The frame benches ran at ``trtol=0.3`` (about 28 points a cycle) until the machine that runs CI slowed by about three times, and a run then passed signoff's 30 minutes for one simulation (Design failures, CI over its time). On copies of one ``wake`` run at tt with the earlier 1 us burst, ``trtol=0.3``, 0.6 and 1 read 457.87, 460.97 and 460.45 mV against 456.11 mV at 0.1 (+0.39%, +1.07% and +0.95%), at 27.7, 21.3 and 17.2 points a cycle against 40.0. The error does not fall steadily with the step, and ``trtol=0.45`` with the present burst read +0.51% at tt and +0.95% at ss_cold, but took only 14% fewer points than 0.3. ``trtol=1`` takes 41% fewer (Simulation time). Gear integration at ``trtol=1`` read +2.1% at tt with 26.5 points a cycle.
 
 The fixture sets the carrier from a calibration burst during the hold-off. It first held the largest gate swing that the burst reached, through a fast peak detector, but that catches only the largest sampled point, and where the sample points fall moves with every change of time step. With the slicer's breakpoints of the next section moved, the same ``wake`` run at tt read a step of 464.69 mV against 458.19 mV (+1.4%), and a run with ``trtol=0.1`` and twice the breakpoints 461.57 mV, between the two. The fixture now takes the gate's mean square over the burst's last 100 carrier cycles, which whole cycles integrate well at any step, and sets the carrier from its root. The step is also read at the rising clock edges, where the slicer decides, eight before the frame and eight in its start bit, and no longer as an average over the windows, which took in the latch's kickback between the edges. With the peak detector ``trtol=1`` and 2 had moved the step by 2.9%, and 0.5 and 0.7 by 2.4% and 2.2%. The burst was 1 us long with the mean square over its last 200 cycles; at 0.4 us and 100 cycles the step moved by +0.03% at ``trtol=0.3`` and +0.04% at 1, and the burst's carrier points fell from 400 to 160 cycles.
 
