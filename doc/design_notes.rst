@@ -1276,7 +1276,7 @@ The flag delay moves by one step for each step of the start and jumps by a slice
 Carrier time steps
 ------------------
 
-The time step is set by the truncation-error tolerance. With ``.option trtol=1`` the frame benches (``wake``, ``wake50``, ``near``, ``false_wake``, and ``back_to_back`` outside CI) take about 17 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``, about 40 points a cycle. On copies of the present deck at tt (drawn core extracted) the two read 17.2 and 40.0 points a cycle and a slicer-input step of 460.64 and 456.15 mV, an error of +0.98%, within the 1% allowed, and a flag delay of 0.656 us in both. The same pair at ss_cold and ff_hot, the finer run with the earlier 1 us burst, read 542.45 against 534.99 mV (+1.40%) and 400.87 against 395.69 mV (+1.31%), beyond the 1%, with the flag at 0.656 and 0.406 us in both runs of each pair, within 0.03 ns. That miss stays on the pending list. At the present steps ``near`` at tt and ``false_wake`` at ss_cold kept the flag low, and ``wake50`` at tt woke at 0.656 us (copies of the present decks).
+The time step is set by the truncation-error tolerance. With ``.option trtol=1`` the frame benches (``wake``, ``wake50``, ``near``, ``false_wake``, and ``back_to_back`` outside CI) take about 17 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``, about 40 points a cycle. On copies of the present deck at tt (drawn core extracted) the two read 17.2 and 40.0 points a cycle and a slicer-input step of 460.64 and 456.15 mV, an error of +0.98%, within the 1% allowed, and a flag delay of 0.656 us in both. The same pair at ss_cold and ff_hot, the finer run with the earlier 1 us burst, read 542.45 against 534.99 mV (+1.40%) and 400.87 against 395.69 mV (+1.31%), beyond the 1%, with the flag at 0.656 and 0.406 us in both runs of each pair, within 0.03 ns. That miss stays on the pending list. CI's run on a fresh clone of 22f0005 read 462.22, 543.44 and 401.67 mV at tt, ss_cold and ff_hot from the same decks, 0.34%, 0.18% and 0.20% above the copies: its extraction lists the same capacitors under other names and in another order, which alone moves the solution that much, and against the finer runs above its tt figure is +1.33%. At the present steps ``near`` at tt and ``false_wake`` at ss_cold kept the flag low, and ``wake50`` at tt woke at 0.656 us (copies of the present decks).
 
 The frame benches ran at ``trtol=0.3`` (about 28 points a cycle) until the machine that runs CI slowed by about three times, and a run then passed signoff's 30 minutes for one simulation (Design failures, CI over its time). On copies of one ``wake`` run at tt with the earlier 1 us burst, ``trtol=0.3``, 0.6 and 1 read 457.87, 460.97 and 460.45 mV against 456.11 mV at 0.1 (+0.39%, +1.07% and +0.95%), at 27.7, 21.3 and 17.2 points a cycle against 40.0. The error does not fall steadily with the step, and ``trtol=0.45`` with the present burst read +0.51% at tt and +0.95% at ss_cold, but took only 14% fewer points than 0.3. ``trtol=1`` takes 41% fewer (Simulation time). Gear integration at ``trtol=1`` read +2.1% at tt with 26.5 points a cycle.
 
@@ -1437,7 +1437,7 @@ On copies of the ``wake`` deck at tt (drawn core extracted), run side by side on
 
 The present setting takes 41% fewer tries of a point and 39% fewer Newton iterations than the one before it. The same deck at ss_cold and ff_hot took 1272 and 1251 CPU s, ``near`` at tt 1386 s and ``wake50`` at tt 1269 s, with nine runs at once, and ``false_wake`` at ss_cold 1151 s, so every frame run stays within signoff's 30 minutes on that machine, the longest by 23%.
 
-The ngspice time of each bench, summed over its runs, in CI's whole run on a fresh clone of 4927dcd (from its record, another day's machine) and on b2e6892 (this machine, alone), is below. The frame benches grew while the quiet benches shrank, and a ``wake`` run of the earlier settings took 745 CPU s on this machine beside 659 s with the present ones, so the two columns differ by machine as well as by settings. CI prints the same table from its own run.
+The ngspice time of each bench, summed over its runs, in CI's whole run on a fresh clone of 4927dcd (from its record, another day's machine), on b2e6892 (alone on an 8-core machine) and on 22f0005 (a slower machine), is below. The frame benches grew while the quiet benches shrank, and a ``wake`` run of the earlier settings took 745 CPU s on this machine beside 659 s with the present ones, so the two columns differ by machine as well as by settings. CI prints the same table from its own run.
 
 .. list-table:: ngspice CPU time of each bench (s), summed over its runs
    :header-rows: 1
@@ -1445,32 +1445,41 @@ The ngspice time of each bench, summed over its runs, in CI's whole run on a fre
    * - Bench
      - 4927dcd
      - b2e6892
+     - 22f0005
    * - ``near`` (3 runs)
      - 1843
      - 2231
+     - 3252
    * - ``wake`` (3)
      - 1681
      - 1961
+     - 2993
    * - ``wake50`` (3)
      - 1594
      - 2023
+     - 2751
    * - ``offset`` (90)
      - 1316
      - 867
+     - 2705
    * - ``false_wake`` (1)
      - 458
      - 656
+     - 706
    * - ``idle`` (3)
      - 478
      - 432
+     - 1254
    * - ``overload`` (3)
      - 479
      - 415
+     - 844
    * - whole ``.ci/run``
      - 2326 s wall, 174 CPU min
      - 2366 s wall, 187 CPU min
+     - 3400 s wall, 309 CPU min
 
-The whole run missed the budget of 30 minutes and 150 CPU minutes and the aim of 20 and 100 (Design failures, CI over its time). signoff runs the offset samples and the locked rows first and ``false_wake`` late, so the last ten minutes hold one frame bench and the faults.
+The run on 22f0005, a fresh clone on a slower machine (``idle``, ``offset`` and ``overload``, unchanged, took 2.0 to 3.1 times their time on b2e6892), has the frame benches at ``trtol=1`` with the 0.4 us burst; it gave SIGNOFF PASS for the core and the channel, with the longest frame run 1094 CPU s. Every run missed the budget of 30 minutes and 150 CPU minutes and the aim of 20 and 100 (Design failures, CI over its time). signoff runs the offset samples and the locked rows first and ``false_wake`` late, so the last ten minutes hold one frame bench and the faults.
 
 Model
 =====

@@ -53,7 +53,7 @@ The detector pair and the OTA, the core, are drawn (layout/core.tcl) and every b
 
 The flag delay moves with the phase of the slicer clock by up to one slicer period (the datasheet's curve). Rows that run once (RTL and flow) have one figure. The flow's figures are worst over its slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, and the model's probabilities and noise are estimates (design notes, Model).
 
-CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), CI's time (2366 s and 187 CPU minutes on b2e6892, over the 30 minutes and 150 CPU minutes that it must stay within and the 20 minutes and 100 CPU minutes aimed at), the frame benches' slicer-input step at ss_cold and ff_hot, which their coarser carrier steps move by 1.3 to 1.4% against the 1% allowed, the limiter's leakage with a common mode far off `vcm`, and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
+CI's `signoff run` prints every row at every corner, and `signoff/pending` lists what is not met yet, with its reason: the plan's budget for fbnet's DC current (2.83% of the detector current at worst against 2%, though it moves the threshold by 0.05 mV at most against the 0.1 mV that the budget is for), CI's time (2366 s and 187 CPU minutes on b2e6892, and 3400 s and 309 CPU minutes on 22f0005 on a slower machine, over the 30 minutes and 150 CPU minutes that it must stay within and the 20 minutes and 100 CPU minutes aimed at), the frame benches' slicer-input step at ss_cold and ff_hot, which their coarser carrier steps move by 1.3 to 1.4% against the 1% allowed, the limiter's leakage with a common mode far off `vcm`, and the sweeps of the input-range work that have not yet been run on the present circuit. The design notes (doc/design_notes.rst) explain the sizing and keep the figures that are not rows.
 
 ## Use
 
