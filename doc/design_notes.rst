@@ -1278,7 +1278,7 @@ Carrier time steps
 
 The time step is set by the truncation-error tolerance. With ``.option trtol=1`` the frame benches (``wake``, ``wake50``, ``near``, ``false_wake``, and ``back_to_back`` outside CI) take about 17 points a carrier cycle while the carrier is on, and large steps in the quiet hold-off. ``make ppc-check`` runs ``wake`` at tt as it stands and then again with ``trtol=0.1``, about 40 points a cycle. On copies of the present deck at tt (drawn core extracted) the two read 17.2 and 40.0 points a cycle and a slicer-input step of 460.64 and 456.15 mV, an error of +0.98%, within the 1% allowed, and a flag delay of 0.656 us in both. The same pair at ss_cold and ff_hot, the finer run with the earlier 1 us burst, read 542.45 against 534.99 mV (+1.40%) and 400.87 against 395.69 mV (+1.31%), beyond the 1%, with the flag at 0.656 and 0.406 us in both runs of each pair, within 0.03 ns. That miss stays on the pending list. CI's run on a fresh clone of 22f0005 read 462.22, 543.44 and 401.67 mV at tt, ss_cold and ff_hot from the same decks, 0.34%, 0.18% and 0.20% above the copies: its extraction lists the same capacitors under other names and in another order, which alone moves the solution that much, and against the finer runs above its tt figure is +1.33%. At the present steps ``near`` at tt and ``false_wake`` at ss_cold kept the flag low, and ``wake50`` at tt woke at 0.656 us (copies of the present decks).
 
-The frame benches ran at ``trtol=0.3`` (about 28 points a cycle) until the machine that runs CI slowed by about three times, and a run then passed signoff's 30 minutes for one simulation (Design failures, CI over its time). On copies of one ``wake`` run at tt with the earlier 1 us burst, ``trtol=0.3``, 0.6 and 1 read 457.87, 460.97 and 460.45 mV against 456.11 mV at 0.1 (+0.39%, +1.07% and +0.95%), at 27.7, 21.3 and 17.2 points a cycle against 40.0. The error does not fall steadily with the step, and ``trtol=0.45`` with the present burst read +0.51% at tt and +0.95% at ss_cold, but took only 14% fewer points than 0.3. ``trtol=1`` takes 41% fewer (Simulation time). Gear integration at ``trtol=1`` read +2.1% at tt with 26.5 points a cycle.
+The frame benches ran at ``trtol=0.3`` (about 28 points a cycle) until the machine that runs CI slowed by about three times, and a run then passed signoff's 30 minutes for one simulation (Design failures, CI over its time). On copies of one ``wake`` run at tt with the earlier 1 us burst, ``trtol=0.3``, 0.6 and 1 read 457.87, 460.97 and 460.45 mV against 456.11 mV at 0.1 (+0.39%, +1.07% and +0.95%), at 27.7, 21.3 and 17.2 points a cycle against 40.0. The error does not fall steadily with the step, and ``trtol=0.45`` with the present burst read +0.51% at tt and +0.95% at ss_cold, but took only 14% fewer tries of a point than 0.3, both with the present burst. ``trtol=1`` takes 41% fewer (Simulation time). Gear integration at ``trtol=1`` read +2.1% at tt with 26.5 points a cycle.
 
 The fixture sets the carrier from a calibration burst during the hold-off. It first held the largest gate swing that the burst reached, through a fast peak detector, but that catches only the largest sampled point, and where the sample points fall moves with every change of time step. With the slicer's breakpoints of the next section moved, the same ``wake`` run at tt read a step of 464.69 mV against 458.19 mV (+1.4%), and a run with ``trtol=0.1`` and twice the breakpoints 461.57 mV, between the two. The fixture now takes the gate's mean square over the burst's last 100 carrier cycles, which whole cycles integrate well at any step, and sets the carrier from its root. The step is also read at the rising clock edges, where the slicer decides, eight before the frame and eight in its start bit, and no longer as an average over the windows, which took in the latch's kickback between the edges. With the peak detector ``trtol=1`` and 2 had moved the step by 2.9%, and 0.5 and 0.7 by 2.4% and 2.2%. The burst was 1 us long with the mean square over its last 200 cycles; at 0.4 us and 100 cycles the step moved by +0.03% at ``trtol=0.3`` and +0.04% at 1, and the burst's carrier points fell from 400 to 160 cycles.
 
@@ -1435,7 +1435,7 @@ On copies of the ``wake`` deck at tt (drawn core extracted), run side by side on
      - 1904
      - 456.15
 
-The present setting takes 41% fewer tries of a point and 39% fewer Newton iterations than the one before it. The same deck at ss_cold and ff_hot took 1272 and 1251 CPU s, ``near`` at tt 1386 s and ``wake50`` at tt 1269 s, with nine runs at once, and ``false_wake`` at ss_cold 1151 s, so every frame run stays within signoff's 30 minutes on that machine, the longest by 23%.
+The present setting takes 41% fewer tries of a point and 39% fewer Newton iterations than ``trtol=0.3`` with the same burst, and 43% and 41% fewer than the setting before it. The same deck at ss_cold and ff_hot took 1272 and 1251 CPU s, ``near`` at tt 1386 s and ``wake50`` at tt 1269 s, with nine runs at once, and ``false_wake`` at ss_cold 1151 s, so every frame run stays within signoff's 30 minutes on that machine, the longest by 23%.
 
 The ngspice time of each bench, summed over its runs, in CI's whole run on a fresh clone of 4927dcd (from its record, another day's machine), on b2e6892 (alone on an 8-core machine) and on 22f0005 (a slower machine), is below. The frame benches grew while the quiet benches shrank, and a ``wake`` run of the earlier settings took 745 CPU s on this machine beside 659 s with the present ones, so the two columns differ by machine as well as by settings. CI prints the same table from its own run.
 

@@ -194,7 +194,7 @@ A profile of one ``wake`` and one ``offset`` run then showed where the time goes
 
 CI's run on a fresh clone of 8735b0f, which changed documents only, failed on a machine that ran every bench 2.4 to 3.1 times slower than on b2e6892: ``idle`` 1324 CPU s against 432, the 90 offset runs 2668 against 867, ``overload`` 1138 against 415 and ``false_wake`` 1687 against 656, with the same decks (``supply_current`` read 45.79 uA, as on b2e6892). All nine ``wake``, ``wake50`` and ``near`` runs ran past signoff's 30-minute time-out for one ngspice run, so ``wake``, ``wake_tt`` and ``reject_near`` gave no value and the channel read SIGNOFF FAIL, after 5709 s and 477 CPU minutes; the core passed. ``wake`` at tt run alone on the same machine afterwards took 26 minutes (1554 s of user time, against 659 CPU s of ngspice analysis on b2e6892) and gave the same 0.656 us. CI's run on a fresh clone of 3fb4fa7, also documents only, under a path with capitals, failed the same way on the same machine: pytest 290 passed, SIGNOFF PASS for the core, and ``wake``, ``wake_tt`` and ``reject_near`` timed out, while the three ``wake50`` runs finished just inside the time-out (5081 CPU s in all, 0.656 us), after 5391 s and 455 CPU minutes. The time-out was left as it is: the frame benches' cost is what must come down, and it stays on the pending list under CI's time.
 
-CI's run on a fresh clone of df79f94, documents only, failed the same way after 5627 s and 471 CPU minutes: no ``wake`` or ``near`` run finished inside the time-out and one ``wake50`` run did (1756 CPU s). A copy of the ``wake`` run at tt at ``trtol=0.3`` took 1920 CPU s on a machine as slow, with seven to nine simulations at once, itself past the 30 minutes. The frame benches now run at ``trtol=1``, about 17 points a carrier cycle, with the calibration burst cut from 1 us to 0.4 us (the mean square over its last 100 cycles). That takes 41% fewer tries of a point, and on that machine the frame runs took 1147 to 1386 CPU s (design notes, Simulation time). The earlier attempts at a coarser step failed on the peak-detector calibration (Coarser carrier steps in the frame benches). With the mean square, ``make ppc-check``'s pair at tt reads a step 0.98% above the run at ``trtol=0.1``, within the 1% that a change of time steps may move it, but the same pair reads 1.40% above at ss_cold and 1.31% at ff_hot (the finer runs there with the earlier 1 us burst), beyond it, with the flag delay the same within 0.03 ns at all three. ``trtol=0.45`` held the 1% at tt and ss_cold (+0.51% and +0.95%) but cut the points by only 14%, which would leave the longest runs near or past the time-out, and ``trtol=0.6`` read +1.07% at tt and +1.46% at ss_cold. The miss at ss_cold and ff_hot stays on the pending list. The time-out is still left as it is. CI's run on a fresh clone of 22f0005, on a slower machine, then passed: SIGNOFF PASS for the core and the channel, the frame runs 706 to 1094 CPU s each, 3400 s and 309 CPU minutes in all, still over the 30 minutes and 150 CPU minutes, which stay on the pending list.
+CI's run on a fresh clone of df79f94, documents only, failed the same way after 5627 s and 471 CPU minutes: no ``wake`` or ``near`` run finished inside the time-out and one ``wake50`` run did (1756 CPU s). A copy of the ``wake`` run at tt at ``trtol=0.3`` took 1920 CPU s on a machine as slow, with seven to nine simulations at once, itself past the 30 minutes. The frame benches now run at ``trtol=1``, about 17 points a carrier cycle, with the calibration burst cut from 1 us to 0.4 us (the mean square over its last 100 cycles). That takes 43% fewer tries of a point than before, and on that machine the frame runs took 1147 to 1386 CPU s (design notes, Simulation time). The earlier attempts at a coarser step failed on the peak-detector calibration (Coarser carrier steps in the frame benches). With the mean square, ``make ppc-check``'s pair at tt reads a step 0.98% above the run at ``trtol=0.1``, within the 1% that a change of time steps may move it, but the same pair reads 1.40% above at ss_cold and 1.31% at ff_hot (the finer runs there with the earlier 1 us burst), beyond it, with the flag delay the same within 0.03 ns at all three. ``trtol=0.45`` held the 1% at tt and ss_cold (+0.51% and +0.95%) but cut the tries of a point by only 14%, which would leave the longest runs near or past the time-out, and ``trtol=0.6`` read +1.07% at tt and +1.46% at ss_cold. The miss at ss_cold and ff_hot stays on the pending list. The time-out is still left as it is. CI's run on a fresh clone of 22f0005, on a slower machine, then passed: SIGNOFF PASS for the core and the channel, the frame runs 706 to 1094 CPU s each, 3400 s and 309 CPU minutes in all, still over the 30 minutes and 150 CPU minutes, which stay on the pending list.
 
 Operating-point check lost in a path with capitals
 --------------------------------------------------
