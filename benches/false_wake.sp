@@ -14,10 +14,8 @@
 xenv env 0 frame_false_wake tframe={tframe}
 vtframe tfr 0 dc {tframe}
 
-* trtol sets the carrier's time steps: 1 gives about 17 points a cycle. The
-* wake deck's slicer-input step then reads 1.0%, 1.4% and 1.3% above a run at
-* 40 points a cycle at tt, ss_cold and ff_hot, with the same flag delay (design
-* notes, Carrier time steps)
+* trtol sets the carrier's time steps: 1 gives about 17 points a cycle, and its
+* error against finer steps is in the design notes (Carrier time steps)
 .option trtol=1
 
 .include benches/include/frame_measure.inc

@@ -37,6 +37,8 @@ Carrier time steps from breakpoints
 
 A pulse source that placed a breakpoint every tenth of a nanosecond was first used to force 25 points a carrier cycle. ngspice shortens the step after every breakpoint, so a 5 us profile run took 110,000 time points, about four times the intended count, and the whole ``wake`` bench would have needed over 20 minutes. The time step is now set by the truncation-error tolerance (``.option trtol=0.3``), which gives 27 points a cycle while the carrier is on and large steps while it is off. Each whole-channel bench prints ``points_per_cycle``.
 
+To get even carrier steps only while the carrier is on, a step cap from XSPICE's ``triangle`` oscillator, whose corners are temporary breakpoints, was tried in a 300 ns test deck with its frequency raised only during a burst. ngspice cuts the integration order to one after every temporary breakpoint, and the step restarted at about 6 ps after each corner: 3176 points in 99 ns against the 634 intended. It was dropped. Two solver settings were tried on a nominal ``offset`` run at tt for the frame benches' cost: device bypass (``.option bypass=1``) stopped the run with the amplifier unsettled before the ramp, and KLU (``.options klu``) took 28.3 s against the sparse solver's 28.0 s with the same figure. Gear integration at ``trtol=1`` read the ``wake`` step 2.1% above the finer run at tt with 26.5 points a cycle. None is used.
+
 Offset ramp started before vgate had settled
 --------------------------------------------
 
