@@ -1085,7 +1085,7 @@ The carrier level is set for the gate, not the source. During the hold-off, a 0.
 
 The ``idle`` bench takes the channel's supply current from the transient with the clock running and no carrier, averaged over the last 10 us: 45.8 uA at tt, 34.4 uA at ss_cold and 59.7 uA at ff_hot, where the beta multiplier's current has moved with temperature and the resistor corner (CI's run on a fresh clone of b2e6892, core extracted, the other analog cells schematic). The correlator's own 4.9 uA (8.8 uW at 1.8 V from the flow) comes on top, since it runs here as a logic model, so the channel draws about 50.7 uA at tt, against the specification's 70 uA and the plan's 58 uA for the channel with fbnet's limiter and fall sink and the correlator (Budgets, Supply current). At typical process and 1.8 V the analog channel draws 38.9 uA at -40 C and 51.8 uA at 85 C, with ``flag`` low and no wrong decision of 313 and 314 (``signoff sim signoff/coewake.toml idle --corner tt --at temp=-40,85`` on the tree of 209af0e, whose circuits are those of b2e6892, core extracted).
 
-The ``false_wake`` bench guards against a strong carrier read as another node's address. The node is 0xCC and the frame 0x88 (``1 10001000 0``) at 400 mV at the gate, at ss_cold. Were each 1 read one bit long, the frame would read as ``1 11001100 0``, a complete frame for 0xCC, so the flag rises only if the chain stretches a 1 into the next bit. The bench address 0xB4 has no such twin, since its lone 1 followed by a lone 0 cannot come out of a frame whose 1s all grew by one bit. Before the limiter and the fall sink the bench raised the flag 0.41 us after the frame (run on f0b720e, core extracted), and with them it stays low. The row ``reject_false_wake`` holds it at ss_cold only, where the chain recovers slowest, because a whole frame at 400 mV costs about 8 CPU minutes. ``make input-range`` runs the same pair at every level and corner.
+The ``false_wake`` bench guards against a strong carrier read as another node's address. The node is 0xCC and the frame 0x88 (``1 10001000 0``) at 400 mV at the gate, at ss_cold. Were each 1 read one bit long, the frame would read as ``1 11001100 0``, a complete frame for 0xCC, so the flag rises only if the chain stretches a 1 into the next bit. The bench address 0xB4 has no such twin, since its lone 1 followed by a lone 0 cannot come out of a frame whose 1s all grew by one bit. Before the limiter and the fall sink the bench raised the flag 0.41 us after the frame (run on f0b720e, core extracted), and with them it stays low. The row ``reject_false_wake`` holds it at ss_cold only, where the chain recovers slowest, because a whole frame at 400 mV costs about 8 CPU minutes. ``make input-range`` runs the same pair at every level and corner. With the present time steps the pair outside the row's corner also kept the flag low: ``false_wake`` at tt and ff_hot gave ``flag_peak_frac`` 0, no wrong slicer decision, and a chain delay of 71 and 60 ns (``signoff sim signoff/coewake.toml false_wake --corner tt`` and ``--corner ff_hot`` on the tree of 109adba, drawn core extracted), and at ss_cold 0 as in CI. The gate read 491 and 484 mV peak there and 500 mV at ss_cold, not 400 mV: the carrier is scaled linearly from the burst at the nominal level, and the gate's capacitance falls at large swings, so this case runs about a fifth above its named level, which makes it the harder case for a stretched 1. The overload bench calibrates at its own level for that reason.
 
 Frame timing
 ------------
